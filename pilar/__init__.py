@@ -1,0 +1,1 @@
+"""PILAR, a sizing tool for converters on IHP SG13G2."""

@@ -1,0 +1,1 @@
+"""klayout.db layouts of the converter's cells."""
