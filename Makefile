@@ -1,0 +1,38 @@
+PYTHON ?= $(firstword $(shell command -v python3.11) $(wildcard /root/.pyenv/versions/3.11*/bin/python3.11))
+VENV = .venv
+PILAR = $(VENV)/bin/pilar
+SPEC = specs/sar_adc.toml
+CELL_SOURCES = $(SPEC) $(wildcard pilar/*.py pilar/*/*.py)
+
+export PDK_ROOT ?= /opt/pdk
+export PDK = ihp-sg13g2
+
+all: build/netlist/comparator.spice build/gds/comparator.gds
+
+# SET-UP
+setup: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(VENV)/bin/python -m pip install --quiet -e ".[test]"
+	touch $@
+
+# VIEWS
+build/netlist/comparator.spice: $(CELL_SOURCES) | $(VENV)/.done
+	$(PILAR) netlist $(SPEC) --out build/netlist
+
+build/gds/comparator.gds: $(CELL_SOURCES) | $(VENV)/.done
+	$(PILAR) layout $(SPEC) --out build/gds
+
+# CHECKS
+check: all
+	$(VENV)/bin/python -m pytest -q
+	signoff run signoff/sar_adc.toml
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
+
+.PHONY: all setup check clean
