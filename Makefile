@@ -28,6 +28,7 @@ build/gds/comparator.gds: $(CELL_SOURCES) | $(VENV)/.done
 # CHECKS
 check: all
 	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pilar.rules.guard_ring build/gds/comparator.gds --cell comparator
 	signoff run signoff/sar_adc.toml
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -1,0 +1,50 @@
+# PILAR
+
+PILAR sizes the transistors of a converter on IHP SG13G2 (`sg13_lv_nmos` and `sg13_lv_pmos`) and emits its Hdl21 netlists, klayout.db layouts and ngspice benches. It proves itself on an 8-bit charge-redistribution SAR ADC. The first cell in the tree is the StrongARM comparator, whose device sizes are written by hand in `specs/sar_adc.toml` until the sizing step replaces them (hand calculation in `doc/comparator.rst`).
+
+## Commands
+
+```
+make setup && make      # venv, then every view from source into build/
+make check              # unit tests, then signoff run signoff/sar_adc.toml, then signoff/pending
+```
+
+`make check` ends with the sign-off verdict and prints `signoff/pending`, the one list of what is not met yet. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, so the design is not finished.
+
+## Tools
+
+The project needs these tools of the machine, none of which is copied into the tree:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS and extraction of the cells, the specification rows, the planted faults |
+| ngspice | benches and studies |
+| KLayout | layout generators (the kit's SG13_dev PCells) |
+| Magic, Netgen | extraction and LVS, called by `signoff` |
+| Yosys, OpenROAD flow scripts | the digital block, in a later issue |
+| IHP SG13G2 PDK at `$PDK_ROOT/ihp-sg13g2` | models, PCells and rule decks |
+
+`make setup` makes `.venv` on Python 3.11 with pinned hdl21 7.0.0, ihp-hdl21 7.0.0, numpy, scipy, klayout and pytest from PyPI. Every package named in the requirements is served under its own name. ngspice needs `PDK=ihp-sg13g2`, which the Makefile exports.
+
+## Layout of the tree
+
+| Path | Holds |
+|---|---|
+| `specs/sar_adc.toml` | specification input: supply window, temperatures, process corners, resolution, hand sizes |
+| `pilar/` | the package: specification reader, cell generators, netlists, layouts, rules of our own |
+| `benches/` | ngspice benches that `signoff` runs |
+| `signoff/` | sign-off configurations, the locked limits and `signoff/pending` |
+| `studies/` | one-off ngspice decks behind figures in the notes |
+| `tests/` | unit tests, test cases (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `doc/` | design notes and the review table |
+
+## CI
+
+`.ci/run` installs missing Debian packages, then runs `make setup`, `make` and `make check`, and prints the time of each stage. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`.
+
+| Stage | Time on a clean clone |
+|---|---|
+| setup | not measured yet |
+| build | not measured yet |
+| check | not measured yet |
+| total | not measured yet |
