@@ -42,8 +42,8 @@ def test_widths_are_whole_fingers():
 
 # LIMITS OF THE INPUT
 @pytest.mark.parametrize("old, new, words", [
-    ("length_um = 0.5\n", "length_um = 0.12\n", "length_um = 0.12"),
-    ("length_um = 0.5\n", "length_um = 2.01\n", "length_um = 2.01"),
+    ("length_um = 1.0\n", "length_um = 0.12\n", "length_um = 0.12"),
+    ("length_um = 1.0\n", "length_um = 2.01\n", "length_um = 2.01"),
     ("finger_um = 2.0\nfingers = 6", "finger_um = 2.5\nfingers = 6", "finger_um = 2.5"),
     ("fingers = 6", "fingers = 0", "fingers = 0"),
     ("instances = 4", "instances = 0", "instances = 0"),
@@ -59,8 +59,8 @@ def test_value_just_past_a_limit_fails_naming_file_and_key(tmp_path, old, new, w
 
 
 @pytest.mark.parametrize("old, new", [
-    ("length_um = 0.5\n", "length_um = 0.13\n"),
-    ("length_um = 0.5\n", "length_um = 2.0\n"),
+    ("length_um = 1.0\n", "length_um = 0.13\n"),
+    ("length_um = 1.0\n", "length_um = 2.0\n"),
 ])
 def test_value_at_a_limit_passes(tmp_path, old, new):
     assert spec.load(edited(tmp_path, old, new)).comparator["input"].length_um == float(new.split("=")[1])

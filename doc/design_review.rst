@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and each finding changed it. The table keeps every finding with the test or run that must show it cannot come back. A test is named only once it exists in the tree. The others come with the part they guard, and until then the part's rows stay on the pending list.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-1
+     - high
+     - Latching the comparator on the CKB edge that starts it takes the previous decision, so every bit shifts by one (0.26, 0.6, 0.852 VREF convert to 63, 192, 127).
+     - Capture on the falling edge of PHI_B or on a valid strobe, set the next trial on CKA, copy to D after bit 0.
+     - Comes with the SAR logic: an RTL bench with a comparator model that decides 20 ns late, then the conversion bench.
+   * - DR-2
+     - high
+     - Tables scaled by width miss by up to a factor of 3, and a switch point at VDS = 0 compares 0/0 as false and passes.
+     - Tables at fixed finger widths, whole fingers, switch points at VDS = 50 mV, a zero denominator or NaN fails.
+     - Comes with the tables: ``pilar verify`` on the input pair and the smallest switch at ss, -40 C, 1.08 V, and unit tests where a width-scaled prediction and a NaN fail. Already now the specification reader refuses a finger width outside the swept set (``tests/test_spec.py``).
+   * - DR-3
+     - high
+     - The flow's decap cells break M1.b, and its repair steps remove the phase generator's delay cells.
+     - Fill cells only, ``set_dont_touch`` on the phase generator and the sequencer.
+     - Comes with the digital block: drc of sar_logic, a check of the delay cells in the routed netlist, the non-overlap gap at ff_hot_high.
+   * - DR-4
+     - high
+     - A transistor-level conversion at three corners overruns the 60 minutes of CI.
+     - Time the extracted core at ss_cold_low on two cores early, one transient per corner, KLU and a maximum step.
+     - Stage times printed by CI (exist now, see the README). The conversion timing comes with the core.
+   * - DR-5
+     - high
+     - The replica cancels the value of VCM but not its slope, and 0.852 VREF converts to 217 after a full-scale step.
+     - The divider, decoupling and replica path are sized together for 0.02 LSB.
+     - Comes with the array: the step bench at ss_cold_low and a core bench that prints the sampled error.
+   * - DR-6
+     - high
+     - An input step moves VCM by about 130 mV, and the NMOS pair's current falls about 4x, so a comparator that just meets 20 ns misses PHI_B.
+     - The comparator meets its rows over VCM plus and minus the worst shift, VX held within -0.2 V to VDD + 0.2 V.
+     - The decision bench prints ``decision_ns`` at VDD / 2 and at VDD / 2 plus and minus 0.25 V (exists now, in the sign-off run). The shift that PILAR computes, and the step bench, come later.
+   * - DR-7
+     - high
+     - The pair's kickback on VX and VXR of unequal capacitance gives 0.78 mV.
+     - The replica is built from the same unit cells as the array.
+     - Comes with the core: an extracted bench at the bit-1 trial of code 218.
+   * - DR-8
+     - high
+     - An area-only mismatch model predicts 1.5 mV for a short pair that the kit simulates at 4.1 mV.
+     - Every mismatch term of the kit in the offset model, four instances a side at L of 0.5 um or more, target sigma 1.5 mV.
+     - The hand calculation in the comparator notes holds every term (exists now), and the 40-sample Monte Carlo of the sign-off run measures the extracted cell. The comparison of PILAR's model with a Monte Carlo at L = 0.13 and 0.68 um comes with the sizing step.
+   * - DR-9
+     - medium
+     - 0.852 VREF is only 0.112 LSB above the 218 transition, so a 0.5 mV nominal offset passes every comparator row and gives 217.
+     - A budget of 0.1 LSB at the bit-1 trial of code 218, nominal offset printed at every corner.
+     - The decision bench prints ``offset_nominal_mv`` at every CI corner (exists now). The INL at three codes and the 218 placement run come with the array and the top.
+   * - DR-10
+     - medium
+     - A START recognised one CLK late overruns the frame at a 20 MHz clock.
+     - A 25 MHz clock and a frame of 25 cycles with two spare.
+     - Comes with the SAR logic: the RTL bench at every START phase.
+   * - DR-11
+     - medium
+     - A half-width input device gives 25 to 60 mV, which a narrow offset search does not find, so the fault run is voided.
+     - The offset bench bisects over plus and minus VDD / 4 and checks both ends first.
+     - The ``half_width_input`` fault of the sign-off run (exists now), and the offset bench's own tests with a 5 mV and a 40 mV source in series with one input.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised the case below. It was checked with the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - SR-1
+     - high
+     - During the MSB trial with VIN near VREF, VX sits near 0 V while the open top-plate switch has VCM on its other side, so it leaks with VGS = 0 and VDS of about VDD / 2. The replica switch has no voltage across it and cancels nothing, and the dac rows see only capacitor weights. An off NMOS at mos_ff, 125 C, VDS = 0.66 V carries 4.5 nA per um of width at L = 0.13 um and 33 nA per um at L = 0.5 um (``studies/hold_leakage.sp``, one operating point). The plan's own figure of 32 pA/um is about 140 times too low. A 4 um switch at L = 0.13 um leaks 18 nA, which moves a 1.3 pF top plate by 1.1 mV over the 80 ns of the MSB trial, about 0.25 LSB at 1.08 V.
+     - Hold leakage joins the error budget of the code rows, sized at ff, 125 C, 1.32 V with VX at its lowest level. The top-plate switch is kept short (the leakage at L = 0.13 um is a seventh of that at 0.5 um) and no wider than its on-resistance needs.
+     - Not built yet. The code_218 row of the pending list names the case, and the step bench must add a steady 0.998 VREF input (code 255) at ff_hot_high when the top-plate switch is built.

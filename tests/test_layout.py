@@ -1,0 +1,134 @@
+import dataclasses
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from pilar import comparator as circuit
+from pilar import spec
+from pilar.layout import comparator as drawing
+from pilar.layout import kit, layers, rules
+
+SPEC = Path(__file__).resolve().parents[1] / "specs" / "sar_adc.toml"
+
+# Two row ends each for the input and NMOS rows, four ends for the two N-well islands.
+DUMMIES = 8
+TEXT_LAYERS = (layers.Metal1_text, layers.Metal2_text, layers.Metal3_text)
+
+
+def sizes():
+    return spec.load(SPEC).comparator
+
+
+def read(path):
+    kit.library()
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def transistors(layout):
+    top = layout.cell(drawing.TOP)
+    out = []
+    for instance in top.each_inst():
+        if instance.is_pcell() and instance.pcell_declaration().name() in ("nmos", "pmos"):
+            out.append((instance.pcell_declaration().name(), instance.pcell_parameters_by_name(), instance.bbox()))
+    return out
+
+
+def is_input(params, size):
+    return params["l"] == f"{size.length_um:g}u" and params["w"] == f"{size.width_um:g}u" \
+        and params["ng"] == str(size.fingers)
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory):
+    return drawing.write(sizes(), tmp_path_factory.mktemp("gds") / "comparator.gds")
+
+
+def test_gds_is_written_with_its_top_cell(gds):
+    assert gds.is_file() and gds.stat().st_size > 0
+    layout = read(gds)
+    assert layout.cell(drawing.TOP) is not None
+    assert [cell.name for cell in layout.top_cells()] == [drawing.TOP]
+
+
+def test_every_port_is_labelled_once_over_its_metal(gds):
+    layout = read(gds)
+    top = layout.cell(drawing.TOP)
+    found = {}
+    for text_layer in TEXT_LAYERS:
+        index = layout.find_layer(*text_layer)
+        if index is None:
+            continue
+        metal = db.Region(top.begin_shapes_rec(layout.find_layer(text_layer[0], 0)))
+        for shape in top.shapes(index).each():
+            point = shape.text.trans.disp
+            under = metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
+            found.setdefault(shape.text.string, []).append(not under.is_empty())
+    assert sorted(found) == sorted(circuit.PORTS)
+    for port in circuit.PORTS:
+        assert found[port] == [True], port
+
+
+def test_every_device_is_drawn_once_plus_the_dummies(gds):
+    expected = Counter((d.size.type, f"{d.size.width_um:g}u", f"{d.size.length_um:g}u", str(d.size.fingers))
+                       for d in circuit.devices(sizes()))
+    drawn = Counter((name, params["w"], params["l"], params["ng"]) for name, params, _ in transistors(read(gds)))
+    assert sum(drawn.values()) == sum(expected.values()) + DUMMIES
+    assert not expected - drawn
+    extra = drawn - expected
+    assert sum(extra.values()) == DUMMIES
+    assert all(ng == "1" for _, _, _, ng in extra)
+    assert {kind for kind, _, _, _ in extra} == {"nmos", "pmos"}
+
+
+def test_input_pair_is_symmetric_about_the_axis(gds):
+    size = sizes()["input"]
+    xs = sorted(box.center().x for _, params, box in transistors(read(gds)) if is_input(params, size))
+    assert len(xs) == 2 * size.instances
+    assert xs == sorted(-x for x in xs)
+    assert len({box.center().y for _, params, box in transistors(read(gds)) if is_input(params, size)}) == 1
+
+
+def test_devices_and_contacts_mirror_about_the_axis(gds):
+    layout = read(gds)
+    top = layout.cell(drawing.TOP)
+    for layer in (layers.Activ, layers.GatPoly, layers.Cont, layers.NWell, layers.pSD):
+        region = db.Region(top.begin_shapes_rec(layout.find_layer(*layer))).merged()
+        mirrored = region.transformed(db.Trans(db.Trans.M90, 0, 0))
+        assert (region ^ mirrored).is_empty(), layer
+
+
+def test_a_narrower_input_device_is_drawn_narrower(tmp_path, monkeypatch):
+    original = circuit.devices
+
+    def halved(table):
+        out = original(table)
+        index = next(k for k, device in enumerate(out) if device.g == "INP")
+        size = out[index].size
+        out[index] = dataclasses.replace(out[index], size=dataclasses.replace(size, finger_um=size.finger_um / 2))
+        return out
+
+    monkeypatch.setattr(circuit, "devices", halved)
+    layout = read(drawing.write(sizes(), tmp_path / "comparator.gds"))
+    size = sizes()["input"]
+    narrow = dataclasses.replace(size, finger_um=size.finger_um / 2)
+    drawn = transistors(layout)
+    assert sum(1 for _, params, _ in drawn if is_input(params, narrow)) == 1
+    assert sum(1 for _, params, _ in drawn if is_input(params, size)) == 2 * size.instances - 1
+
+
+def test_rule_values_are_the_kit_deck_values():
+    deck = kit.drc_rules()
+    names = [name for name in vars(rules) if not name.startswith("_")]
+    assert names
+    for name in names:
+        assert getattr(rules, name) == pytest.approx(float(deck[name])), name
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(kit.KitError):
+        kit.klayout_root()
