@@ -40,7 +40,7 @@ The sizes are written by hand in the specification input under ``[comparator.ROL
    * - input
      - nmos
      - 2 um x 6
-     - 0.5
+     - 1.0
      - 4 a side
    * - tail
      - nmos
@@ -50,7 +50,7 @@ The sizes are written by hand in the specification input under ``[comparator.ROL
    * - latch_n
      - nmos
      - 2 um x 2
-     - 0.13
+     - 0.26
      - 1 a side
    * - latch_p
      - pmos
@@ -76,7 +76,7 @@ The sizes are written by hand in the specification input under ``[comparator.ROL
 Input type
 ----------
 
-The inputs sit near VDD / 2, 0.54 V at the slow, cold, low corner, and up to the worst VCM shift away from it. A 1 um / 0.5 um device at ss, -40 C with VDS of 0.5 V carries the currents below (ngspice, one operating point each), so the NMOS pair has about seven times the current of a PMOS pair at nominal common mode and is chosen.
+The inputs sit near VDD / 2, 0.54 V at the slow, cold, low corner, and up to the worst VCM shift away from it. A 1 um / 0.5 um device at ss, -40 C with VDS of 0.5 V carries the currents below (ngspice, one operating point each), so the NMOS pair has about seven times the current of a PMOS pair at nominal common mode and is chosen. The bottom of the range, 0.29 V, is then the hard case for decision time.
 
 .. list-table::
    :header-rows: 1
@@ -94,6 +94,34 @@ The inputs sit near VDD / 2, 0.54 V at the slow, cold, low corner, and up to the
      - 30 uA
      - 5.6 uA
 
+Input length
+------------
+
+The kit's NMOS has a strong reverse short-channel effect, so in weak inversion a longer device carries more current per um of width. At ss, -40 C, VDS of 0.5 V and a gate drive of 0.29 V, a 2 um finger carries the currents below (ngspice, one operating point). At 0.54 V the trend turns, but the loss is small.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (um)
+     - ID at 0.29 V
+     - ID at 0.54 V
+   * - 0.13
+     - 0.58 nA
+     - 3.9 uA
+   * - 0.26
+     - 13 nA
+     - 18.6 uA
+   * - 0.5
+     - 63 nA
+     - 23.6 uA
+   * - 1.0
+     - 125 nA
+     - 18.8 uA
+
+The pair was first drawn at L = 0.5 um. Its extracted layout took 25.7 ns to decide at ss_cold_low with VCM 0.25 V below VDD / 2 (full sign-off run), against 13 ns for the schematic, because about 25 fF of wiring sits on each of ``dip``, ``din``, ``sa_n`` and ``sa_p``. A schematic probe with that wiring lumped onto the nodes did not decide within the 30 ns clock phase at L = 0.5 um and decided in 15.1 ns at L = 1.0 um, and at VDD / 2 in 1.06 and 1.18 ns. The pair is therefore 1 um long, which also doubles its gate area, and the layout was compacted to cut the wiring.
+
+The latch NMOS was moved from 0.13 to 0.26 um for offset (see below). A schematic probe at ss, -40 C, 1.08 V gave 13.9 ns at 0.13 um and 13.0 ns at 0.26 um at VCM 0.29 V, and 0.61 and 0.55 ns at 0.54 V, so the longer latch costs no speed.
+
 Offset
 ------
 
@@ -104,21 +132,26 @@ The kit draws four mismatch terms for every instance (the statistical section of
 
    * - Term
      - NMOS sigma
+     - PMOS sigma
      - Scales with
    * - threshold (delvto)
      - 3.9 mV um
+     - 2.2 mV um
      - 1 / sqrt(W L)
    * - mobility factor (factuo)
      - 0.5 % um
+     - 0.33 % um
      - 1 / sqrt(W L)
    * - length (dl)
+     - 2 nm
      - 2 nm
      - nothing
    * - width (dw)
      - 4 nm
+     - 4 nm
      - nothing
 
-An input instance is 12 um wide (six 2 um fingers) and 0.5 um long, so W L is 6 um2. Four instances in parallel average their draws, which halves every term of one side, and the difference of two sides multiplies it by sqrt(2). The threshold term is then 3.9 / sqrt(6) / 2 x sqrt(2) = 1.13 mV. The other three terms change the drain current, and are referred to the input by dividing the relative current change by gm / ID. The current changes for 2 nm more length and 4 nm more width, and gm / ID, come from one input instance biased at the start of evaluation (source at VSS, gate at VDD / 2, drain at VDD / 2), in the study deck ``studies/input_pair_mismatch.sp`` run at the three CI corners.
+An input instance is 12 um wide (six 2 um fingers) and 1 um long, so W L is 12 um2. Four instances in parallel average their draws, which halves every term of one side, and the difference of two sides multiplies it by sqrt(2). The threshold term is then 3.9 / sqrt(12) / 2 x sqrt(2) = 0.80 mV. The other three terms change the drain current and are referred to the input by dividing the relative current change by gm / ID. The current changes for 2 nm more length and 4 nm more width, and gm / ID, come from one input instance biased at the start of evaluation (source at VSS, gate at VDD / 2, drain at VDD / 2) in ``studies/input_pair_mismatch.sp``, run at the three CI corners.
 
 .. list-table:: Input-referred sigma of the input pair
    :header-rows: 1
@@ -132,32 +165,71 @@ An input instance is 12 um wide (six 2 um fingers) and 0.5 um long, so W L is 6 
      - width
      - total
    * - ss, -40 C, 1.08 V
-     - 10.7
-     - -0.036 %
-     - 1.13 mV
-     - 0.13 mV
-     - 0.02 mV
+     - 9.4
+     - -0.10 %
+     - 0.80 mV
+     - 0.11 mV
+     - 0.08 mV
      - 0.03 mV
-     - 1.14 mV
+     - 0.81 mV
    * - tt, 27 C, 1.2 V
-     - 6.0
-     - -0.20 %
-     - 1.13 mV
-     - 0.24 mV
-     - 0.24 mV
-     - 0.04 mV
-     - 1.18 mV
+     - 5.6
+     - -0.15 %
+     - 0.80 mV
+     - 0.18 mV
+     - 0.19 mV
+     - 0.05 mV
+     - 0.84 mV
    * - ff, 125 C, 1.32 V
-     - 3.8
-     - -0.30 %
-     - 1.13 mV
-     - 0.38 mV
-     - 0.55 mV
-     - 0.06 mV
-     - 1.31 mV
+     - 3.7
+     - -0.17 %
+     - 0.80 mV
+     - 0.28 mV
+     - 0.34 mV
+     - 0.07 mV
+     - 0.91 mV
 
-At L = 0.5 um the length term stays below half of the threshold term at every CI corner. At L = 0.13 um the same 2 nm moves the threshold through roll-off and reaches several mV, which is why the pair is long and split into four instances a side (DR-8). At the bottom of the VCM range (0.29 V at ss, -40 C) the device is in weak inversion (gm / ID of 40) and the length term falls to 0.11 mV.
+At L = 1 um the length term stays below half of the threshold term at every CI corner. At L = 0.13 um the same 2 nm moves the threshold through roll-off and reaches several mV, which is why the pair is long and split into four instances a side (DR-8). At the bottom of the VCM range (0.29 V at ss, -40 C) the device is in weak inversion (gm / ID of 38) and the length term falls to 0.02 mV.
 
-The latch adds its own mismatch divided by the gain of the integration phase. A 16-sample Monte Carlo of the schematic at tt (kit mismatch library, seeds 1 to 16, offset read from a slow input ramp with a resolution of 0.2 mV) gave a sigma of 1.23 mV and a mean of 0.39 mV. Against the pair's 1.18 mV this leaves about 0.35 mV for the latch and the rest, with a wide uncertainty, since 16 samples scatter sigma by about 18 %. The target is 1.5 mV and the row's limit 2 mV.
+The latch adds its own mismatch, divided by the gain of the integration phase. Its share was measured rather than calculated, with 16-sample Monte Carlo runs of the schematic at tt in which the kit's ``mm_ok = 0`` switched off the mismatch of every device but one group (``studies/offset_ramp.sp``, seeds 1 to 16, offset read from a slow input ramp with a resolution of 0.2 mV, pair still at L = 0.5 um). With the latch NMOS at 0.13 um it gave 1.26 mV, as much as the pair, because of the same roll-off. At 0.26 um it gave 0.76 mV. The latch PMOS gave 0.33 mV, and the reset, tail, buffer and NAND devices stayed at the ramp's resolution. The estimate for the cell at tt is then
 
-Note that the ramp probe needed a relative tolerance of 1e-5. With ngspice's default of 1e-3 the schematic without mismatch decided erratically over about 3 mV of input, because the current imbalance at 1 mV of overdrive is about 0.1 % and drowns in the solver's error.
+    sigma = sqrt(0.84^2 + 0.76^2 + 0.33^2 + 0.2^2) = 1.20 mV
+
+against a target of 1.5 mV and a limit of 2 mV. Note that 16 samples scatter sigma by about 18 %. The ramp probe needed a relative tolerance of 1e-5, because at ngspice's default of 1e-3 its 100-cycle transient decided erratically over about 3 mV of input. The offset bench, which runs one short transient a trial, gave the same figure at both tolerances.
+
+Decision time
+-------------
+
+The decision time runs from the 50 % point of the rising CLK edge to the 50 % point of the output that must rise, at half an LSB of overdrive (VDD / 512). It has three parts: the integration, in which the input pair discharges ``dip``, ``din`` and the latch nodes until the latch NMOS conduct, the regeneration, and the delay of the two inverters and the NAND gate.
+
+We estimated it by hand once, at ss, -40 C, 1.08 V, VCM = VDD / 2 and 5 fF loads, for the schematic with the pair at L = 0.5 um and the latch NMOS at 0.26 um. The inputs were read from a one-cycle transient of the schematic with the device parameters of the kit's model printed at the instant of peak latch gm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source
+   * - integration time
+     - 0.20 ns
+     - CLK at 50 % to the peak gm of the latch NMOS, with the latch nodes at 0.74 V
+   * - initial imbalance dV0
+     - 13.2 mV
+     - ``sa_p`` minus ``sa_n`` at that instant
+   * - C on ``sa_n``
+     - 28.1 fF
+     - drain, junction, gate and overlap capacitances of the seven devices on the node (13.4 fF to ground and twice 7.4 fF of cross-coupled overlap)
+   * - gm
+     - 530 uS
+     - latch NMOS, 573 and 488 uS on the two sides, latch PMOS still off
+   * - tau = C / gm
+     - 53 ps
+     -
+   * - regeneration
+     - 0.20 ns
+     - tau x ln(0.54 V / 13.2 mV)
+   * - gate delay
+     - 0.14 ns
+     - latch nodes apart by VDD / 2 to OUTP at 50 %
+
+The sum is 0.54 ns. The decision bench gave 0.553 ns on the same netlist (``signoff sim`` of the decision bench on the schematic at ss_cold_low, case ``decision_pos_mid_ns``), so the estimate is within 3 %. The effective tau of the transient is 65 ps rather than 53 ps, because the input pair in triode degenerates the sources of the latch NMOS.

@@ -10,10 +10,10 @@ vd4 d4 0 {vdd/2}
 vd d 0 {vdd/2}
 vd2 d2 0 {vdd/2}
 vd3 d3 0 {vdd/2}
-xnom d g 0 0 sg13_lv_nmos w=12u l=0.5u ng=6
-xlong d2 g 0 0 sg13_lv_nmos w=12u l=0.502u ng=6
-xwide d3 g 0 0 sg13_lv_nmos w=12.004u l=0.5u ng=6
-xstep d4 g4 0 0 sg13_lv_nmos w=12u l=0.5u ng=6
+xnom d g 0 0 sg13_lv_nmos w=12u l=1.0u ng=6
+xlong d2 g 0 0 sg13_lv_nmos w=12u l=1.002u ng=6
+xwide d3 g 0 0 sg13_lv_nmos w=12.004u l=1.0u ng=6
+xstep d4 g4 0 0 sg13_lv_nmos w=12u l=1.0u ng=6
 
 .control
 op

@@ -14,7 +14,7 @@ c2 outn 0 5f
 .control
 * the offset is -span + 2 span (k - 0.5) / 100 at the first cycle k with a positive dv
 set num_threads=1
-* the default reltol of 1e-3 hides a 1 mV overdrive
+* at the default reltol of 1e-3 this long transient decides erratically within about 3 mV
 option reltol=1e-5 vntol=1e-8 abstol=1e-15
 tran 0.2n 4000n
 let d = v(outp) - v(outn)
