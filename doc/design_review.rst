@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and each finding changed it. The table keeps every finding with the test or run that must show it cannot come back. A test is named only once it exists in the tree. The others come with the part they guard, and until then the part's rows stay on the pending list.
+The findings below come from the design review of the plan, held before any design work, and each of them changed the plan. The table keeps every finding with the test or run that must show it cannot come back. A test is named only once it exists in the tree. The others come with the part they guard, and until then the part's rows stay on the pending list.
 
 Findings of the plan review
 ---------------------------
