@@ -29,9 +29,8 @@ build/gds/comparator.gds: $(CELL_SOURCES) | $(VENV)/.done
 check: all
 	$(VENV)/bin/python -m pytest -q
 	$(VENV)/bin/python -m pilar.rules.guard_ring build/gds/comparator.gds --cell comparator
-	signoff run signoff/sar_adc.toml
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	@status=0; signoff run signoff/sar_adc.toml || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

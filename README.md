@@ -5,8 +5,8 @@ PILAR sizes the transistors of a converter on IHP SG13G2 (`sg13_lv_nmos` and `sg
 ## Commands
 
 ```
-make setup && make      # venv, then every view from source into build/
-make check              # unit tests, then signoff run signoff/sar_adc.toml, then signoff/pending
+make            # the venv if it is missing, then every view from source into build/
+make check      # unit tests, the guard-ring rule, signoff run signoff/sar_adc.toml, signoff/pending
 ```
 
 `make check` ends with the sign-off verdict and prints `signoff/pending`, the one list of what is not met yet. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, so the design is not finished.
@@ -24,7 +24,7 @@ The project needs these tools of the machine, none of which is copied into the t
 | Yosys, OpenROAD flow scripts | the digital block, in a later issue |
 | IHP SG13G2 PDK at `$PDK_ROOT/ihp-sg13g2` | models, PCells and rule decks |
 
-`make setup` makes `.venv` on Python 3.11 with pinned hdl21 7.0.0, ihp-hdl21 7.0.0, numpy, scipy, klayout and pytest from PyPI. Every package named in the requirements is served under its own name. ngspice needs `PDK=ihp-sg13g2`, which the Makefile exports.
+`make setup` (called by `make` when needed) makes `.venv` on Python 3.11 with pinned hdl21 7.0.0, ihp-hdl21 7.0.0, numpy, scipy, klayout and pytest from PyPI. Every package named in the requirements is served under its own name. ngspice needs `PDK=ihp-sg13g2`, which the Makefile exports.
 
 ## Layout of the tree
 
