@@ -9,11 +9,12 @@ from pilar import comparator as circuit
 from pilar import spec
 from pilar.layout import comparator as drawing
 from pilar.layout import kit, layers, rules
+from pilar.rules import guard_ring
 
 SPEC = Path(__file__).resolve().parents[1] / "specs" / "sar_adc.toml"
 
-# Two row ends each for the input and NMOS rows, four ends for the two N-well islands.
-DUMMIES = 8
+# Both ends of the four input rows and of the two latch rows.
+DUMMIES = 12
 TEXT_LAYERS = (layers.Metal1_text, layers.Metal2_text, layers.Metal3_text)
 
 
@@ -28,13 +29,17 @@ def read(path):
     return layout
 
 
-def transistors(layout):
+def pcells(layout, *names):
     top = layout.cell(drawing.TOP)
     out = []
     for instance in top.each_inst():
-        if instance.is_pcell() and instance.pcell_declaration().name() in ("nmos", "pmos"):
+        if instance.is_pcell() and instance.pcell_declaration().name() in names:
             out.append((instance.pcell_declaration().name(), instance.pcell_parameters_by_name(), instance.bbox()))
     return out
+
+
+def transistors(layout):
+    return pcells(layout, "nmos", "pmos")
 
 
 def is_input(params, size):
@@ -86,10 +91,54 @@ def test_every_device_is_drawn_once_plus_the_dummies(gds):
 
 def test_input_pair_is_symmetric_about_the_axis(gds):
     size = sizes()["input"]
-    xs = sorted(box.center().x for _, params, box in transistors(read(gds)) if is_input(params, size))
+    boxes = [box for _, params, box in transistors(read(gds)) if is_input(params, size)]
+    xs = sorted(box.center().x for box in boxes)
     assert len(xs) == 2 * size.instances
     assert xs == sorted(-x for x in xs)
-    assert len({box.center().y for _, params, box in transistors(read(gds)) if is_input(params, size)}) == 1
+    assert len({box.center().y for box in boxes}) == size.instances
+
+
+def test_input_pair_has_a_common_centroid():
+    rows = drawing.plan(sizes()).pair.rows
+    centres = {}
+    for left, right in rows:
+        assert left.device.g != right.device.g
+        assert (left.centre, left.y) == (-right.centre, right.y)
+        for placed in (left, right):
+            centres.setdefault(placed.device.g, []).append((placed.centre, placed.y))
+    assert sorted(centres) == ["INN", "INP"]
+    sums = {net: tuple(sum(axis) for axis in zip(*points)) for net, points in centres.items()}
+    assert sums["INP"] == sums["INN"]
+    assert sums["INP"][0] == 0
+
+
+def test_an_odd_instance_count_is_refused():
+    table = dict(sizes())
+    table["input"] = dataclasses.replace(table["input"], instances=3)
+    with pytest.raises(ValueError, match="even number"):
+        drawing.plan(table)
+
+
+def test_tie_rings_are_kit_pcells_and_pass_the_guard_ring_rule(gds):
+    layout = read(gds)
+    ties = pcells(layout, "ptap1", "ntap1")
+    assert sorted(name for name, _, _ in ties) == ["ntap1"] * 4 + ["ptap1"] * 4
+    for name, params, _ in ties:
+        if name == "ntap1":
+            assert min(float(params["w"][:-1]), float(params["l"][:-1])) >= rules.NBL_a
+    result = guard_ring.check(gds)
+    assert result.ok, result.findings
+
+
+def test_contacts_and_vias_come_from_pcells(gds):
+    layout = read(gds)
+    top = layout.cell(drawing.TOP)
+    for layer in (layers.Cont, layers.Via1, layers.Via2):
+        index = layout.find_layer(*layer)
+        assert index is not None, layer
+        assert top.shapes(index).is_empty(), layer
+        assert not db.Region(top.begin_shapes_rec(index)).is_empty(), layer
+    assert pcells(layout, "via_stack")
 
 
 def test_devices_and_contacts_mirror_about_the_axis(gds):
