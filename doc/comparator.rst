@@ -22,7 +22,7 @@ The comparator is a StrongARM latch followed by two inverters a side and an SR l
      - output
      - OUTP high when INP was above INN at the last rising CLK edge, held until the next decision
 
-The buffers keep the SR latch off the latch nodes. Without them the NAND gates' input capacitance depends on the latch's state, and a probe at ss, -40 C, 1.08 V with VCM 0.79 V showed a systematic offset above 1 mV from that hysteresis. The pair's drain nodes have no reset switch of their own, because a probe with reset PMOS on ``dip`` and ``din`` took 20.6 ns to decide at VCM 0.29 V (ss, -40 C, 1.08 V, 2.1 mV overdrive) against 13.9 ns without them.
+The buffers keep the SR latch off the latch nodes. Without them the NAND gates' input capacitance depends on the latch's state, and a probe at ss, -40 C, 1.08 V with VCM 0.79 V showed a systematic offset above 1 mV from that hysteresis. The pair's drain nodes have no reset switch of their own, because a probe with reset PMOS on ``dip`` and ``din`` took 20.6 ns to decide at VCM 0.29 V (ss, -40 C, 1.08 V, 2.1 mV overdrive, schematic with the pair at L = 0.5 um) against 13.9 ns without them.
 
 Sizes
 -----
@@ -118,7 +118,7 @@ The kit's NMOS has a strong reverse short-channel effect, so in weak inversion a
      - 125 nA
      - 18.8 uA
 
-The pair was first drawn at L = 0.5 um. Its extracted layout took 25.7 ns to decide at ss_cold_low with VCM 0.25 V below VDD / 2 (full sign-off run), against 13 ns for the schematic, because about 25 fF of wiring sits on each of ``dip``, ``din``, ``sa_n`` and ``sa_p``. A schematic probe with that wiring lumped onto the nodes did not decide within the 30 ns clock phase at L = 0.5 um and decided in 15.1 ns at L = 1.0 um, and at VDD / 2 in 1.06 and 1.18 ns. The pair is therefore 1 um long, which also doubles its gate area, and the layout was compacted to cut the wiring.
+The pair was first drawn at L = 0.5 um in a single row of eight instances. That extracted layout took 25.7 ns to decide at ss_cold_low with VCM 0.25 V below VDD / 2 (full sign-off run), against 13 ns for the schematic, because 23 to 26 fF of wiring sat on each of ``dip``, ``din``, ``sa_n`` and ``sa_p``. A schematic probe with that wiring lumped onto the nodes did not decide within the 30 ns clock phase at L = 0.5 um and decided in 15.1 ns at L = 1.0 um, and at VDD / 2 in 1.06 and 1.18 ns. The pair is therefore 1 um long, which also doubles its gate area. With the same single-row layout it decided in 14.9 ns (sign-off run of a clean clone), and the compact layout described below brought it to 8.6 ns.
 
 The latch NMOS was moved from 0.13 to 0.26 um for offset (see below). A schematic probe at ss, -40 C, 1.08 V gave 13.9 ns at 0.13 um and 13.0 ns at 0.26 um at VCM 0.29 V, and 0.61 and 0.55 ns at 0.54 V, so the longer latch costs no speed.
 
@@ -197,6 +197,39 @@ The latch adds its own mismatch, divided by the gain of the integration phase. I
 
 against a target of 1.5 mV and a limit of 2 mV. Note that 16 samples scatter sigma by about 18 %. The ramp probe needed a relative tolerance of 1e-5, because at ngspice's default of 1e-3 its 100-cycle transient decided erratically over about 3 mV of input. The offset bench, which runs one short transient a trial, gave the same figure at both tolerances.
 
+Layout
+------
+
+The cell is 24.56 um by 20.14 um (494.6 um2 in the sign-off run's LVS), drawn by ``pilar/layout/comparator.py`` from the same device list as the schematic. It is mirror-symmetric about the pair's axis, with the INP half on the left.
+
+- The input pair is four rows of two instances. INP sits at the lower left and upper right and INN in the other two places, so the two halves share a centroid. Each row has a dummy at both ends, with every terminal on VSS, so LVS drops it.
+- The tail, latch, reset and buffer devices sit directly above the pair, which keeps ``dip``, ``din``, ``sa_n`` and ``sa_p`` short. The PMOS devices share one N-well with a closed ring of ``ntap1`` ties on VDD.
+- A closed ring of ``ptap1`` pieces on VSS surrounds the cell, and the guard-ring rule of our own (``pilar/rules/guard_ring.py``) checks that it is one loop on VSS with every device inside.
+- Every contact and via comes from ``via_stack``. Its Metal1 landing is smaller than M1.d allows, so each gate contact gets a small drawn Metal1 patch, and one Metal2 patch meets M2.d at the foot of the ``din`` spine.
+- Every port is labelled on metal in the top cell, VDD and VSS on Metal1 and the others on Metal2.
+
+The extracted wiring is 60.0 fF in all. The mirrored nets match within 1 %.
+
+.. list-table:: Extracted wiring capacitance
+   :header-rows: 1
+
+   * - Net
+     - fF
+   * - ``dip``, ``din``
+     - 6.67, 6.71
+   * - ``sa_n``, ``sa_p``
+     - 4.83, 4.83
+   * - ``tail``
+     - 11.73
+   * - OUTP, OUTN
+     - 3.92, 3.87
+   * - INP, INN
+     - 14.98, 14.99
+   * - CLK
+     - 1.84
+
+Most of the capacitance on ``tail`` (8.9 fF) is the coupling of the input devices' source strips to their own gates and drains inside the PCells. CLK couples 0.215 fF to ``sa_n`` and 0.216 fF to ``sa_p``.
+
 Decision time
 -------------
 
@@ -233,3 +266,48 @@ We estimated it by hand once, at ss, -40 C, 1.08 V, VCM = VDD / 2 and 5 fF loads
      - latch nodes apart by VDD / 2 to OUTP at 50 %
 
 The sum is 0.54 ns. The decision bench gave 0.553 ns on the same netlist (``signoff sim`` of the decision bench on the schematic at ss_cold_low, case ``decision_pos_mid_ns``), so the estimate is within 3 %. The effective tau of the transient is 65 ps rather than 53 ps, because the input pair in triode degenerates the sources of the latch NMOS.
+
+Results
+-------
+
+The figures below are from ``signoff run signoff/sar_adc.toml`` on the extracted layout (run of 2026-12-25 on commit c27128f, verdict SIGNOFF OPEN because the converter's other blocks are not built yet).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 C, 1.2 V
+     - ss, -40 C, 1.08 V
+     - ff, 125 C, 1.32 V
+     - Limit or target
+   * - decision_ns, worst of six cases
+     - 0.74
+     - 8.61
+     - 0.45
+     - at most 20 ns
+   * - decision at VCM = VDD / 2 (ns)
+     - 0.46
+     - 0.72
+     - 0.39
+     - target 2 ns at ss_cold_low
+   * - decision at VDD / 2 + 0.25 V (ns)
+     - 0.49
+     - 0.78
+     - 0.41
+     -
+   * - decision at VDD / 2 - 0.25 V (ns)
+     - 0.74
+     - 8.61
+     - 0.45
+     -
+   * - offset_nominal_mv
+     - 0.018
+     - 0.016
+     - 0.020
+     - 0.02 LSB share of the error budget (0.08 mV at 1.08 V)
+
+The nominal offsets are one half-step of the bisection (VDD / 2 over 2^14), so they show only that the nominal offset is below about 0.02 mV.
+
+The 40-sample Monte Carlo at tt gave an offset sigma of 1.09 mV (limit 2 mV, target 1.5 mV) and mean plus and minus three sigma of -3.06 and +3.50 mV (limit 6 mV). The hand estimate of 1.20 mV is 10 % above the measured figure. With the planted half-width INP device the same statistic reads 26.7 to 34.0 mV, which the offset_3sigma row catches.
+
+Note that with four instances a side, one instance at half width moves the offset by only about 3.5 mV (schematic, pair at L = 0.5 um). The planted fault therefore halves every instance of the INP device, which is the drawn error that the plan's figure of 25 to 60 mV describes.
