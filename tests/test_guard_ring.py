@@ -33,6 +33,8 @@ DATASHEET = [
     ("ring labelled VDD", "ring net carries VSS", "not on VSS", lambda path: cases.closed_ring(path, label="VDD")),
     ("ring labelled vss", "ring net carries VSS", "not on VSS", lambda path: cases.closed_ring(path, label="vss")),
     ("ring without label", "ring net carries VSS", "not on VSS", lambda path: cases.closed_ring(path, label=None)),
+    ("ring labelled VSS and VDD", "ring net carries VSS only", "shorted", cases.labelled_twice),
+    ("ring labelled VSS twice", "ring net carries VSS only", "PASS", lambda path: cases.labelled_twice(path, "VSS")),
     ("VSS on an unconnected strap", "ring net carries VSS", "not on VSS", cases.labelled_apart),
     ("devices only", "a ring exists", "no ring", cases.no_ring),
     ("ring without contacts", "a ring exists", "no ring", cases.uncontacted),

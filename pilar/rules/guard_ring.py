@@ -144,9 +144,11 @@ def _check(gds_path, cell_name):
 
     # supply net
     labels = _ring_net_labels(flat, ties, landed, ring_region)
+    found = ", ".join(sorted(labels)) if labels else "no label"
     if SUPPLY not in labels:
-        found = ", ".join(sorted(labels)) if labels else "no label"
         findings.append(f"not on {SUPPLY}: ring net carries {found}")
+    elif labels != {SUPPLY}:
+        findings.append(f"shorted: ring net carries {found}")
 
     return Result(findings, not findings)
 

@@ -183,6 +183,13 @@ def labelled_apart(path):
     return drawing.write(path)
 
 
+def labelled_twice(path, second="VDD"):
+    drawing = Drawing()
+    cell = guarded(drawing)
+    drawing.label(cell, layers.Metal1_text, second, 11.7, 4.0)
+    return drawing.write(path)
+
+
 def labelled_on_metal2(path):
     drawing = Drawing()
     cell = guarded(drawing, label=None)
