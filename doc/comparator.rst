@@ -191,9 +191,25 @@ An input instance is 12 um wide (six 2 um fingers) and 1 um long, so W L is 12 u
 
 At L = 1 um the length term stays below half of the threshold term at every CI corner. At L = 0.13 um the same 2 nm moves the threshold through roll-off and reaches several mV, which is why the pair is long and split into four instances a side (DR-8). At the bottom of the VCM range (0.29 V at ss, -40 C) the device is in weak inversion (gm / ID of 38) and the length term falls to 0.02 mV.
 
-The latch adds its own mismatch, divided by the gain of the integration phase. Its share was measured rather than calculated, with 16-sample Monte Carlo runs of the schematic at tt in which the kit's ``mm_ok = 0`` switched off the mismatch of every device but one group (``studies/offset_ramp.sp``, seeds 1 to 16, offset read from a slow input ramp with a resolution of 0.2 mV, pair still at L = 0.5 um). With the latch NMOS at 0.13 um it gave 1.26 mV, as much as the pair, because of the same roll-off. At 0.26 um it gave 0.76 mV. The latch PMOS gave 0.33 mV, and the reset, tail, buffer and NAND devices stayed at the ramp's resolution. The estimate for the cell at tt is then
+The latch adds its own mismatch, divided by the gain of the integration phase. Its share was measured rather than calculated, with 16-sample Monte Carlo runs of the schematic at tt in which the kit's ``mm_ok = 0`` switched off the mismatch of every device but one group (``studies/offset_shares.py`` driving ``studies/offset_ramp.sp``, seeds 1 to 16, offset read from a slow input ramp in steps of 0.2 mV). With the pair at L = 0.5 um and the latch NMOS at 0.13 um, the latch NMOS gave 1.26 mV, as much as the pair, because of the same roll-off, and 0.76 mV at 0.26 um. With the sizes above the groups gave:
 
-    sigma = sqrt(0.84^2 + 0.76^2 + 0.33^2 + 0.2^2) = 1.20 mV
+.. list-table:: Offset sigma of one group, 16 samples at tt (schematic, commit c2675d3)
+   :header-rows: 1
+
+   * - Group
+     - sigma (mV)
+   * - input pair
+     - 1.00
+   * - latch NMOS
+     - 0.69
+   * - latch PMOS
+     - 0.41
+   * - tail, reset, buffers and NAND gates
+     - 0.21, near the ramp's step
+
+The pair's 1.00 mV is the second simulation of the hand figure of 0.84 mV at tt; the two differ by 19 %, about the scatter of sigma from 16 samples. The estimate for the cell at tt, with the hand figure for the pair and the measured shares of the rest, is
+
+    sigma = sqrt(0.84^2 + 0.69^2 + 0.41^2 + 0.21^2) = 1.18 mV
 
 against a target of 1.5 mV and a limit of 2 mV. Note that 16 samples scatter sigma by about 18 %. The ramp probe needed a relative tolerance of 1e-5, because at ngspice's default of 1e-3 its 100-cycle transient decided erratically over about 3 mV of input. The offset bench, which runs one short transient a trial, gave the same figure at both tolerances.
 
@@ -235,7 +251,7 @@ Decision time
 
 The decision time runs from the 50 % point of the rising CLK edge to the 50 % point of the output that must rise, at half an LSB of overdrive (VDD / 512). It has three parts: the integration, in which the input pair discharges ``dip``, ``din`` and the latch nodes until the latch NMOS conduct, the regeneration, and the delay of the two inverters and the NAND gate.
 
-We estimated it by hand once, at ss, -40 C, 1.08 V, VCM = VDD / 2 and 5 fF loads, for the schematic with the pair at L = 0.5 um and the latch NMOS at 0.26 um. The inputs were read from a one-cycle transient of the schematic with the device parameters of the kit's model printed at the instant of peak latch gm.
+The hand estimate below is for ss, -40 C, 1.08 V, VCM = VDD / 2 and 5 fF loads, and for the schematic with the sizes above. The inputs are read from ``studies/decision_regeneration.sp``, a one-decision transient of the schematic that prints the kit model's gm and capacitances of the devices on ``sa_n`` at the instant of peak latch gm.
 
 .. list-table::
    :header-rows: 1
@@ -244,28 +260,28 @@ We estimated it by hand once, at ss, -40 C, 1.08 V, VCM = VDD / 2 and 5 fF loads
      - Value
      - Source
    * - integration time
-     - 0.20 ns
-     - CLK at 50 % to the peak gm of the latch NMOS, with the latch nodes at 0.74 V
+     - 0.255 ns
+     - CLK at 50 % to the peak gm of the latch NMOS, with ``sa_n`` at 0.79 V
    * - initial imbalance dV0
-     - 13.2 mV
+     - 10.4 mV
      - ``sa_p`` minus ``sa_n`` at that instant
    * - C on ``sa_n``
      - 28.1 fF
-     - drain, junction, gate and overlap capacitances of the seven devices on the node (13.4 fF to ground and twice 7.4 fF of cross-coupled overlap)
+     - drain, junction, gate and overlap capacitances of the seven devices on the node (20.7 fF), plus once more the 7.4 fF of gate-drain coupling of the four cross-coupled devices, because ``sa_p`` moves the other way
    * - gm
-     - 530 uS
-     - latch NMOS, 573 and 488 uS on the two sides, latch PMOS still off
+     - 506 uS
+     - latch NMOS, 545 and 467 uS on the two sides, latch PMOS still off
    * - tau = C / gm
-     - 53 ps
+     - 56 ps
      -
    * - regeneration
-     - 0.20 ns
-     - tau x ln(0.54 V / 13.2 mV)
+     - 0.22 ns
+     - tau x ln(0.54 V / 10.4 mV)
    * - gate delay
      - 0.14 ns
-     - latch nodes apart by VDD / 2 to OUTP at 50 %
+     - latch nodes apart by VDD / 2 to OUTP at 50 %, read from the same transient
 
-The sum is 0.54 ns. The decision bench gave 0.553 ns on the same netlist (``signoff sim`` of the decision bench on the schematic at ss_cold_low, case ``decision_pos_mid_ns``), so the estimate is within 3 %. The effective tau of the transient is 65 ps rather than 53 ps, because the input pair in triode degenerates the sources of the latch NMOS.
+The sum is 0.62 ns. The decision bench gave 0.659 ns on the same netlist (the bench run by ngspice on the schematic at ss, -40 C, 1.08 V, case ``decision_pos_mid_ns``, on commit c2675d3), so the estimate is 6 % low, and the study's own transient gave 0.694 ns. The regeneration in the transient takes 0.30 ns from the peak of gm until the nodes are VDD / 2 apart, an effective tau of 75 ps rather than 56 ps. The gap was not split into its causes by a run; the likely ones are the input pair in triode, which degenerates the sources of the latch NMOS, and the drain capacitance of the long input devices on ``dip`` and ``din``, which the estimate leaves out. An earlier estimate on the pair at L = 0.5 um gave 0.54 ns against 0.553 ns from the bench.
 
 Results
 -------
@@ -308,6 +324,6 @@ The figures below are from ``signoff run signoff/sar_adc.toml`` on the extracted
 
 The nominal offsets are one half-step of the bisection (VDD / 2 over 2^14), so they show only that the nominal offset is below about 0.02 mV.
 
-The 40-sample Monte Carlo at tt gave an offset sigma of 1.09 mV (limit 2 mV, target 1.5 mV) and mean plus and minus three sigma of -3.06 and +3.50 mV (limit 6 mV). The hand estimate of 1.20 mV is 10 % above the measured figure. With the planted half-width INP device the same statistic reads 26.7 to 34.0 mV, which the offset_3sigma row catches.
+The 40-sample Monte Carlo at tt gave an offset sigma of 1.09 mV (limit 2 mV, target 1.5 mV) and mean plus and minus three sigma of -3.06 and +3.50 mV (limit 6 mV). The estimate of 1.18 mV is 8 % above the measured figure. With the planted half-width INP device the same statistic reads 26.7 to 34.0 mV, which the offset_3sigma row catches.
 
 Note that with four instances a side, one instance at half width moves the offset by only about 3.5 mV (schematic, pair at L = 0.5 um). The planted fault therefore halves every instance of the INP device, which is the drawn error that the plan's figure of 25 to 60 mV describes.

@@ -87,6 +87,6 @@ A second reading of the plan and the specification raised the case below. It was
      - Test or run
    * - SR-1
      - high
-     - During the MSB trial with VIN near VREF, VX sits near 0 V while the open top-plate switch has VCM on its other side, so it leaks with VGS = 0 and VDS of about VDD / 2. The replica switch has no voltage across it and cancels nothing, and the dac rows see only capacitor weights. An off NMOS at mos_ff, 125 C, VDS = 0.66 V carries 4.5 nA per um of width at L = 0.13 um and 33 nA per um at L = 0.5 um (``studies/hold_leakage.sp``, one operating point). The plan's own figure of 32 pA/um is about 140 times too low. A 4 um switch at L = 0.13 um leaks 18 nA, which moves a 1.3 pF top plate by 1.1 mV over the 80 ns of the MSB trial, about 0.25 LSB at 1.08 V.
+     - During the MSB trial with VIN near VREF, VX sits near 0 V while the open top-plate switch has VCM on its other side, so it leaks with VGS = 0 and VDS of about VDD / 2. The replica switch has no voltage across it and cancels nothing, and the dac rows see only capacitor weights. An off NMOS at mos_ff, 125 C, VDS = 0.66 V carries 4.5 nA per um of width at L = 0.13 um and 33 nA per um at L = 0.5 um (``studies/hold_leakage.sp``, one operating point). The Design review of the plan (its closing list of figures found to hold) gives 32 pA/um for this leakage, about 140 times below the simulated figure. A 4 um switch at L = 0.13 um leaks 18 nA, which moves a 1.3 pF top plate by 1.1 mV over the 80 ns of the MSB trial, about 0.25 LSB at 1.08 V.
      - Hold leakage joins the error budget of the code rows, sized at ff, 125 C, 1.32 V with VX at its lowest level. The top-plate switch is kept short (the leakage at L = 0.13 um is a seventh of that at 0.5 um) and no wider than its on-resistance needs.
      - Not built yet. The code_218 row of the pending list names the case, and the step bench must add a steady 0.998 VREF input (code 255) at ff_hot_high when the top-plate switch is built.

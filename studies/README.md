@@ -9,5 +9,7 @@ cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice
 | Deck | Figures | Notes |
 |---|---|---|
 | `input_pair_mismatch.sp` | gm / ID and the current change for 2 nm of length and 4 nm of width of one input instance | written for ss, -40 C, 1.08 V; the tt and ff rows were run with the `.lib`, `.temp` and `vdd` lines edited |
-| `offset_ramp.sp` | offset of one mismatch sample at tt | the seed is the `.option seed` line, 1 to 16; for the shares of the latch, every other instance got `mm_ok=0` in a copy of the netlist |
+| `offset_ramp.sp` | offset of one mismatch sample at tt | the seed is the `.option seed` line; `offset_shares.py` sets it and the `mm_ok=0` pattern for the shares of each group |
+| `offset_shares.py` | offset sigma of each device group, 16 seeds at tt | drives `offset_ramp.sp` with `mm_ok=0` on every device outside the group; run from the project's root: `.venv/bin/python studies/offset_shares.py --out build/studies/offset_shares` |
 | `hold_leakage.sp` | drain, source and bulk current of an off NMOS switch at ff, 125 C | |
+| `decision_regeneration.sp` | integration time, initial imbalance, latch gm and the capacitance of `sa_n` for the hand estimate of decision time | ss, -40 C, 1.08 V, VCM = VDD / 2 |
