@@ -38,21 +38,19 @@ class _Flat:
     def _index(self, layer):
         return self.layout.find_layer(*layer)
 
-    def region(self, *layer_list):
-        region = db.Region()
+    def _collect(self, kind, layer_list):
+        collected = kind()
         for layer in layer_list:
             index = self._index(layer)
             if index is not None:
-                region += db.Region(self.cell.begin_shapes_rec(index))
-        return region
+                collected += kind(self.cell.begin_shapes_rec(index))
+        return collected
+
+    def region(self, *layer_list):
+        return self._collect(db.Region, layer_list)
 
     def texts(self, *layer_list):
-        texts = db.Texts()
-        for layer in layer_list:
-            index = self._index(layer)
-            if index is not None:
-                texts += db.Texts(self.cell.begin_shapes_rec(index))
-        return texts
+        return self._collect(db.Texts, layer_list)
 
 
 def _open(gds_path, cell_name, findings):

@@ -81,11 +81,15 @@ class Drawing:
 
 # CASES
 
+def two_devices(drawing, cell):
+    drawing.nmos(cell, 3.0, 3.0)
+    drawing.nmos(cell, 7.0, 3.0)
+
+
 def guarded(drawing, name="comparator", **ring):
     cell = drawing.cell(name)
     drawing.ring(cell, **ring)
-    drawing.nmos(cell, 3.0, 3.0)
-    drawing.nmos(cell, 7.0, 3.0)
+    two_devices(drawing, cell)
     return cell
 
 
@@ -133,8 +137,7 @@ def largest_first(path, small_first, small_closed):
         small["gap"] = (6.0, 5.6, 6.1, 6.0)
     for ring in ((small, big) if small_first else (big, small)):
         drawing.ring(cell, **ring)
-    drawing.nmos(cell, 3.0, 3.0)
-    drawing.nmos(cell, 7.0, 3.0)
+    two_devices(drawing, cell)
     return drawing.write(path)
 
 
@@ -156,9 +159,7 @@ def hierarchical(path):
 
 def no_ring(path):
     drawing = Drawing()
-    cell = drawing.cell("comparator")
-    drawing.nmos(cell, 3.0, 3.0)
-    drawing.nmos(cell, 7.0, 3.0)
+    two_devices(drawing, drawing.cell("comparator"))
     return drawing.write(path)
 
 
