@@ -42,11 +42,11 @@ The project needs these tools of the machine, none of which is copied into the t
 
 `.ci/run` installs missing Debian packages, then runs `make setup`, `make` and `make check`, and prints the time of each stage. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
-Stage times of `.ci/run` on a clean clone of commit a07770c with an empty HOME, held to two cores with `taskset` (run of 2026-12-25):
+Stage times of `.ci/run` on a clean clone of commit 108b157 with an empty HOME, held to two cores with `taskset` (run of 2026-12-25):
 
 | Stage | Time | Of which |
 |---|---|---|
-| setup | 25 s | the venv from PyPI |
-| build | 2 s | netlist and layout of the comparator |
-| check | 604 s | unit tests 35 s; in the sign-off run DRC 87 s, the specification benches 346 s (the 40-sample Monte Carlo among them), the planted fault 221 s |
-| total | 631 s | |
+| setup | 30 s | the venv from PyPI |
+| build | 1 s | netlist and layout of the comparator |
+| check | 586 s | unit tests 35 s; in the sign-off run DRC 87 s, the specification benches 345 s (the 40-sample Monte Carlo among them), the planted fault 204 s |
+| total | 617 s | |
