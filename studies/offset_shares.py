@@ -54,6 +54,12 @@ def only_group(netlist, pattern):
     return "\n".join(lines) + "\n"
 
 
+def ungrouped(netlist):
+    """Device instances of the netlist that no group names."""
+    instances = [line.strip() for line in netlist.splitlines() if line.startswith("x")]
+    return [name for name in instances if not any(re.fullmatch(pattern, name) for pattern in GROUPS.values())]
+
+
 def offset_mv(output):
     """Offset from the ramp: the midpoint of the first cycle whose decision is positive."""
     decisions = {}
@@ -74,6 +80,8 @@ def offset_mv(output):
         raise StudyError(f"no positive decision: offset above +{SPAN_MV} mV")
     if positive[0] == 1:
         raise StudyError(f"first cycle already positive: offset below -{SPAN_MV} mV")
+    if positive != list(range(positive[0], CYCLES + 1)):
+        raise StudyError(f"erratic ramp: decisions turn negative again after cycle {positive[0]}")
     return -SPAN_MV + 2 * SPAN_MV * (positive[0] - 0.5) / CYCLES
 
 
@@ -105,6 +113,9 @@ def main(argv=None):
     if not NETLIST.is_file():
         raise StudyError(f"{NETLIST}: no netlist (make build/netlist/comparator.spice)")
     netlist = NETLIST.read_text()
+    missing = ungrouped(netlist)
+    if missing:
+        raise StudyError(f"instances in no group: {', '.join(missing)}")
     jobs = [(group, seed) for group in args.groups for seed in range(1, args.seeds + 1)]
     with ThreadPoolExecutor(args.workers) as pool:
         offsets = pool.map(lambda job: run_one(args.out / f"{job[0]}_{job[1]}", only_group(netlist, GROUPS[job[0]]), job[1]), jobs)

@@ -24,10 +24,11 @@ def test_offset_from_first_positive_cycle(first, expected):
     (ramp_output(None), "no positive decision"),
     (ramp_output(1), "first cycle already positive"),
     (ramp_output(50, cycles=99), "expected decisions"),
+    (ramp_output(50).replace("\n80 1.2", "\n80 -1.2"), "erratic ramp"),
     (ramp_output(50).replace("\n7 -1.2", "\n7 nan?"), "unparsed"),
     (ramp_output(50).replace("\n7 -1.2", "\n7 nan"), "unparsed"),
     ("", "expected decisions"),
-], ids=["never positive", "positive from the start", "missing cycle", "garbled value", "not a number", "empty"])
+], ids=["never positive", "positive from the start", "missing cycle", "negative after positive", "garbled value", "not a number", "empty"])
 def test_bad_ramp_fails(output, message):
     with pytest.raises(offset_shares.StudyError, match=message):
         offset_shares.offset_mv(output)
@@ -38,3 +39,9 @@ def test_only_group_keeps_the_group_drawn():
     text = offset_shares.only_group(netlist, offset_shares.GROUPS["latch_n"])
     widths = [line for line in text.splitlines() if line.startswith("+ w=")]
     assert [("mm_ok=0" in line) for line in widths] == [True, False, False, True]
+
+
+def test_every_instance_has_a_group():
+    netlist = (ROOT / "tests/cases/two_groups.spice").read_text()
+    assert offset_shares.ungrouped(netlist) == []
+    assert offset_shares.ungrouped(netlist + "xmextra\n+ a b c d\n") == ["xmextra"]

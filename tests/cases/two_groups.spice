@@ -1,4 +1,4 @@
-* four instances in the form of the Hdl21 netlist: two input devices, two latch NMOS
+* four instances in the form of the Hdl21 netlist: one input device, two latch NMOS and the tail
 .SUBCKT two_groups
 + VDD VSS INP dip sa_n sa_p
 
