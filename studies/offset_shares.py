@@ -9,19 +9,17 @@ Run from the project's root after `make`:
 
 import argparse
 import math
-import os
 import re
-import shutil
 import statistics
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from pilar import ngspice
+
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/netlist/comparator.spice"
 DECK = ROOT / "studies/offset_ramp.sp"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 # instance names of the schematic by group
 GROUPS = {
@@ -87,19 +85,16 @@ def offset_mv(output):
 
 def run_one(folder, netlist_text, seed):
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     (folder / "comparator.spice").write_text(netlist_text)
     deck = DECK.read_text().replace("../build/netlist/comparator.spice", "comparator.spice")
     deck, count = re.subn(r"^\.option seed=\d+$", f".option seed={seed}", deck, flags=re.MULTILINE)
     if count != 1:
         raise StudyError(f"{DECK}: no single .option seed line")
-    (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise StudyError(f"{folder}/run.log: ngspice exit {done.returncode}")
-    return offset_mv(done.stdout)
+    try:
+        output = ngspice.run(deck, folder, "run")
+    except ngspice.NgspiceError as error:
+        raise StudyError(str(error)) from None
+    return offset_mv(output)
 
 
 def main(argv=None):

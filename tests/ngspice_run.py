@@ -1,14 +1,11 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
+
+from pilar import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/netlist/comparator.spice"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 
 class BenchError(RuntimeError):
@@ -29,26 +26,11 @@ def run(deck, folder, netlist=NETLIST):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise BenchError(f"{netlist}: no netlist (make build/netlist/comparator.spice)")
-
-    # The kit's .spiceinit loads the PSP models and points sourcepath at the model files.
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
     body = deck.split("\n", 1)[1]
-    (folder / "run.sp").write_text(header(netlist) + body)
-
-    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        ["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True
-    )
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    if result.returncode != 0:
-        raise BenchError(f"{folder}/run.log: ngspice exit {result.returncode}")
-    for line in output.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE):
-            raise BenchError(f"{folder}/run.log: {line.strip()}")
-    return output
+    try:
+        return ngspice.run(header(netlist) + body, folder, "run")
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def figure(output, name):
