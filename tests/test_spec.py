@@ -21,6 +21,7 @@ def test_shipped_spec_reads_the_supply_window_and_corners():
     loaded = spec.load(SPEC)
     assert (loaded.vdd_min, loaded.vdd_nominal, loaded.vdd_max) == (1.08, 1.2, 1.32)
     assert loaded.temperatures == (-40, 27, 125)
+    assert loaded.kit == "ihp-sg13g2"
     assert loaded.corners == ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
     assert loaded.bits == 8
 
@@ -36,7 +37,7 @@ def test_input_pair_is_four_instances_a_side_at_half_a_micron():
 
 def test_widths_are_whole_fingers():
     for size in spec.load(SPEC).comparator.values():
-        assert size.finger_um in spec.FINGER_WIDTHS_UM
+        assert size.finger_um in spec.load(SPEC).tables["finger_um"]
         assert size.width_um == pytest.approx(size.finger_um * size.fingers)
 
 
@@ -49,6 +50,16 @@ def test_widths_are_whole_fingers():
     ("instances = 4", "instances = 0", "instances = 0"),
     ('type = "nmos"', 'type = "nokit_nmos"', "neither nmos nor pmos"),
     ("vdd_max = 1.32", "vdd_max = 1.19", "vdd_min < vdd_nominal < vdd_max"),
+    ("length_um = [0.13,", "length_um = [0.12,", "leaves (0.13, 2.0)"),
+    ("1.4, 2.0]", "1.4, 2.01]", "leaves (0.13, 2.0)"),
+    ("vsb = [0.0,", "vsb = [0.01,", "vsb = [0.01"),
+    ("vds = [0.0,", "vds = [0.001,", "vds = [0.001"),
+    ("vgs_step = 0.02", "vgs_step = 0.0", "vgs_step = 0.0"),
+    ("vgs_step = 0.02", "vgs_step = 0.331", "vgs_step = 0.331"),
+    ("finger_um = [0.15, 0.3,", "finger_um = [0.3, 0.15,", "does not rise strictly"),
+    ("finger_um = [0.15, 0.3,", "finger_um = [0.15, 0.15,", "does not rise strictly"),
+    ("celsius = [-40, 27, 125]", 'celsius = ["cold"]', "celsius is not a list of numbers"),
+    ('kit = "ihp-sg13g2"', 'kit = "nokit"', "kit = 'nokit' is not supported"),
 ])
 def test_value_just_past_a_limit_fails_naming_file_and_key(tmp_path, old, new, words):
     path = edited(tmp_path, old, new)
@@ -76,6 +87,12 @@ def test_garbled_file_fails(tmp_path):
     path = tmp_path / "garbled.toml"
     path.write_bytes(b"[supply\nvdd_min = = 1.08\n\x00\x01")
     with pytest.raises(spec.SpecError, match="not valid TOML"):
+        spec.load(path)
+
+
+def test_missing_table_grid_fails(tmp_path):
+    path = edited(tmp_path, "[tables]", "[tables_removed]")
+    with pytest.raises(spec.SpecError, match=r"\[tables\] is missing"):
         spec.load(path)
 
 

@@ -1,0 +1,148 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pilar import ngspice, spec, tables
+from pilar.tables import TableError
+
+ROOT = Path(__file__).resolve().parents[1]
+SMALL_SPEC = ROOT / "tests/cases/small_table.toml"
+SMALL_TABLE = ROOT / "tests/cases/small_table/mos_ss.npz"
+
+
+def small_spec(tmp_path, old=None, new=None):
+    text = SMALL_SPEC.read_text()
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new, 1)
+    path = tmp_path / "small_table.toml"
+    path.write_text(text)
+    return spec.load(path)
+
+
+# GRID AND DECK
+def test_grid_runs_from_zero_to_the_top_of_the_supply_window():
+    grid = tables.grid_of(spec.load(ROOT / "specs/sar_adc.toml"))
+    assert grid["vgs"][0] == 0 and grid["vgs"][-1] == pytest.approx(1.32)
+    assert np.allclose(np.diff(grid["vgs"]), 0.02)
+    assert grid["vds"][0] == 0 and grid["vds"][-1] == pytest.approx(1.32)
+    assert 0.05 in grid["vds"]
+    assert grid["temperature"] == [-40.0, 27.0, 125.0]
+
+
+def test_points_above_the_supply_window_are_dropped(tmp_path):
+    window = "vdd_min = 0.45\nvdd_nominal = 0.5\nvdd_max = 0.55"
+    grid = tables.grid_of(small_spec(tmp_path, "vdd_min = 1.08\nvdd_nominal = 1.2\nvdd_max = 1.32", window))
+    assert grid["vds"] == [0.0, 0.05, 0.55]
+    assert grid["vsb"] == [0.0]
+    assert grid["vgs"][-1] == pytest.approx(0.55)
+
+
+def test_deck_holds_one_finger_of_each_width_and_length_of_both_devices(tmp_path):
+    loaded = small_spec(tmp_path)
+    deck = tables.deck(tables.grid_of(loaded), "mos_ss")
+    instances = [line for line in deck.splitlines() if line.startswith("x")]
+    assert len(instances) == 2 * 2 * 2
+    assert all(line.endswith("ng=1") for line in instances)
+    assert "xp_w1_l0 dp gp 0 bp sg13_lv_pmos w=1u l=0.13u ng=1" in instances
+    assert {"egp gp 0 gn 0 -1", "edp dp 0 dn 0 -1", "ebp bp 0 bn 0 -1"} <= set(deck.splitlines())
+
+
+# SWEEP
+def test_sweep_remakes_the_committed_small_table(tmp_path):
+    loaded = small_spec(tmp_path)
+    [(path, _)] = tables.sweep(loaded, tmp_path / "tables", tmp_path / "runs", workers=1)
+    with np.load(path) as made, np.load(SMALL_TABLE) as committed:
+        for name in tables.QUANTITIES:
+            assert np.allclose(made[name], committed[name], rtol=1e-5, atol=1e-18), name
+        meta = json.loads(str(made["meta"]))
+    assert meta["kit"] == "ihp-sg13g2" and meta["corner"] == "mos_ss"
+    assert meta["ngspice"] == ngspice.version()
+    assert [Path(f["path"]).name for f in meta["model_files"]][:2] == ["cornerMOSlv.lib", "sg13g2_moslv_mod.lib"]
+    assert all(len(f["sha256"]) == 64 for f in meta["model_files"])
+    assert not (tmp_path / "runs/mos_ss/sweep.raw").exists()
+
+
+def test_supply_window_off_the_vgs_step_sweeps(tmp_path):
+    # 1.25 V is not a multiple of 0.06 V, so the step becomes 1.25 / 21 V
+    loaded = small_spec(tmp_path, "vdd_max = 1.32", "vdd_max = 1.25")
+    [(path, _)] = tables.sweep(loaded, tmp_path / "tables", tmp_path / "runs", workers=1)
+    with np.load(path) as made:
+        assert made["axis_vgs"][-1] == pytest.approx(1.25)
+        assert len(made["axis_vgs"]) == 22
+
+
+def test_failed_ngspice_run_stops_the_sweep_with_its_log(tmp_path, monkeypatch):
+    loaded = small_spec(tmp_path, 'corners = ["mos_ss"]', 'corners = ["mos_ss", "mos_tt", "mos_ff"]')
+    good = tables.deck
+
+    def broken(grid, corner):
+        deck = good(grid, corner)
+        return deck.replace("sg13_lv_nmos w=", "sg13_nokit_nmos w=") if corner == "mos_tt" else deck
+
+    monkeypatch.setattr(tables, "deck", broken)
+    with pytest.raises(ngspice.NgspiceError, match=r"runs/mos_tt/sweep\.log"):
+        tables.sweep(loaded, tmp_path / "tables", tmp_path / "runs", workers=1)
+    assert not (tmp_path / "tables/mos_tt.npz").exists()
+    assert not (tmp_path / "runs/mos_ff").exists()
+
+
+def test_unknown_corner_fails_before_any_run(tmp_path):
+    loaded = small_spec(tmp_path, 'corners = ["mos_ss"]', 'corners = ["mos_ss", "mos_xx"]')
+    with pytest.raises(TableError, match=r"\['mos_xx'\] are not in the kit's cornerMOSlv.lib"):
+        tables.sweep(loaded, tmp_path / "tables", tmp_path / "runs")
+    assert not (tmp_path / "runs").exists()
+
+
+def test_made_up_kit_fails_in_the_specification(tmp_path):
+    with pytest.raises(spec.SpecError, match="kit = 'nokit' is not supported"):
+        small_spec(tmp_path, 'kit = "ihp-sg13g2"', 'kit = "nokit"')
+
+
+def test_made_up_kit_fails_in_the_runner():
+    with pytest.raises(ngspice.NgspiceError, match="kit 'nokit' is not supported"):
+        ngspice.kit_path("nokit")
+
+
+def test_kit_missing_under_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ngspice.NgspiceError, match="not installed under PDK_ROOT"):
+        tables.model_files()
+
+
+# RAW FILE
+def raw_of_small_sweep(tmp_path):
+    loaded = small_spec(tmp_path)
+    grid = tables.grid_of(loaded)
+    folder = tmp_path / "runs"
+    ngspice.run(tables.deck(grid, "mos_ss"), folder, "sweep")
+    return folder / "sweep.raw", grid
+
+
+def test_truncated_or_garbled_raw_file_fails(tmp_path):
+    raw, grid = raw_of_small_sweep(tmp_path)
+    data = raw.read_bytes()
+    assert len(tables.collect(tables.read_raw(raw), grid, raw)["id"].shape) == 7
+
+    raw.write_bytes(data[:-100])
+    with pytest.raises(TableError, match="cut short"):
+        tables.read_raw(raw)
+    raw.write_bytes(data.replace(b"No. Points:", b"No. Pts:", 1))
+    with pytest.raises(TableError, match="unreadable header"):
+        tables.read_raw(raw)
+    raw.write_bytes(data + b"Title: * cut\n")
+    with pytest.raises(TableError, match="no binary section"):
+        tables.read_raw(raw)
+
+
+def test_sweep_count_or_grid_that_differs_fails(tmp_path):
+    raw, grid = raw_of_small_sweep(tmp_path)
+    plots = tables.read_raw(raw)
+    with pytest.raises(TableError, match="sweeps, expected"):
+        tables.collect(plots[:-1], grid, raw)
+    with pytest.raises(TableError, match="VGS points differ"):
+        tables.collect(plots, dict(grid, vgs=[v + 0.01 for v in grid["vgs"]]), raw)
+    with pytest.raises(TableError, match="drain or bulk voltage differs"):
+        tables.collect(plots, dict(grid, vsb=list(reversed(grid["vsb"]))), raw)
