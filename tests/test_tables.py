@@ -4,7 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pilar import ngspice, spec, tables
+from pilar import lookup, ngspice, spec, tables
+from pilar.lookup import Bias
+from pilar.spec import MosSize
 from pilar.tables import TableError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -146,3 +148,37 @@ def test_sweep_count_or_grid_that_differs_fails(tmp_path):
         tables.collect(plots, dict(grid, vgs=[v + 0.01 for v in grid["vgs"]]), raw)
     with pytest.raises(TableError, match="drain or bulk voltage differs"):
         tables.collect(plots, dict(grid, vsb=list(reversed(grid["vsb"]))), raw)
+
+
+# SECOND SIMULATION
+def test_capacitances_and_conductances_match_a_second_simulation(tmp_path):
+    # ss, -40 C, 1 um x 0.5 um NMOS, VGS 0.54 V, VDS 0.6 V, VSB 0, a grid point of the small table.
+    # The capacitances come from an AC run (gate current over omega with one terminal excited),
+    # gds and gmb from central differences of the drain current.
+    deck = ["* second simulation of one table point", ".lib cornerMOSlv.lib mos_ss", ".temp -40"]
+    for name, (gate, drain, source, bulk) in {
+        "cg": ("0.54 ac 1", "0.6", "0", "0"), "cd": ("0.54", "0.6 ac 1", "0", "0"),
+        "cs": ("0.54", "0.6", "0 ac 1", "0"),
+        "dlo": ("0.54", "0.599", "0", "0"), "dhi": ("0.54", "0.601", "0", "0"),
+        "blo": ("0.54", "0.6", "0", "-0.001"), "bhi": ("0.54", "0.6", "0", "0.001"),
+    }.items():
+        deck += [f"vg_{name} g_{name} 0 {gate}", f"vd_{name} d_{name} 0 {drain}", f"vs_{name} s_{name} 0 {source}",
+                 f"vb_{name} b_{name} 0 {bulk}", f"x{name} d_{name} g_{name} s_{name} b_{name} sg13_lv_nmos w=1u l=0.5u ng=1"]
+    deck += [".control", "set numdgt=10", "op",
+             "print i(vd_dlo) i(vd_dhi) i(vd_blo) i(vd_bhi)",
+             "ac lin 1 1e6 1e6", "let omega = 2 * pi * 1e6",
+             "print imag(i(vg_cg))/omega imag(i(vg_cd))/omega imag(i(vg_cs))/omega", ".endc", ".end"]
+    output = ngspice.run("\n".join(deck) + "\n", tmp_path, "second")
+    value = {}
+    for line in output.splitlines():
+        if " = " in line and not line.startswith("Doing"):
+            name, number = line.split(" = ")
+            value[name.strip()] = float(number)
+
+    table = lookup.Tables(SMALL_TABLE.parent).at(MosSize("nmos", 1.0, 1, 0.5), "mos_ss", -40, Bias(0.54, 0.6, 0.0))
+    assert table["cgg"] == pytest.approx(-value["imag(i(vg_cg))/omega"], rel=0.02)
+    assert table["cgd"] == pytest.approx(value["imag(i(vg_cd))/omega"], rel=0.02)
+    assert table["cgs"] == pytest.approx(value["imag(i(vg_cs))/omega"], rel=0.02)
+    assert table["gds"] == pytest.approx((value["i(vd_dlo)"] - value["i(vd_dhi)"]) / 2e-3, rel=0.02)
+    assert table["gmb"] == pytest.approx((value["i(vd_blo)"] - value["i(vd_bhi)"]) / 2e-3, rel=0.02)
+
