@@ -21,6 +21,7 @@ LOG_AXES = {
     "gds": {"length_um", "vsb", "vds", "vgs"},
 }
 INTERPOLATED = ("length_um", "vsb", "vds", "vgs")
+STENCIL_POINTS = 4
 DIRECTIONS = ("largest", "smallest")
 
 
@@ -35,8 +36,8 @@ class Bias:
     vsb: float
 
 
-def _cell(axis, value, name, log=False):
-    """Lower index and weight of value on a rising axis; a value outside it is refused."""
+def _stencil(axis, value, name, points, log=False):
+    """Indices and Lagrange weights of the grid points around value; a value outside the axis is refused."""
     low, high = axis[0], axis[-1]
     tolerance = 1e-9 * max(1.0, abs(high))
     if not low - tolerance <= value <= high + tolerance:
@@ -44,19 +45,26 @@ def _cell(axis, value, name, log=False):
     value = min(max(value, low), high)
     index = int(np.searchsorted(axis, value, side="right")) - 1
     index = min(max(index, 0), len(axis) - 2)
-    a, b = axis[index], axis[index + 1]
-    if log:
-        return index, (math.log(value) - math.log(a)) / (math.log(b) - math.log(a))
-    return index, (value - a) / (b - a)
+    points = min(points, len(axis))
+    start = min(max(index - (points - 1) // 2, 0), len(axis) - points)
+    indices = np.arange(start, start + points)
+    coordinates = np.log(axis[indices]) if log else axis[indices]
+    x = math.log(value) if log else value
+    weights = np.ones(points)
+    for k in range(points):
+        for j in range(points):
+            if j != k:
+                weights[k] *= (x - coordinates[j]) / (coordinates[k] - coordinates[j])
+    return indices, weights
 
 
-def _blend(low, high, weight, logarithmic):
-    """Linear blend, or geometric where logarithmic is set and both ends are positive."""
-    geometric = logarithmic & (low > 0) & (high > 0)
+def _combine(cube, weights, logarithmic):
+    """Weighted sum over the last axis, taken in the logarithm where logarithmic is set and
+    every point is positive."""
+    positive = np.all(cube > 0, axis=-1)
     with np.errstate(divide="ignore", invalid="ignore"):
-        logs = np.exp((1 - weight) * np.log(np.where(geometric, low, 1.0))
-                      + weight * np.log(np.where(geometric, high, 1.0)))
-    return np.where(geometric, logs, (1 - weight) * low + weight * high)
+        logs = np.exp(np.log(np.where(cube > 0, cube, 1.0)) @ weights)
+    return np.where(logarithmic & positive, logs, cube @ weights)
 
 
 class CornerTable:
@@ -111,16 +119,15 @@ class CornerTable:
                               f"({', '.join(f'{t:g}' for t in self.axes['temperature'])})")
 
         query = {"length_um": length_um, "vsb": bias.vsb, "vds": bias.vds, "vgs": bias.vgs}
-        cells = {name: _cell(self.axes[name], query[name], name, log=name == "length_um") for name in INTERPOLATED}
-        window = (slice(None), kind, width[0], slice(cells["length_um"][0], cells["length_um"][0] + 2), temp[0],
-                  slice(cells["vsb"][0], cells["vsb"][0] + 2), slice(cells["vds"][0], cells["vds"][0] + 2),
-                  slice(cells["vgs"][0], cells["vgs"][0] + 2))
-        cube = self.stack[window].astype(np.float64)
+        stencils = {name: _stencil(self.axes[name], query[name], name, STENCIL_POINTS, log=name == "length_um")
+                    for name in INTERPOLATED}
+        cube = self.stack[:, kind, width[0], :, temp[0]]
+        cube = cube[np.ix_(range(cube.shape[0]), *(stencils[name][0] for name in INTERPOLATED))].astype(np.float64)
 
         # Reduce the last axis first: VGS, then VDS, VSB and L.
         for depth, axis in enumerate(reversed(INTERPOLATED)):
             mask = self.log_masks[axis].reshape(-1, *([1] * (3 - depth)))
-            cube = _blend(cube[..., 0], cube[..., 1], cells[axis][1], mask)
+            cube = _combine(cube, stencils[axis][1], mask)
         return {name: float(value) for name, value in zip(self.names, cube)}
 
 

@@ -70,6 +70,17 @@ def test_length_is_interpolated_on_a_logarithmic_axis(table):
     assert table.at(size, "mos_tt", 27, Bias(0.5, 0.6, 0.0))["cgg"] == pytest.approx(2.5e-15, rel=1e-6)
 
 
+def test_cubic_along_vgs_is_reproduced_exactly(tmp_path):
+    # cgs = 1 fF * (1 + VGS ** 3): four grid points fix a cubic, so 0.25 V gives 1.015625 fF
+    # where a straight line between 0.2 and 0.3 V would give 1.0175 fF.
+    def cubic(arrays):
+        arrays["cgs"][...] = 1e-15 * (1 + np.asarray(GRID["vgs"]) ** 3)
+
+    synthetic(tmp_path, edit=cubic)
+    values = lookup.Tables(tmp_path).at(NMOS, "mos_tt", 27, Bias(0.25, 0.6, 0.0))
+    assert values["cgs"] == pytest.approx(1.015625e-15, rel=1e-6)
+
+
 def test_threshold_between_two_vsb_points_is_linear(table):
     assert table.at(NMOS, "mos_tt", 27, Bias(0.5, 0.6, 0.2))["vth"] == pytest.approx(0.42, rel=1e-6)
 
