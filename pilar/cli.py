@@ -26,6 +26,8 @@ def tables(args):
 
     spec = spec_file.load(args.spec)
     command = f"pilar tables {args.spec} --out {args.out} --runs {args.runs}"
+    if args.workers is not None:
+        command += f" --workers {args.workers}"
     for path, seconds in sweeps.sweep(spec, args.out, args.runs, workers=args.workers, command=command):
         print(f"wrote {path} ({seconds:.0f} s of ngspice)")
 
