@@ -13,3 +13,4 @@ cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice
 | `offset_shares.py` | offset sigma of each device group, 16 seeds at tt | drives `offset_ramp.sp` with `mm_ok=0` on every device outside the group; run from the project's root: `.venv/bin/python studies/offset_shares.py --out build/studies/offset_shares` |
 | `hold_leakage.sp` | drain, source and bulk current of an off NMOS switch at ff, 125 C | |
 | `decision_regeneration.sp` | integration time, initial imbalance, latch gm and the capacitance of `sa_n` for the hand estimate of decision time | ss, -40 C, 1.08 V, VCM = VDD / 2 |
+| `table_benchmark.py` | wall time of the table sweep on two cores, table size on disk and in memory, lookups per second against one ngspice operating point, accuracy score of 400 random lookups | run from the project's root as `taskset -c 0,1 .venv/bin/python studies/table_benchmark.py`, which takes about 4 minutes and writes `reports/table_benchmark.md`. With `--skip-sweep` it reuses `build/tables` and the sweep is not timed |
