@@ -28,7 +28,7 @@ def small_spec(tmp_path, old=None, new=None):
 def test_grid_runs_from_zero_to_the_top_of_the_supply_window():
     grid = tables.grid_of(spec.load(ROOT / "specs/sar_adc.toml"))
     assert grid["vgs"][0] == 0 and grid["vgs"][-1] == pytest.approx(1.32)
-    assert np.allclose(np.diff(grid["vgs"]), 0.02)
+    assert np.allclose(np.diff(grid["vgs"]), 0.04)
     assert grid["vds"][0] == 0 and grid["vds"][-1] == pytest.approx(1.32)
     assert 0.05 in grid["vds"]
     assert grid["temperature"] == [-40.0, 27.0, 125.0]
