@@ -324,6 +324,8 @@ The figures below are from ``signoff run signoff/sar_adc.toml`` on the extracted
 
 The nominal offsets are one half-step of the bisection (VDD / 2 over 2^14), so they show only that the nominal offset is below about 0.02 mV.
 
-The 40-sample Monte Carlo at tt gave an offset sigma of 1.09 mV (limit 2 mV, target 1.5 mV) and mean plus and minus three sigma of -3.06 and +3.50 mV (limit 6 mV). The estimate of 1.18 mV is 8 % above the measured figure. With the planted half-width INP device the same statistic reads 26.7 to 34.0 mV, which the offset_3sigma row catches.
+The 40-sample Monte Carlo at tt gave an offset sigma of 1.09 mV (limit 2 mV, target 1.5 mV) and mean plus and minus three sigma of -3.06 and +3.50 mV (limit 6 mV). The estimate of 1.18 mV is 8 % above the measured figure.
+
+The offset_sigma row now also holds at ff_hot_high, where the spread is widest. The sign-off run on commit 53deba8, whose comparator is the same, gave 1.66 mV there from 40 samples of the extracted cell, under the 2 mV limit but above the 1.5 mV target, against 1.09 mV at tt in the same run. The input pair's hand figure grows only from 0.84 to 0.91 mV between these corners, so most of the rise must come from the latch and the other devices, whose shares were measured at tt only. With the planted half-width INP device the same statistic reads 26.7 to 34.0 mV, which the offset_3sigma row catches.
 
 Note that with four instances a side, one instance at half width moves the offset by only about 3.5 mV (schematic, pair at L = 0.5 um). The planted fault therefore halves every instance of the INP device, which is the drawn error that the plan's figure of 25 to 60 mV describes.

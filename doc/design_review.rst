@@ -24,7 +24,7 @@ Findings of the plan review
      - high
      - Tables scaled by width miss by up to a factor of 3, and a switch point at VDS = 0 compares 0/0 as false and passes.
      - Tables at fixed finger widths, whole fingers, switch points at VDS = 50 mV, a zero denominator or NaN fails.
-     - Comes with the tables: ``pilar verify`` on the input pair and the smallest switch at ss, -40 C, 1.08 V, and unit tests where a width-scaled prediction and a NaN fail. Already now the specification reader refuses a finger width outside the swept set (``tests/test_spec.py``).
+     - ``pilar verify`` in every CI run (``make check``) on every comparator device at each corner, temperature and supply and on both halves of a 0.15 um switch at ss, -40 C, 1.08 V with the source at 0.54 V and VDS = 50 mV (``reports/accuracy.md``). In ``tests/test_verify.py`` a single 10 um finger predicted from the 1 um finger fails against ngspice while ten 1 um fingers pass, and a NaN and a zero denominator fail. The lookup refuses a finger width that was not swept (``tests/test_lookup.py``), and so does the specification reader (``tests/test_spec.py``).
    * - DR-3
      - high
      - The flow's decap cells break M1.b, and its repair steps remove the phase generator's delay cells.

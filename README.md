@@ -1,15 +1,24 @@
 # PILAR
 
-PILAR sizes the transistors of a converter on IHP SG13G2 (`sg13_lv_nmos` and `sg13_lv_pmos`) and emits its Hdl21 netlists, klayout.db layouts and ngspice benches. It proves itself on an 8-bit charge-redistribution SAR ADC. The first cell in the tree is the StrongARM comparator, whose device sizes are written by hand in `specs/sar_adc.toml` until the sizing step replaces them (hand calculation in `doc/comparator.rst`).
+PILAR sizes the transistors of a converter on IHP SG13G2 (`sg13_lv_nmos` and `sg13_lv_pmos`) and emits its Hdl21 netlists, klayout.db layouts and ngspice benches. It proves itself on an 8-bit charge-redistribution SAR ADC. The first cell in the tree is the StrongARM comparator, whose device sizes are written by hand in `specs/sar_adc.toml` until the sizing step replaces them (hand calculation in `doc/comparator.rst`). PILAR's gm/ID tables, their lookup and the accuracy check against ngspice are described in `doc/tables.rst`.
 
 ## Commands
 
 ```
-make            # the venv if it is missing, then every view from source into build/
-make check      # unit tests, the guard-ring rule, signoff run signoff/sar_adc.toml, signoff/pending
+make            # the venv if it is missing, then the gm/ID tables and every view from source into build/
+make check      # unit tests, the guard-ring rule, pilar verify, signoff run signoff/sar_adc.toml, signoff/pending
 ```
 
 `make check` ends with the sign-off verdict and prints `signoff/pending`, the one list of what is not met yet. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, so the design is not finished.
+
+The steps of `make` can be run alone from the project's root:
+
+| Command | Writes |
+|---|---|
+| `pilar tables specs/sar_adc.toml` | `build/tables/CORNER.npz`, one ngspice run a process corner |
+| `pilar points specs/sar_adc.toml` | `build/sizing/lookups.json`, the hand-sized comparator and the smallest switch looked up at their operating points |
+| `pilar verify` | `reports/accuracy.md`, every logged lookup against ngspice; exits 1 if a point is more than 10 % off |
+| `pilar netlist`, `pilar layout` | `build/netlist/comparator.spice`, `build/gds/comparator.gds` |
 
 ## Tools
 
@@ -30,17 +39,18 @@ The project needs these tools of the machine, none of which is copied into the t
 
 | Path | Holds |
 |---|---|
-| `specs/sar_adc.toml` | specification input: supply window, temperatures, process corners, resolution, hand sizes |
-| `pilar/` | the package: specification reader, cell generators, netlists, layouts, rules of our own |
+| `specs/sar_adc.toml` | specification input: supply window, temperatures, process corners, resolution, table grid, hand sizes |
+| `pilar/` | the package: specification reader, gm/ID tables and lookup, accuracy check, cell generators, netlists, layouts, rules of our own |
 | `benches/` | ngspice benches that `signoff` runs |
 | `signoff/` | sign-off configurations, the locked limits and `signoff/pending` |
 | `studies/` | one-off ngspice decks behind figures in the notes |
-| `tests/` | unit tests, test cases (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `tests/` | unit tests, test cases (`tests/cases/`, with a small table made by `pilar tables`) and planted faults (`tests/faults/`) |
+| `reports/` | generated reports, each naming the run that made it |
 | `doc/` | design notes and the review table |
 
 ## CI
 
-`.ci/run` installs missing Debian packages, then runs `make setup`, `make` and `make check`, and prints the time of each stage. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`.
+`.ci/run` installs missing Debian packages, then runs `make setup`, `make tables`, `make` and `make check`, and prints the time of each stage. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 Stage times of `.ci/run` on a clean clone of commit 108b157 with an empty HOME, held to two cores with `taskset` (run of 2026-12-25):
 
