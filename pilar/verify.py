@@ -15,6 +15,7 @@ from .spec import KIT_DEVICES
 LIMIT = 0.10
 STEP_V = 1e-3           # central difference for gm
 FIELDS = ("label", "device", "type", "finger_um", "fingers", "length_um", "corner", "temperature", "vgs", "vds", "vsb")
+NUMBERS = ("finger_um", "length_um", "temperature", "vgs", "vds", "vsb")
 
 
 class VerifyError(RuntimeError):
@@ -38,15 +39,25 @@ def read_log(path):
             raise VerifyError(f"{path}: lookup {number} lacks {', '.join(missing) or 'predicted'}")
         if point["type"] not in KIT_DEVICES or KIT_DEVICES[point["type"]] != point["device"]:
             raise VerifyError(f"{path}: lookup {number} names device {point['device']!r} of type {point['type']!r}")
-        if not isinstance(point["fingers"], int) or point["fingers"] < 1:
+        if not isinstance(point["fingers"], int) or isinstance(point["fingers"], bool) or point["fingers"] < 1:
             raise VerifyError(f"{path}: lookup {number} has {point['fingers']!r} fingers")
+        for field in NUMBERS:
+            if not _number(point[field]):
+                raise VerifyError(f"{path}: lookup {number} has {field} = {point[field]!r}, not a number")
     return lookups
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _shown(value, form):
+    return format(value, form) if _number(value) else "n/a"
 
 
 def relative_error(predicted, simulated):
     """(predicted - simulated) / simulated; None where it cannot be formed."""
-    values = (predicted, simulated)
-    if any(not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v) for v in values):
+    if not (_number(predicted) and _number(simulated)):
         return None
     if simulated == 0:
         return None
@@ -199,7 +210,7 @@ def write_report(path, rows, log_path, command):
         cells = []
         for quantity in ("id", "gm"):
             error, _ = row["verdicts"][quantity]
-            cells += [f"{point['predicted'].get(quantity, float('nan')):.4g}", f"{result[quantity]:.4g}",
+            cells += [_shown(point["predicted"].get(quantity), ".4g"), _shown(result[quantity], ".4g"),
                       "n/a" if error is None else f"{100 * error:+.2f} %"]
         reasons = [f"{q}: {reason}" for q, (_, reason) in row["verdicts"].items() if reason]
         lines.append(

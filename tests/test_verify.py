@@ -84,6 +84,9 @@ def logged(tmp_path, size=MosSize("nmos", 1.0, 1, 0.13), **changes):
     ({"type": "nokit"}, "names device"),
     ({"fingers": 0}, "0 fingers"),
     ({"fingers": 1.5}, "1.5 fingers"),
+    ({"fingers": True}, "True fingers"),
+    ({"temperature": "cold"}, "temperature = 'cold', not a number"),
+    ({"vgs": None}, "vgs = None, not a number"),
 ])
 def test_inconsistent_lookup_fails(tmp_path, changes, words):
     with pytest.raises(VerifyError, match=words):
@@ -142,6 +145,15 @@ def test_whole_fingers_pass_and_a_width_scaled_finger_fails(tmp_path, kind, fing
 def test_unswept_wide_finger_is_refused_by_the_lookup():
     with pytest.raises(lookup.QueryError, match="nothing is scaled by width"):
         lookup.Tables(SMALL_TABLE).at(MosSize("nmos", 10.0, 1, 0.13), CORNER, TEMPERATURE, BIAS)
+
+
+def test_garbled_prediction_fails_and_is_reported(tmp_path):
+    path = logged(tmp_path)
+    data = json.loads(path.read_text())
+    data["lookups"][0]["predicted"]["id"] = "1e-6"
+    path.write_text(json.dumps(data))
+    rows = verify.verify(path, tmp_path / "accuracy.md", tmp_path / "runs")
+    assert verify.failures(rows) and "id: NaN or missing value" in (tmp_path / "accuracy.md").read_text()
 
 
 @pytest.mark.parametrize("scale, status", [(1.0, 0), (1.2, 1)])
