@@ -2,15 +2,18 @@ PYTHON ?= $(firstword $(shell command -v python3.11) $(wildcard /root/.pyenv/ver
 VENV = .venv
 PILAR = $(VENV)/bin/pilar
 SPEC = specs/sar_adc.toml
-CELL_SOURCES = $(SPEC) $(wildcard pilar/*.py pilar/*/*.py)
 TABLE_SOURCES = $(SPEC) pilar/tables.py pilar/ngspice.py pilar/spec.py
+SIZING_SOURCES = $(SPEC) $(wildcard pilar/sizing/*.py) pilar/lookup.py pilar/spec.py pilar/comparator.py
+RECORD = build/sizing/sar_adc.json
+NETLIST_SOURCES = $(RECORD) pilar/comparator.py $(wildcard pilar/netlist/*.py)
+LAYOUT_SOURCES = $(RECORD) pilar/comparator.py $(wildcard pilar/layout/*.py)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
 VIEWS = build/netlist/comparator.spice build/gds/comparator.gds
 
-all: build/tables/.done build/sizing/lookups.json $(VIEWS)
+all: build/tables/.done $(RECORD) $(VIEWS)
 
 # SET-UP
 setup: $(VENV)/.done
@@ -28,27 +31,38 @@ build/tables/.done: $(TABLE_SOURCES) | $(VENV)/.done
 	$(PILAR) tables $(SPEC) --out build/tables --runs build/runs/tables
 	touch $@
 
-build/sizing/lookups.json: build/tables/.done $(SPEC) pilar/points.py pilar/lookup.py | $(VENV)/.done
-	$(PILAR) points $(SPEC) --tables build/tables --out $@
+# SIZING
+build/sizing/mismatch.json: pilar/mismatch.py pilar/ngspice.py | $(VENV)/.done
+	$(PILAR) mismatch --out $@ --runs build/runs/mismatch
+
+$(RECORD): build/tables/.done build/sizing/mismatch.json $(SIZING_SOURCES) | $(VENV)/.done
+	$(PILAR) size $(SPEC) --tables build/tables --mismatch build/sizing/mismatch.json --out $@ \
+		--log build/sizing/lookups.json --runs build/runs/sizing
+
+test-sizing: | $(VENV)/.done
+	$(VENV)/bin/python -m pytest -q tests/test_sizing.py
 
 # VIEWS
+# The switch cells' netlists are written with the comparator's.
 views: $(VIEWS)
 
-build/netlist/comparator.spice: $(CELL_SOURCES) | $(VENV)/.done
-	$(PILAR) netlist $(SPEC) --out build/netlist
+build/netlist/comparator.spice: $(NETLIST_SOURCES) | $(VENV)/.done
+	$(PILAR) netlist --record $(RECORD) --out build/netlist
 
-build/gds/comparator.gds: $(CELL_SOURCES) | $(VENV)/.done
-	$(PILAR) layout $(SPEC) --out build/gds
+build/gds/comparator.gds: $(LAYOUT_SOURCES) | $(VENV)/.done
+	$(PILAR) layout --record $(RECORD) --out build/gds
 
 # CHECKS
 check: all
 	$(VENV)/bin/python -m pytest -q
 	$(VENV)/bin/python -m pilar.rules.guard_ring build/gds/comparator.gds --cell comparator
 	$(PILAR) verify --log build/sizing/lookups.json --report reports/accuracy.md --runs build/runs/verify
+	$(VENV)/bin/python -m pilar.switch_check --record $(RECORD) --netlists build/netlist --report reports/switch_ron.md
+	$(VENV)/bin/python -m pilar.offset_check --record $(RECORD) --mismatch build/sizing/mismatch.json
 	@status=0; signoff run signoff/sar_adc.toml || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
 
-.PHONY: all setup tables views check clean
+.PHONY: all setup tables views check clean test-sizing

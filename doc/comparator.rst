@@ -27,51 +27,53 @@ The buffers keep the SR latch off the latch nodes. Without them the NAND gates' 
 Sizes
 -----
 
-The sizes are written by hand in the specification input under ``[comparator.ROLE]`` until the sizing step computes them. Widths are whole fingers of the widths that the tables are swept at.
+The sizes are PILAR's (``pilar size``, described in the sizing notes), read from the sizing record by the netlist and layout generators. Widths are whole fingers of the widths that the tables are swept at. The hand sizes of the first sign-off, from which the calculations below start, are listed beside them as the cross-check of the sizing step.
 
 .. list-table::
    :header-rows: 1
 
    * - Role
      - Type
-     - Finger x count
-     - L (um)
+     - PILAR: finger x count, L (um)
+     - Hand: finger x count, L (um)
      - Instances
    * - input
      - nmos
-     - 2 um x 6
-     - 1.0
+     - 2 um x 8, 1.4
+     - 2 um x 6, 1.0
      - 4 a side
    * - tail
      - nmos
-     - 2 um x 4
-     - 0.13
+     - 2 um x 5, 0.13
+     - 2 um x 4, 0.13
      - 1
    * - latch_n
      - nmos
-     - 2 um x 2
-     - 0.26
+     - 2 um x 2, 0.26
+     - 2 um x 2, 0.26
      - 1 a side
    * - latch_p
      - pmos
-     - 2 um x 2
-     - 0.13
+     - 2 um x 2, 0.26
+     - 2 um x 2, 0.13
      - 1 a side
    * - reset
      - pmos
-     - 1 um x 1
-     - 0.13
+     - 1 um x 1, 0.13
+     - 1 um x 1, 0.13
      - 1 a side
    * - buffer_n, buffer_p
      - nmos, pmos
-     - 0.5 um x 1, 1 um x 1
-     - 0.13
+     - 0.5 um x 1, 1 um x 1, 0.13
+     - the same
      - 2 a side
    * - nand_n, nand_p
      - nmos, pmos
-     - 1 um x 1
-     - 0.13
+     - 1 um x 1, 0.13
+     - the same
      - 2 a gate
+
+PILAR's offset model, with latch gains measured on each design, gives the hand sizes 1.68 mV at ff_hot_high, above the 1.5 mV target, which is what the sign-off run measured (1.66 mV). The sizing step therefore lengthens the latch PMOS to 0.26 um, whose length mismatch at 0.13 um is the largest latch share at that corner, and widens and lengthens the pair. Its model gives 1.22 mV at ff_hot_high for its own sizes.
 
 Input type
 ----------
@@ -151,7 +153,7 @@ The kit draws four mismatch terms for every instance (the statistical section of
      - 4 nm
      - nothing
 
-An input instance is 12 um wide (six 2 um fingers) and 1 um long, so W L is 12 um2. Four instances in parallel average their draws, which halves every term of one side, and the difference of two sides multiplies it by sqrt(2). The threshold term is then 3.9 / sqrt(12) / 2 x sqrt(2) = 0.80 mV. The other three terms change the drain current and are referred to the input by dividing the relative current change by gm / ID. The current changes for 2 nm more length and 4 nm more width, and gm / ID, come from one input instance biased at the start of evaluation (source at VSS, gate at VDD / 2, drain at VDD / 2) in ``studies/input_pair_mismatch.sp``, run at the three CI corners.
+A hand-sized input instance is 12 um wide (six 2 um fingers) and 1 um long, so W L is 12 um2. Four instances in parallel average their draws, which halves every term of one side, and the difference of two sides multiplies it by sqrt(2). The threshold term is then 3.9 / sqrt(12) / 2 x sqrt(2) = 0.80 mV. The other three terms change the drain current and are referred to the input by dividing the relative current change by gm / ID. The current changes for 2 nm more length and 4 nm more width, and gm / ID, come from one input instance biased at the start of evaluation (source at VSS, gate at VDD / 2, drain at VDD / 2) in ``studies/input_pair_mismatch.sp``, run at the three CI corners.
 
 .. list-table:: Input-referred sigma of the input pair
    :header-rows: 1
@@ -189,9 +191,11 @@ An input instance is 12 um wide (six 2 um fingers) and 1 um long, so W L is 12 u
      - 0.07 mV
      - 0.91 mV
 
+PILAR's offset model, with its measured coefficients and the tables' gm / ID and length slope, gives the same hand-sized pair 0.79, 0.82 and 0.89 mV at the three corners, 2 to 3 % below this table.
+
 At L = 1 um the length term stays below half of the threshold term at every CI corner. At L = 0.13 um the same 2 nm moves the threshold through roll-off and reaches several mV, which is why the pair is long and split into four instances a side (DR-8). At the bottom of the VCM range (0.29 V at ss, -40 C) the device is in weak inversion (gm / ID of 38) and the length term falls to 0.02 mV.
 
-The latch adds its own mismatch, divided by the gain of the integration phase. Its share was measured rather than calculated, with 16-sample Monte Carlo runs of the schematic at tt in which the kit's ``mm_ok = 0`` switched off the mismatch of every device but one group (``studies/offset_shares.py`` driving ``studies/offset_ramp.sp``, seeds 1 to 16, offset read from a slow input ramp in steps of 0.2 mV). With the pair at L = 0.5 um and the latch NMOS at 0.13 um, the latch NMOS gave 1.26 mV, as much as the pair, because of the same roll-off, and 0.76 mV at 0.26 um. With the sizes above the groups gave:
+The latch adds its own mismatch, divided by the gain of the integration phase. Its share was measured rather than calculated, with 16-sample Monte Carlo runs of the schematic at tt in which the kit's ``mm_ok = 0`` switched off the mismatch of every device but one group (``studies/offset_shares.py`` driving ``studies/offset_ramp.sp``, seeds 1 to 16, offset read from a slow input ramp in steps of 0.2 mV). With the pair at L = 0.5 um and the latch NMOS at 0.13 um, the latch NMOS gave 1.26 mV, as much as the pair, because of the same roll-off, and 0.76 mV at 0.26 um. With the hand sizes the groups gave:
 
 .. list-table:: Offset sigma of one group, 16 samples at tt (schematic, commit c2675d3)
    :header-rows: 1
@@ -251,7 +255,7 @@ Decision time
 
 The decision time runs from the 50 % point of the rising CLK edge to the 50 % point of the output that must rise, at half an LSB of overdrive (VDD / 512). It has three parts: the integration, in which the input pair discharges ``dip``, ``din`` and the latch nodes until the latch NMOS conduct, the regeneration, and the delay of the two inverters and the NAND gate.
 
-The hand estimate below is for ss, -40 C, 1.08 V, VCM = VDD / 2 and 5 fF loads, and for the schematic with the sizes above. The inputs are read from ``studies/decision_regeneration.sp``, a one-decision transient of the schematic that prints the kit model's gm and capacitances of the devices on ``sa_n`` at the instant of peak latch gm.
+The hand estimate below is for ss, -40 C, 1.08 V, VCM = VDD / 2 and 5 fF loads, and for the schematic with the hand sizes. The inputs are read from ``studies/decision_regeneration.sp``, a one-decision transient of the schematic that prints the kit model's gm and capacitances of the devices on ``sa_n`` at the instant of peak latch gm.
 
 .. list-table::
    :header-rows: 1

@@ -24,7 +24,7 @@ Findings of the plan review
      - high
      - Tables scaled by width miss by up to a factor of 3, and a switch point at VDS = 0 compares 0/0 as false and passes.
      - Tables at fixed finger widths, whole fingers, switch points at VDS = 50 mV, a zero denominator or NaN fails.
-     - ``pilar verify`` in every CI run (``make check``) on every comparator device at each corner, temperature and supply and on both halves of a 0.15 um switch at ss, -40 C, 1.08 V with the source at 0.54 V and VDS = 50 mV (``reports/accuracy.md``). In ``tests/test_verify.py`` a single 10 um finger predicted from the 1 um finger fails against ngspice while ten 1 um fingers pass, and a NaN and a zero denominator fail. The lookup refuses a finger width that was not swept (``tests/test_lookup.py``), and so does the specification reader (``tests/test_spec.py``).
+     - ``pilar verify`` in every CI run (``make check``) on every lookup of the sizing step's final evaluation, 4275 points over every corner, temperature and supply, among them the switch points at VDS = 50 mV (``reports/accuracy.md``). In ``tests/test_verify.py`` a single 10 um finger predicted from the 1 um finger fails against ngspice while ten 1 um fingers pass, and a NaN and a zero denominator fail. The lookup refuses a finger width that was not swept (``tests/test_lookup.py``), and so does the specification reader (``tests/test_spec.py``).
    * - DR-3
      - high
      - The flow's decap cells break M1.b, and its repair steps remove the phase generator's delay cells.
@@ -39,12 +39,12 @@ Findings of the plan review
      - high
      - The replica cancels the value of VCM but not its slope, and 0.852 VREF converts to 217 after a full-scale step.
      - The divider, decoupling and replica path are sized together for 0.02 LSB.
-     - Comes with the array: the step bench at ss_cold_low and a core bench that prints the sampled error.
+     - The sizing step sizes the decoupling capacitor and divider current for a slope error within 0.02 LSB at every point with the VIN gate's and top-plate switch's time constants (``build/sizing/sar_adc.json``, requirement ``vcm.slope_error``, unit tests in ``tests/test_sizing.py`` and ``tests/test_sizing_models.py``). The step bench at ss_cold_low and a core bench that prints the sampled error come with the array.
    * - DR-6
      - high
      - An input step moves VCM by about 130 mV, and the NMOS pair's current falls about 4x, so a comparator that just meets 20 ns misses PHI_B.
      - The comparator meets its rows over VCM plus and minus the worst shift, VX held within -0.2 V to VDD + 0.2 V.
-     - The decision bench prints ``decision_ns`` at VDD / 2 and at VDD / 2 plus and minus 0.25 V (exists now, in the sign-off run). The shift that PILAR computes, and the step bench, come later.
+     - The decision bench prints ``decision_ns`` at VDD / 2 and at VDD / 2 plus and minus 0.25 V (in the sign-off run). The sizing step computes the shift after a full-scale step (0.248 V with its 6.5 pF decoupling) and sizes the comparator over it. The step bench comes with the array.
    * - DR-7
      - high
      - The pair's kickback on VX and VXR of unequal capacitance gives 0.78 mV.
@@ -54,7 +54,7 @@ Findings of the plan review
      - high
      - An area-only mismatch model predicts 1.5 mV for a short pair that the kit simulates at 4.1 mV.
      - Every mismatch term of the kit in the offset model, four instances a side at L of 0.5 um or more, target sigma 1.5 mV.
-     - The hand calculation in the comparator notes holds every term (exists now), and the 40-sample Monte Carlo of the sign-off run measures the extracted cell. The comparison of PILAR's model with a Monte Carlo at L = 0.13 and 0.68 um comes with the sizing step.
+     - PILAR's offset model against a 40-run fixed-seed Monte Carlo of the comparator at L = 0.13 and 0.68 um, at tt and ff_hot_high, within 15 % (``python -m pilar.offset_check`` in every CI run, ``reports/offset_model.md``). The 40-sample Monte Carlo of the sign-off run measures the extracted cell.
    * - DR-9
      - medium
      - 0.852 VREF is only 0.112 LSB above the 218 transition, so a 0.5 mV nominal offset passes every comparator row and gives 217.

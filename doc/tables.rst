@@ -68,13 +68,9 @@ Accuracy check
 
 A run whose operating point was found only by ngspice's transient fallback fails as well. With ``abstol = 1e-15`` in a deck of 400 devices, gmin and source stepping failed, the transient fallback reported success, and one PMOS read -7.0 nA where it carries +0.86 nA. The verify deck now uses ``reltol = 1e-5`` and ``abstol = 1e-14``, which gave the same currents to seven digits as the defaults, and every ngspice run of the tool fails on a stepping failure or a transient fallback.
 
-The points logged by ``pilar points`` are the hand-sized comparator's nine device roles at every process corner, temperature and supply, and both halves of a 0.15 um switch at ss, -40 C, 1.08 V with the source at 0.54 V and VDS = 50 mV.
+The points logged by ``pilar size`` are every lookup of its final evaluation (the sizing notes list the bias of each requirement), 4275 in the run of the sizing benchmark on 2026-12-25. None of them failed, and ``reports/accuracy.md`` names the run that made it.
 
-- Input pair at the start of evaluation: gate and drain at VDD / 2, source at VSS.
-- Tail and reset devices as switches: full gate drive, VDS = 50 mV.
-- Latch, buffer and NAND devices at the trip point of their inverters: VGS = VDS = VDD / 2.
-
-Of the 362 distinct points, none failed and the worst error was 0.34 % (gm of the buffer PMOS at ss, -40 C, 1.08 V, whose VGS of 0.54 V lies between grid points), in the run of ``reports/accuracy.md`` (2026-12-25, commit b546027). The clean-clone CI run of commit 78106ea, whose table still stepped VGS by 0.02 V, gave 0.04 %.
+The first accuracy run, on the hand-sized comparator's nine device roles at every corner, temperature and supply and on both halves of a 0.15 um switch at ss, -40 C, 1.08 V (VDS = 50 mV), checked 362 points and gave a worst error of 0.34 % (gm of the buffer PMOS at ss, -40 C, 1.08 V, whose VGS of 0.54 V lies between grid points), in the run of 2026-12-25 on commit b546027.
 
 The same check holds DR-2 with real numbers. At ss, -40 C, L = 0.13 um, ten 1 um fingers match ten times the table's finger, while a single 10 um finger carries 2.66 times more current than that prediction (VGS 0.54 V, VDS 0.6 V). A 0.15 um switch finger at VDS = 50 mV with its source at 0.54 V carries 30 % (NMOS) and 63 % (PMOS) less current per um than the 1 um finger. These cases run in ``tests/test_verify.py`` on the small table in ``tests/cases/small_table``, and the figures are read from the reports of those cases (run of 2026-12-25).
 

@@ -6,19 +6,52 @@ from .spec import SpecError
 
 
 def netlist(args):
-    from . import netlist as netlists
+    from . import netlist as netlists, sizing
+    from .netlist import switches
 
-    spec = spec_file.load(args.spec)
-    path = netlists.write(netlists.comparator(spec.comparator), f"{args.out}/comparator.spice")
-    print(f"wrote {path}")
+    record = sizing.load(args.record)
+    paths = [netlists.write(netlists.comparator(sizing.comparator_sizes(record, args.record)),
+                            f"{args.out}/comparator.spice")]
+    paths += switches.write_switches(record, args.out)
+    for path in paths:
+        print(f"wrote {path}")
 
 
 def layout(args):
+    from . import sizing
     from .layout import comparator as drawing
 
-    spec = spec_file.load(args.spec)
-    path = drawing.write(spec.comparator, f"{args.out}/comparator.gds")
+    record = sizing.load(args.record)
+    path = drawing.write(sizing.comparator_sizes(record, args.record), f"{args.out}/comparator.gds")
     print(f"wrote {path}")
+
+
+def mismatch(args):
+    from . import mismatch as draws
+
+    record = draws.measure(args.runs, command=f"pilar mismatch --out {args.out} --runs {args.runs}")
+    path = draws.write(record, args.out)
+    for kind, entry in record["devices"].items():
+        print(f"{kind}: A_VT {entry['a_vt_mv_um']:.2f} mV um, A_beta {entry['a_beta_pct_um']:.3f} % um, "
+              f"sigma L {entry['sigma_l_nm']:.2f} nm, sigma W {entry['sigma_w_nm']:.2f} nm")
+    print(f"wrote {path}")
+
+
+def size(args):
+    from . import sizing
+
+    spec = spec_file.load(args.spec)
+    command = (f"pilar size {args.spec} --tables {args.tables} --mismatch {args.mismatch} --out {args.out} "
+               f"--log {args.log} --runs {args.runs}")
+    record, tables = sizing.size(spec, args.tables, args.mismatch, args.runs, command=command, workers=args.workers)
+    path = sizing.write(record, args.out)
+    log = tables.write_log(args.log)
+    for item in record["requirements"]:
+        print(f"{'met ' if item['met'] else 'MISS'} {item['name']:28s} {item['value']:10.4g} {item['unit']:4s} "
+              f"limit {item['limit']:g} at {item['corner']}, {item['temperature']:g} C, {item['vdd']:g} V")
+    for note in record["open"]:
+        print(f"open: {note}")
+    print(f"wrote {path} and {log} ({len(tables.log)} lookups)")
 
 
 def tables(args):
@@ -30,16 +63,6 @@ def tables(args):
         command += f" --workers {args.workers}"
     for path, seconds in sweeps.sweep(spec, args.out, args.runs, workers=args.workers, command=command):
         print(f"wrote {path} ({seconds:.0f} s of ngspice)")
-
-
-def points(args):
-    from . import lookup, points as operating_points
-
-    spec = spec_file.load(args.spec)
-    tables = lookup.Tables(args.tables, spec.kit)
-    operating_points.look_up(spec, tables)
-    path = tables.write_log(args.out)
-    print(f"wrote {path} ({len(tables.log)} lookups)")
 
 
 def verify(args):
@@ -57,13 +80,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="pilar", description="Sizing and views of the SAR ADC.")
     steps = parser.add_subparsers(dest="step", required=True)
 
-    step = steps.add_parser("netlist", help="Hdl21 netlists under build/netlist")
-    step.add_argument("spec", nargs="?", default="specs/sar_adc.toml")
+    step = steps.add_parser("netlist", help="Hdl21 netlists from the sizing record under build/netlist")
+    step.add_argument("--record", default="build/sizing/sar_adc.json")
     step.add_argument("--out", default="build/netlist")
     step.set_defaults(run=netlist)
 
-    step = steps.add_parser("layout", help="klayout.db layouts under build/gds")
-    step.add_argument("spec", nargs="?", default="specs/sar_adc.toml")
+    step = steps.add_parser("layout", help="klayout.db layouts from the sizing record under build/gds")
+    step.add_argument("--record", default="build/sizing/sar_adc.json")
     step.add_argument("--out", default="build/gds")
     step.set_defaults(run=layout)
 
@@ -74,11 +97,20 @@ def main(argv=None):
     step.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: the cores)")
     step.set_defaults(run=tables)
 
-    step = steps.add_parser("points", help="look the hand-sized devices up at their operating points")
+    step = steps.add_parser("mismatch", help="the kit's mismatch coefficients from a fixed-seed ngspice run")
+    step.add_argument("--out", default="build/sizing/mismatch.json")
+    step.add_argument("--runs", default="build/runs/mismatch")
+    step.set_defaults(run=mismatch)
+
+    step = steps.add_parser("size", help="size the converter into build/sizing/sar_adc.json")
     step.add_argument("spec", nargs="?", default="specs/sar_adc.toml")
     step.add_argument("--tables", default="build/tables")
-    step.add_argument("--out", default="build/sizing/lookups.json")
-    step.set_defaults(run=points)
+    step.add_argument("--mismatch", default="build/sizing/mismatch.json")
+    step.add_argument("--out", default="build/sizing/sar_adc.json")
+    step.add_argument("--log", default="build/sizing/lookups.json")
+    step.add_argument("--runs", default="build/runs/sizing")
+    step.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: the cores)")
+    step.set_defaults(run=size)
 
     step = steps.add_parser("verify", help="every logged lookup against ngspice, into reports/accuracy.md")
     step.add_argument("--log", default="build/sizing/lookups.json")
@@ -89,13 +121,15 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     from .lookup import QueryError
+    from .mismatch import MismatchError
     from .ngspice import NgspiceError
+    from .sizing.worst import SizingError
     from .tables import TableError
     from .verify import VerifyError
 
     try:
         return args.run(args) or 0
-    except (SpecError, QueryError, NgspiceError, TableError, VerifyError) as error:
+    except (SpecError, QueryError, NgspiceError, TableError, VerifyError, MismatchError, SizingError) as error:
         print(f"pilar: {error}", file=sys.stderr)
         return 2
 

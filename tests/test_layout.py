@@ -6,12 +6,12 @@ import klayout.db as db
 import pytest
 
 from pilar import comparator as circuit
-from pilar import spec
+from pilar import sizing
 from pilar.layout import comparator as drawing
 from pilar.layout import kit, layers, rules
 from pilar.rules import guard_ring
 
-SPEC = Path(__file__).resolve().parents[1] / "specs" / "sar_adc.toml"
+RECORD = Path(__file__).resolve().parents[1] / "tests/cases/sizing_record.json"
 
 # Both ends of the four input rows and of the two latch rows.
 DUMMIES = 12
@@ -19,7 +19,7 @@ TEXT_LAYERS = (layers.Metal1_text, layers.Metal2_text, layers.Metal3_text)
 
 
 def sizes():
-    return spec.load(SPEC).comparator
+    return sizing.comparator_sizes(sizing.load(RECORD), str(RECORD))
 
 
 def read(path):

@@ -1,14 +1,18 @@
 import re
 from pathlib import Path
 
-from pilar import netlist, spec
+from pilar import netlist, sizing
 from pilar.comparator import PORTS, devices
 
-SPEC = Path(__file__).resolve().parents[1] / "specs" / "sar_adc.toml"
+RECORD = Path(__file__).resolve().parents[1] / "tests/cases/sizing_record.json"
+
+
+def sizes():
+    return sizing.comparator_sizes(sizing.load(RECORD), str(RECORD))
 
 
 def comparator_text():
-    return netlist.spice(netlist.comparator(spec.load(SPEC).comparator))
+    return netlist.spice(netlist.comparator(sizes()))
 
 
 def test_subcircuit_has_the_ports_in_order():
@@ -19,10 +23,9 @@ def test_subcircuit_has_the_ports_in_order():
 
 def test_every_device_is_a_kit_transistor_with_its_total_width():
     text = comparator_text()
-    sizes = spec.load(SPEC).comparator
     cards = re.findall(r"\n(x\w+)\n\+ ([^\n]+)\n\+ (sg13_lv_[np]mos)\n\+ ([^\n]+)", text)
     by_name = {card[0][1:]: card for card in cards}
-    expected = devices(sizes)
+    expected = devices(sizes())
     assert len(cards) == len(expected) == 31
     for device in expected:
         _, nodes, model, params = by_name[device.name]

@@ -3,7 +3,6 @@ from pathlib import Path
 import pytest
 
 from pilar import spec
-from pilar.comparator import devices
 
 SPEC = Path(__file__).resolve().parents[1] / "specs" / "sar_adc.toml"
 
@@ -26,27 +25,41 @@ def test_shipped_spec_reads_the_supply_window_and_corners():
     assert loaded.bits == 8
 
 
-def test_input_pair_is_four_instances_a_side_at_half_a_micron():
+def test_input_pair_is_four_instances_a_side_with_its_type_and_length_left_to_the_sizing():
     pair = spec.load(SPEC).comparator["input"]
     assert pair.instances >= 4
-    assert pair.length_um >= 0.5
-    names = [device.name for device in devices(spec.load(SPEC).comparator)]
-    assert sum(name.startswith("minp") for name in names) == pair.instances
-    assert sum(name.startswith("minn") for name in names) == pair.instances
+    assert pair.type == "choose"
+    assert pair.lengths_um == spec.load(SPEC).tables["length_um"]
 
 
-def test_widths_are_whole_fingers():
-    for size in spec.load(SPEC).comparator.values():
-        assert size.finger_um in spec.load(SPEC).tables["finger_um"]
-        assert size.width_um == pytest.approx(size.finger_um * size.fingers)
+def test_widths_and_lengths_are_swept_ones():
+    loaded = spec.load(SPEC)
+    for role in list(loaded.comparator.values()) + list(loaded.switches.values()):
+        assert set(role.widths_um) <= set(loaded.tables["finger_um"])
+        assert set(role.lengths_um) <= set(loaded.tables["length_um"])
+        assert 1 <= role.min_fingers <= role.max_fingers
+
+
+TAIL = '[comparator.tail]\ntype = "nmos"\nfinger_um = 2.0\nlength_um = 0.13\nmax_fingers = 8'
+
+
+def tail(**changes):
+    text = TAIL
+    for key, value in changes.items():
+        text = text.replace(f"{key} = ", f"{key} = {value} #", 1) if key in text else text + f"\n{key} = {value}"
+    return text
 
 
 # LIMITS OF THE INPUT
 @pytest.mark.parametrize("old, new, words", [
-    ("length_um = 1.0\n", "length_um = 0.12\n", "length_um = 0.12"),
-    ("length_um = 1.0\n", "length_um = 2.01\n", "length_um = 2.01"),
-    ("finger_um = 2.0\nfingers = 6", "finger_um = 2.5\nfingers = 6", "finger_um = 2.5"),
-    ("fingers = 6", "fingers = 0", "fingers = 0"),
+    (TAIL, tail(length_um="0.12"), "length_um = 0.12"),
+    (TAIL, tail(length_um="2.01"), "length_um = 2.01"),
+    (TAIL, tail(length_um="0.14"), "length 0.14 um is not one of the swept lengths"),
+    (TAIL, tail(finger_um="2.5"), "finger_um = 2.5"),
+    (TAIL, tail(min_fingers="0"), "min_fingers = 0"),
+    (TAIL, tail(max_fingers="0"), "max_fingers = 0"),
+    (TAIL, tail(min_fingers="9"), "max_fingers = 8 is below min_fingers = 9"),
+    (TAIL, TAIL + "\nlengths_um = [0.13]", "both 'length_um' and 'lengths_um'"),
     ("instances = 4", "instances = 0", "instances = 0"),
     ('type = "nmos"', 'type = "nokit_nmos"', "neither nmos nor pmos"),
     ("vdd_max = 1.32", "vdd_max = 1.19", "vdd_min < vdd_nominal < vdd_max"),
@@ -60,6 +73,10 @@ def test_widths_are_whole_fingers():
     ("finger_um = [0.15, 0.3,", "finger_um = [0.15, 0.15,", "does not rise strictly"),
     ("celsius = [-40, 27, 125]", 'celsius = ["cold"]', "celsius is not a list of numbers"),
     ('kit = "ihp-sg13g2"', 'kit = "nokit"', "kit = 'nokit' is not supported"),
+    ("offset_sigma_mv = 1.5", "offset_sigma_mv = 0", "offset_sigma_mv = 0.0 is not above 0"),
+    ("offset_sigma_mv = 1.5", "offset_sigma_mv = -1.5", "offset_sigma_mv = -1.5 is not above 0"),
+    ("dip = 7", "dip = 0", "dip = 0.0 is not above 0"),
+    ("currents_ua = [0.05,", "currents_ua = [0.0, 0.01,", "holds a value of 0 or less"),
 ])
 def test_value_just_past_a_limit_fails_naming_file_and_key(tmp_path, old, new, words):
     path = edited(tmp_path, old, new)
@@ -69,12 +86,9 @@ def test_value_just_past_a_limit_fails_naming_file_and_key(tmp_path, old, new, w
     assert words in str(error.value)
 
 
-@pytest.mark.parametrize("old, new", [
-    ("length_um = 1.0\n", "length_um = 0.13\n"),
-    ("length_um = 1.0\n", "length_um = 2.0\n"),
-])
-def test_value_at_a_limit_passes(tmp_path, old, new):
-    assert spec.load(edited(tmp_path, old, new)).comparator["input"].length_um == float(new.split("=")[1])
+@pytest.mark.parametrize("length", ["0.13", "2.0"])
+def test_value_at_a_limit_passes(tmp_path, length):
+    assert spec.load(edited(tmp_path, TAIL, tail(length_um=length))).comparator["tail"].lengths_um == (float(length),)
 
 
 # MISSING OR GARBLED INPUT
@@ -99,6 +113,19 @@ def test_missing_table_grid_fails(tmp_path):
 def test_missing_role_fails(tmp_path):
     path = edited(tmp_path, "[comparator.tail]", "[comparator.tail_removed]")
     with pytest.raises(spec.SpecError, match=r"\[comparator.tail\] is missing"):
+        spec.load(path)
+
+
+@pytest.mark.parametrize("table", ["[vcm]", "[timing]", "[switches.top]", "[comparator.wiring_ff]"])
+def test_missing_sizing_table_fails(tmp_path, table):
+    path = edited(tmp_path, table, table[:-1] + "_removed]")
+    with pytest.raises(spec.SpecError, match=r"\[" + table[1:-1].replace(".", r"\.") + r"\] is missing"):
+        spec.load(path)
+
+
+def test_missing_sizing_key_fails(tmp_path):
+    path = edited(tmp_path, "hold_ns = 640\n", "")
+    with pytest.raises(spec.SpecError, match=r"\[timing\] has no 'hold_ns'"):
         spec.load(path)
 
 

@@ -1,0 +1,170 @@
+Sizing
+======
+
+``pilar size specs/sar_adc.toml`` sizes the unit capacitor, the comparator, the bottom-plate switches, the bootstrapped top-plate switch and the VCM network from the gm/ID tables and the converter's own equations. It writes one record, ``build/sizing/sar_adc.json``, which the netlist and layout generators read and nothing else. Every requirement is evaluated at every process corner, temperature and supply of the specification input (45 points by default), the worst point is taken in the requirement's own direction, and the record keeps that point and the margin left. The lookups of the final evaluation are logged to ``build/sizing/lookups.json`` for ``pilar verify``.
+
+The specification input fixes what is a layout or topology choice: finger widths, most lengths, the input pair's four instances a side, the latch's two fingers, and the budgets below. The sizing step picks every finger count, the input pair's type and length, the bootstrap capacitor, the decoupling capacitor and the divider current.
+
+Every bias is a magnitude, as the tables hold PMOS values:
+
+- Input pair at the start of evaluation: gate at VDD / 2 (and plus and minus the shift for the decision time), drain at VDD / 2, source at VSS.
+- Tail and reset devices at full gate drive with VDS = VDD / 2, and the tail also at the 0.3 V of its headroom.
+- Latch, buffer and NAND devices at the trip point of their inverters (VGS = VDS = VDD / 2), and the logic devices' drive at full gate drive with VDS = VDD / 2.
+- Switches at VDS = 50 mV, so that ID carries the on-resistance, and the open top-plate switch at VGS = 0 with VDS = VDD / 2.
+
+Requirements
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Requirement
+     - Direction
+     - Limit
+     - Source
+   * - unit capacitor
+     - largest of three bounds
+     - kT/C, matching, smallest legal ``cap_cmim``
+     - ``[capacitor]``
+   * - comparator offset sigma
+     - largest
+     - 1.5 mV
+     - the target of the plan, under the 2 mV limit
+   * - decision time at VCM and VCM plus and minus the shift
+     - largest
+     - 15 ns
+     - three quarters of the 20 ns limit
+   * - decision time at VCM
+     - largest
+     - 2 ns
+     - the target at ss_cold_low
+   * - reset of the latch nodes
+     - largest
+     - 5 ns
+     -
+   * - tail drop at VCM
+     - smallest current ratio
+     - 1 at 0.3 V
+     -
+   * - VIN gate time constant
+     - largest
+     - 8.88 ns
+     - half of 160 ns / ln(256 x 32)
+   * - top-plate switch time constant
+     - largest
+     - 8.88 ns
+     - the other half
+   * - driver time constant
+     - largest
+     - 4.21 ns
+     - 35 ns / ln(128 x 32)
+   * - hold drift at VIN = 0.998 VREF
+     - largest
+     - 0.25 LSB
+     - half of the 0.49 LSB to the transition of code 255
+   * - VCM slope error
+     - largest
+     - 0.02 LSB
+     - the error budget of the code rows
+
+Unit capacitor
+--------------
+
+The unit mismatch (1 % times the square root of the area in um2), the area capacitance (1.5 fF/um2) and the fringe (0.04 fF/um) are read from the kit's capacitor model files. A 3-sigma DNL of a quarter LSB at mid-code needs a unit sigma of 0.25 / (3 x 16) = 0.52 %, so an area of at least 3.69 um2. kT/C of the array and the replica at 125 C within 0.1 LSB at 1.08 V needs only 0.24 fF a unit, and rules MIM.a and MIM.f allow 1.145 um a side. Matching sets the unit at 1.925 um a side, 5.87 fF, and 1.50 pF for the 256 units.
+
+Comparator
+----------
+
+The input type is chosen by the current of a one-finger device of each type at the common mode farthest from its rail (VDD / 2 minus the shift for an NMOS gate). At ss, -40 C, 1.08 V the NMOS carries 141 nA and the PMOS 0.69 nA, so the pair is NMOS.
+
+The offset model refers every mismatch term of the kit to the input. For one instance,
+
+    sigma^2 = (A_VT^2 + (A_beta / (gm/ID))^2) / (W L) + (dlnID/dL x sigma_L / (gm/ID))^2 + (sigma_W / (W gm/ID))^2
+
+with gm/ID and d ln ID / dL from the tables at the start of evaluation. The four coefficients are measured by ``pilar mismatch``, which draws 200 instances of each of four geometries in one fixed-seed ngspice run (seed 11, ``mos_tt_mismatch``) and reads every instance's drawn delvto, factuo, l and w:
+
+.. list-table:: Mismatch coefficients, ``pilar mismatch`` on this commit's tree
+   :header-rows: 1
+
+   * - Device
+     - A_VT (mV um)
+     - A_beta (% um)
+     - sigma L (nm)
+     - sigma W (nm)
+   * - sg13_lv_nmos
+     - 3.82
+     - 0.475
+     - 1.95
+     - 3.96
+   * - sg13_lv_pmos
+     - 2.23
+     - 0.334
+     - 2.05
+     - 3.74
+
+These agree with the kit's statistical parameters (3.9 mV um, 0.5 % um, 2 nm, 4 nm for the NMOS) within the 5 % scatter of 200 draws. The length slope from the tables was compared once with ngspice: for a 2 x 2 um PMOS at 0.13 um, mos_ff, 125 C, VGS = VDS = 0.66 V, the lookup gives -15.3 /um and two operating points 2 nm apart give -15.6 /um.
+
+The pair's four instances a side average their draws, and the two sides add. The latch devices' own sigma is referred to the input by a gain from each latch group's gate to the input, measured at every point by a bisection of the input offset with 20 mV on one latch gate (three copies of the comparator with the expected wiring in one run a process corner). The gain depends on the pair and on the latch lengths, so the search is repeated on the gains measured on its last design until a design meets every requirement with its own gains. The measured shares explain the hand-sized comparator's sign-off figures: the model gives 1.09 mV at tt and 1.68 mV at ff_hot_high for it, against 1.09 mV and 1.66 mV from the 40-sample runs of the extracted cell.
+
+The decision time is modelled as the integration of the pair's current on ``dip`` and the latch nodes until the latch thresholds are crossed, the regeneration with tau = C / gm of the latch, and the three gate delays. The model leaves the drain junctions out. For the hand-sized comparator it gives 13.9 ns at ss_cold_low with VCM 0.25 V low, against 8.6 ns from the decision bench on the extracted cell, so it errs on the slow side.
+
+The latch devices are two fingers each because the layout shares their middle drain strip, and their lengths are fixed at 0.26 um: at 0.13 um the PMOS length mismatch alone gives it an input-referred share of 1.1 mV at ff_hot_high. The pair's finger count is even, so that both ends of each input device are sources.
+
+Switches
+--------
+
+Each bit's VIN gate, PMOS to VREF and NMOS to VSS get the fewest fingers whose time constant with the bit's units meets the budget at every point. The gate's resistance is taken with the plate 50 mV above and below VIN at VIN = 0, 1/4, 1/2, 3/4 and 1 of VDD, whichever is worse, and a device with less than 0.1 V of gate drive is taken as open. Mid-supply at ss, -40 C, 1.08 V sets every gate. Bits with the same sizes share a cell.
+
+The top-plate switch is the narrowest NMOS at 0.13 um that meets its time constant with VCM plus or minus the shift on its source and a gate drive of 0.9 VDD, and keeps the hold drift (its off current at VGS = 0, VDS = VDD / 2 over 640 ns on the array) within budget. The bootstrap capacitor is sized by running the on-resistance bench: a first capacitor of nine times the switch's gate capacitance gave 0.71 VDD, because the bootstrap devices' junctions and wells load the gate too, and the second, 36.7 fF, gave 0.906 VDD.
+
+VCM network
+-----------
+
+A full-scale input step moves C_total x VREF into the VCM node. The smallest decoupling capacitor that keeps the shift within the 0.25 V that the decision bench covers is 6.5 pF (0.248 V at 1.32 V). The divider current and decoupling of least area (capacitor plus rhigh strip, sheet resistance from the kit) whose slope error at the sampling instant stays within 0.02 LSB is 0.1 uA and 6.5 pF. The error is the slope times the VIN gate's time constant plus 2 % of the top-plate switch's, for the replica's node mismatch.
+
+Sizes
+-----
+
+.. list-table:: The record of ``pilar size`` on this commit's tree
+   :header-rows: 1
+
+   * - Device
+     - Finger x count
+     - L (um)
+     - Set by
+   * - comparator input, 4 a side
+     - 2 um x 8
+     - 1.4
+     - offset sigma 1.22 mV at mos_ff, 125 C, 1.08 V
+   * - comparator tail
+     - 2 um x 5
+     - 0.13
+     - tail drop at mos_ff, -40 C, 1.32 V
+   * - latch NMOS, latch PMOS
+     - 2 um x 2
+     - 0.26
+     - layout
+   * - reset, buffers, NAND gates
+     - 1 finger
+     - 0.13
+     - smallest; reset 0.40 ns, decision 8.06 ns at mos_ss, -40 C, 1.08 V
+   * - VIN gate of bit 7, 6, 5, 4, bits 3 to 0 and the terminating unit
+     - 1 um x 13, 7, 4, 2, 1
+     - 0.13
+     - 8.56 ns at mos_ss, -40 C, 1.08 V, VIN at mid-supply
+   * - PMOS to VREF of bit 7, of the others
+     - 0.5 um x 2, x 1
+     - 0.13
+     - 2.12 ns at mos_ss, 125 C, 1.08 V
+   * - NMOS to VSS
+     - 0.5 um x 1
+     - 0.13
+     - smallest
+   * - top-plate switch
+     - 0.5 um x 1
+     - 0.13
+     - 6.39 ns at mos_ss, 125 C, 1.08 V; hold drift 0.19 LSB at mos_ff, 125 C, 1.08 V
+   * - bootstrap devices
+     - 0.5 um x 1
+     - 0.13
+     - smallest

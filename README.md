@@ -1,12 +1,13 @@
 # PILAR
 
-PILAR sizes the transistors of a converter on IHP SG13G2 (`sg13_lv_nmos` and `sg13_lv_pmos`) and emits its Hdl21 netlists, klayout.db layouts and ngspice benches. It proves itself on an 8-bit charge-redistribution SAR ADC. The first cell in the tree is the StrongARM comparator, whose device sizes are written by hand in `specs/sar_adc.toml` until the sizing step replaces them (hand calculation in `doc/comparator.rst`). PILAR's gm/ID tables, their lookup and the accuracy check against ngspice are described in `doc/tables.rst`.
+PILAR sizes the transistors of a converter on IHP SG13G2 (`sg13_lv_nmos` and `sg13_lv_pmos`) and emits its Hdl21 netlists, klayout.db layouts and ngspice benches. It proves itself on an 8-bit charge-redistribution SAR ADC. `pilar size` sizes the unit capacitor, the StrongARM comparator, the bottom-plate and bootstrapped top-plate switches and the VCM network into one record, `build/sizing/sar_adc.json`, from which the netlists and layouts are generated (`doc/sizing.rst`). The comparator is the first cell signed off (`doc/comparator.rst`, with the hand calculation that cross-checks the sizing). PILAR's gm/ID tables, their lookup and the accuracy check against ngspice are described in `doc/tables.rst`.
 
 ## Commands
 
 ```
-make            # the venv if it is missing, then the gm/ID tables and every view from source into build/
-make check      # unit tests, the guard-ring rule, pilar verify, signoff run signoff/sar_adc.toml, signoff/pending
+make            # the venv if it is missing, then the gm/ID tables, the sizing record and every view into build/
+make check      # unit tests, the guard-ring rule, pilar verify, the switch and offset-model checks,
+                # signoff run signoff/sar_adc.toml, signoff/pending
 ```
 
 `make check` ends with the sign-off verdict and prints `signoff/pending`, the one list of what is not met yet. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, so the design is not finished.
@@ -16,9 +17,13 @@ The steps of `make` can be run alone from the project's root:
 | Command | Writes |
 |---|---|
 | `pilar tables specs/sar_adc.toml` | `build/tables/CORNER.npz`, one ngspice run a process corner |
-| `pilar points specs/sar_adc.toml` | `build/sizing/lookups.json`, the hand-sized comparator and the smallest switch looked up at their operating points |
+| `pilar mismatch` | `build/sizing/mismatch.json`, the kit's mismatch coefficients from the draws of one fixed-seed ngspice run |
+| `pilar size specs/sar_adc.toml` | `build/sizing/sar_adc.json`, every device, capacitor and timing figure with the point that set it, and `build/sizing/lookups.json`, every lookup of the final evaluation |
 | `pilar verify` | `reports/accuracy.md`, every logged lookup against ngspice; exits 1 if a point is more than 10 % off |
-| `pilar netlist`, `pilar layout` | `build/netlist/comparator.spice`, `build/gds/comparator.gds` |
+| `pilar netlist`, `pilar layout` | `build/netlist/comparator.spice` and the switch cells, `build/gds/comparator.gds`, all from the sizing record |
+| `python -m pilar.switch_check` | `reports/switch_ron.md`, the switch cells' on-resistance benches against the record |
+| `python -m pilar.offset_check` | `reports/offset_model.md`, PILAR's offset sigma against a 40-run Monte Carlo at L = 0.13 and 0.68 um |
+| `make test-sizing` | the unit tests of the sizing step, which the planted best-corner fault must fail |
 
 ## Tools
 
@@ -39,8 +44,8 @@ The project needs these tools of the machine, none of which is copied into the t
 
 | Path | Holds |
 |---|---|
-| `specs/sar_adc.toml` | specification input: supply window, temperatures, process corners, resolution, table grid, hand sizes |
-| `pilar/` | the package: specification reader, gm/ID tables and lookup, accuracy check, cell generators, netlists, layouts, rules of our own |
+| `specs/sar_adc.toml` | specification input: supply window, temperatures, process corners, resolution, table grid, the sizing step's budgets and layout choices |
+| `pilar/` | the package: specification reader, gm/ID tables and lookup, mismatch coefficients, sizing, accuracy check, cell generators, netlists, layouts, rules of our own |
 | `benches/` | ngspice benches that `signoff` runs |
 | `signoff/` | sign-off configurations, the locked limits and `signoff/pending` |
 | `studies/` | one-off ngspice decks behind figures in the notes |
