@@ -44,7 +44,7 @@ The sizes are PILAR's (``pilar size``, described in the sizing notes), read from
      - 4 a side
    * - tail
      - nmos
-     - 2 um x 5, 0.13
+     - 2 um x 6, 0.13
      - 2 um x 4, 0.13
      - 1
    * - latch_n
@@ -73,7 +73,7 @@ The sizes are PILAR's (``pilar size``, described in the sizing notes), read from
      - the same
      - 2 a gate
 
-PILAR's offset model, with latch gains measured on each design, gives the hand sizes 1.68 mV at ff_hot_high, above the 1.5 mV target, which is what the sign-off run measured (1.66 mV). The sizing step therefore lengthens the latch PMOS to 0.26 um, whose length mismatch at 0.13 um is the largest latch share at that corner, and widens and lengthens the pair. Its model gives 1.22 mV at ff_hot_high for its own sizes.
+PILAR's offset model, with latch gains measured on each design, gives the hand sizes 1.68 mV at ff_hot_high, above the 1.5 mV target, which is what the sign-off run measured (1.66 mV). The sizing step therefore lengthens the latch PMOS to 0.26 um, whose length mismatch at 0.13 um is the largest latch share at that corner, and widens and lengthens the pair. Its model gives 1.27 mV at ff_hot_high for its own sizes.
 
 Input type
 ----------
@@ -220,7 +220,7 @@ against a target of 1.5 mV and a limit of 2 mV. Note that 16 samples scatter sig
 Layout
 ------
 
-The cell is 24.56 um by 20.14 um (494.6 um2 in the sign-off run's LVS), drawn by ``pilar/layout/comparator.py`` from the same device list as the schematic. It is mirror-symmetric about the pair's axis, with the INP half on the left.
+The cell is 754.8 um2 in the sign-off run's LVS with PILAR's sizes (494.6 um2 with the hand sizes, whose pair was 6 fingers at 1 um), drawn by ``pilar/layout/comparator.py`` from the same device list as the schematic. It is mirror-symmetric about the pair's axis, with the INP half on the left.
 
 - The input pair is four rows of two instances. INP sits at the lower left and upper right and INN in the other two places, so the two halves share a centroid. Each row has a dummy at both ends, with every terminal on VSS, so LVS drops it.
 - The tail, latch, reset and buffer devices sit directly above the pair, which keeps ``dip``, ``din``, ``sa_n`` and ``sa_p`` short. The PMOS devices share one N-well with a closed ring of ``ntap1`` ties on VDD.
@@ -228,27 +228,27 @@ The cell is 24.56 um by 20.14 um (494.6 um2 in the sign-off run's LVS), drawn by
 - Every contact and via comes from ``via_stack``. Its Metal1 landing is smaller than M1.d allows, so each gate contact gets a small drawn Metal1 patch, and one Metal2 patch meets M2.d at the foot of the ``din`` spine.
 - Every port is labelled on metal in the top cell, VDD and VSS on Metal1 and the others on Metal2.
 
-The extracted wiring is 60.0 fF in all. The mirrored nets match within 1 %.
+The extracted wiring of PILAR's sizes is 81.7 fF in all (60.0 fF with the hand sizes). The mirrored nets match within 1.5 %.
 
-.. list-table:: Extracted wiring capacitance
+.. list-table:: Extracted wiring capacitance, sign-off run with PILAR's sizes (hand sizes in brackets)
    :header-rows: 1
 
    * - Net
      - fF
    * - ``dip``, ``din``
-     - 6.67, 6.71
+     - 8.61, 8.66 (6.67, 6.71)
    * - ``sa_n``, ``sa_p``
-     - 4.83, 4.83
+     - 5.05, 5.05 (4.83, 4.83)
    * - ``tail``
-     - 11.73
+     - 15.49 (11.73)
    * - OUTP, OUTN
-     - 3.92, 3.87
+     - 4.04, 3.98 (3.92, 3.87)
    * - INP, INN
-     - 14.98, 14.99
+     - 25.91, 25.94 (14.98, 14.99)
    * - CLK
-     - 1.84
+     - 2.08 (1.84)
 
-Most of the capacitance on ``tail`` (8.9 fF) is the coupling of the input devices' source strips to their own gates and drains inside the PCells. CLK couples 0.215 fF to ``sa_n`` and 0.216 fF to ``sa_p``.
+Most of the capacitance on ``tail`` is the coupling of the input devices' source strips to their own gates and drains inside the PCells. CLK couples 0.163 fF to ``sa_n`` and 0.166 fF to ``sa_p``. The largest mirrored difference is the coupling of ``tail`` to ``dip`` and ``din``, 2.53 and 2.63 fF.
 
 Decision time
 -------------
@@ -290,7 +290,7 @@ The sum is 0.62 ns. The decision bench gave 0.659 ns on the same netlist (the be
 Results
 -------
 
-The figures below are from ``signoff run signoff/sar_adc.toml`` on the extracted layout (run of 2026-12-25 on commit c27128f, verdict SIGNOFF OPEN because the converter's other blocks are not built yet).
+The figures below are from ``signoff run signoff/sar_adc.toml`` on the extracted layout of PILAR's sizes (run of 2026-12-25 at 12:10 UTC on the tree of the commit that adds the sizing notes, verdict SIGNOFF OPEN because the converter's other blocks are not built yet). The hand-sized comparator's figures, from the sign-off run on commit c27128f and, for the offset at ff_hot_high, on commit 53deba8, are given in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -301,35 +301,45 @@ The figures below are from ``signoff run signoff/sar_adc.toml`` on the extracted
      - ff, 125 C, 1.32 V
      - Limit or target
    * - decision_ns, worst of six cases
-     - 0.74
-     - 8.61
-     - 0.45
+     - 0.86 (0.74)
+     - 6.95 (8.61)
+     - 0.57 (0.45)
      - at most 20 ns
    * - decision at VCM = VDD / 2 (ns)
-     - 0.46
-     - 0.72
-     - 0.39
+     - 0.56 (0.46)
+     - 0.82 (0.72)
+     - 0.50 (0.39)
      - target 2 ns at ss_cold_low
    * - decision at VDD / 2 + 0.25 V (ns)
-     - 0.49
-     - 0.78
-     - 0.41
+     - 0.60 (0.49)
+     - 0.89 (0.78)
+     - 0.52 (0.41)
      -
    * - decision at VDD / 2 - 0.25 V (ns)
-     - 0.74
-     - 8.61
-     - 0.45
+     - 0.86 (0.74)
+     - 6.95 (8.61)
+     - 0.57 (0.45)
      -
    * - offset_nominal_mv
-     - 0.018
-     - 0.016
-     - 0.020
+     - 0.018 (0.018)
+     - 0.016 (0.016)
+     - 0.020 (0.020)
      - 0.02 LSB share of the error budget (0.08 mV at 1.08 V)
+   * - offset sigma, 40 samples (mV)
+     - 1.02 (1.09)
+     -
+     - 1.28 (1.66)
+     - at most 2 mV, target 1.5 mV
+   * - mean plus and minus 3 sigma, 40 samples at tt (mV)
+     - -2.81 and +3.34 (-3.06 and +3.50)
+     -
+     -
+     - within 6 mV
 
-The nominal offsets are one half-step of the bisection (VDD / 2 over 2^14), so they show only that the nominal offset is below about 0.02 mV.
+The nominal offsets are one half-step of the bisection (VDD / 2 over 2^14), so they show only that the nominal offset is below about 0.02 mV. A first layout of PILAR's sizes with five tail fingers read 0.15 to 0.22 mV here, because the odd tail is not mirror-symmetric, and the tail's finger count is now even.
 
-The 40-sample Monte Carlo at tt gave an offset sigma of 1.09 mV (limit 2 mV, target 1.5 mV) and mean plus and minus three sigma of -3.06 and +3.50 mV (limit 6 mV). The estimate of 1.18 mV is 8 % above the measured figure.
+PILAR predicted 1.27 mV at ff_hot_high and 8.06 ns at ss_cold_low for its sizes, against 1.28 mV and 6.95 ns from this run. The offset model takes the schematic with the expected wiring lumped on each node, and the decision model leaves the drain junctions out. The hand figure of 1.18 mV at tt for the hand sizes was 8 % above their measured 1.09 mV. The larger pair costs decision time at VCM (0.82 against 0.72 ns at ss_cold_low) and saves it at the bottom of the common-mode range (6.95 against 8.61 ns), where the pair's current sets the integration.
 
-The offset_sigma row now also holds at ff_hot_high, where the spread is widest. The sign-off run on commit 53deba8, whose comparator is the same, gave 1.66 mV there from 40 samples of the extracted cell, under the 2 mV limit but above the 1.5 mV target, against 1.09 mV at tt in the same run. The input pair's hand figure grows only from 0.84 to 0.91 mV between these corners, so most of the rise must come from the latch and the other devices, whose shares were measured at tt only. With the planted half-width INP device the same statistic reads 26.7 to 34.0 mV, which the offset_3sigma row catches.
+With the planted half-width INP device the offset_3sigma statistic reads 25.3 to 32.4 mV in the same run, which the row catches.
 
 Note that with four instances a side, one instance at half width moves the offset by only about 3.5 mV (schematic, pair at L = 0.5 um). The planted fault therefore halves every instance of the INP device, which is the drawn error that the plan's figure of 25 to 60 mV describes.

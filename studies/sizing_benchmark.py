@@ -12,6 +12,7 @@ import time
 from pathlib import Path
 
 from pilar import ngspice
+from pilar.provenance import commit
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -29,17 +30,6 @@ class StudyError(RuntimeError):
 
 
 # RUN CONDITIONS
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True)
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
-                                check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise StudyError(f"{ROOT}: git cannot name the commit ({error})") from None
-    return head.stdout.strip() + ("-dirty" if status.stdout.strip() else "")
-
-
 def load_average(path="/proc/loadavg"):
     try:
         fields = Path(path).read_text().split()

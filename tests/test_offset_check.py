@@ -121,9 +121,27 @@ def test_report_holds_every_case_and_a_failed_one_as_n_a(tmp_path):
     rows = [{**row, "error": -0.0488, "verdict": "pass"},
             {**row, "length_um": 0.68, "mc_sigma_mv": None, "error": None, "verdict": "fail: no Monte Carlo"}]
     text = offset_check.write_report(rows, tmp_path / "offset_model.md").read_text()
-    assert "seeds 1 to 40" in text and "Cases: 2, failed: 1." in text
+    assert "seeds 1 to 40" in text and "Cases: 2, failed: 1, of which listed misses: 0." in text
     assert "| 0.13 | tt | 3.900 | 3.700 | 1.000 | 0.200 | 4.100 | 0.300 | -4.9 % | pass |" in text
     assert "| 0.68 | tt | 3.900 | 3.700 | 1.000 | 0.200 | n/a | 0.300 | n/a | fail: no Monte Carlo |" in text
+
+
+def test_a_listed_miss_is_reported_but_does_not_fail_the_check(tmp_path):
+    row = {"length_um": 0.13, "point": "ff_hot_high", **POINTS["ff_hot_high"].as_dict(), "sigma_mv": 2.4,
+           "parts_mv": {"input": 2.1, "latch_n": 1.1, "latch_p": 0.2}, "mc_sigma_mv": 3.07, "mc_mean_mv": 0.4,
+           "error": -0.218, "verdict": "fail: off by -21.8 %, limit 15 %", "listed": "the pair is under-predicted"}
+    unlisted = {**row, "length_um": 0.68, "listed": None}
+    assert offset_check.failed([row]) == [] and offset_check.listed([row]) == [row]
+    assert offset_check.failed([row, unlisted]) == [unlisted]
+    text = offset_check.write_report([row], tmp_path / "offset_model.md").read_text()
+    assert "Cases: 1, failed: 1, of which listed misses: 1." in text
+    assert "Listed miss at L = 0.13 um, ff_hot_high: the pair is under-predicted." in text
+    assert "limit 15 % (listed miss) |" in text
+
+
+def test_listed_misses_name_cases_the_check_runs():
+    for length, point in offset_check.LISTED_MISSES:
+        assert length in offset_check.LENGTHS_UM and point in offset_check.POINTS
 
 
 # NGSPICE

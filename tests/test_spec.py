@@ -40,7 +40,7 @@ def test_widths_and_lengths_are_swept_ones():
         assert 1 <= role.min_fingers <= role.max_fingers
 
 
-TAIL = '[comparator.tail]\ntype = "nmos"\nfinger_um = 2.0\nlength_um = 0.13\nmax_fingers = 8'
+TAIL = '[comparator.tail]\ntype = "nmos"\nfinger_um = 2.0\nlength_um = 0.13\nmin_fingers = 2\nmax_fingers = 8'
 
 
 def tail(**changes):

@@ -64,40 +64,34 @@ def top_leakage(devices, size, point):
 
 # BOTTOM-PLATE SWITCHES
 def bottom(spec, devices, unit_f, tau_bottom, tau_driver):
-    """Fingers of every bit's four devices; each bit gets the fewest that meet its time constant."""
+    """Fingers of every plate's devices, the fewest that meet each time constant at every point.
+    The NMOS and PMOS of the VIN gate grow together."""
     roles = spec.switches
     points = devices.points
-    cells = []
-    found = []
+
+    def fewest(counts, tau_of, limit, what):
+        for fingers in counts:
+            if all(tau_of(fingers, point) <= limit for point in points):
+                return fingers
+        raise SizingError(f"{what}: no size within the finger limit meets {limit * 1e9:.3g} ns")
+
+    plates = []
     for name, units in bit_units(spec.bits):
         load = units * unit_f
-        chosen = {}
+        gate = range(max(roles["vin_n"].min_fingers, roles["vin_p"].min_fingers),
+                     min(roles["vin_n"].max_fingers, roles["vin_p"].max_fingers) + 1)
 
-        def fewest(role, value_of):
-            for fingers in range(roles[role].min_fingers, roles[role].max_fingers + 1):
-                if all(value_of(fingers, point) <= limit for point, limit in points_limits):
-                    return fingers
-            raise SizingError(f"bit {name}: no {role} within {roles[role].max_fingers} fingers meets its time constant")
-
-        points_limits = [(point, tau_bottom) for point in points]
-        # the NMOS and PMOS of the gate grow together
-        for fingers in range(max(roles["vin_n"].min_fingers, roles["vin_p"].min_fingers),
-                             min(roles["vin_n"].max_fingers, roles["vin_p"].max_fingers) + 1):
+        def gate_tau(fingers, point):
             sizes = {"vin_n": roles["vin_n"].size(fingers), "vin_p": roles["vin_p"].size(fingers)}
-            if all(load / gate_conductance(devices, sizes, point, fraction) <= tau_bottom
-                   for point in points for fraction in VIN_FRACTIONS):
-                chosen["vin"] = fingers
-                break
-        else:
-            raise SizingError(f"bit {name}: no VIN gate within the finger limit meets {tau_bottom * 1e9:.3g} ns")
+            return max(load / gate_conductance(devices, sizes, point, fraction) for fraction in VIN_FRACTIONS)
 
-        points_limits = [(point, tau_driver) for point in points]
+        chosen = {"vin": fewest(gate, gate_tau, tau_bottom, f"plate {name} VIN gate")}
         for role in ("ref_p", "ref_n"):
-            chosen[role] = fewest(role, lambda fingers, point, role=role: load / driver_conductance(
-                devices, roles[role].size(fingers), point, f"switch.{role}"))
-        cells.append({"plate": name, "units": units, "vin_n": chosen["vin"], "vin_p": chosen["vin"],
-                      "ref_p": chosen["ref_p"], "ref_n": chosen["ref_n"]})
-    return cells
+            chosen[role] = fewest(roles[role].finger_counts, lambda fingers, point, role=role: load / driver_conductance(
+                devices, roles[role].size(fingers), point, f"switch.{role}"), tau_driver, f"plate {name} {role}")
+        plates.append({"plate": name, "units": units, "vin_n": chosen["vin"], "vin_p": chosen["vin"],
+                       "ref_p": chosen["ref_p"], "ref_n": chosen["ref_n"]})
+    return plates
 
 
 def bottom_requirements(spec, devices, cells, unit_f, tau_bottom, tau_driver):

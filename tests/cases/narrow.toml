@@ -49,8 +49,8 @@ grid_um = 0.005
 # COMPARATOR
 # The sizing step picks every finger count and the input pair's type and length. Finger
 # widths and the other lengths are layout choices. The wiring on each node is that of the
-# extracted cell; the decision-time model leaves the drain junctions out, because the tables
-# do not hold them.
+# first extracted cell, with the hand sizes; the decision-time model leaves the drain junctions
+# out, because the tables do not hold them.
 [comparator]
 offset_sigma_mv = 1.5
 decision_ns = 15         # three quarters of the limit, at VCM and VCM plus and minus the shift
@@ -77,7 +77,9 @@ finger_step = 2          # sources at both ends, so the dip and din spines clear
 type = "nmos"
 finger_um = 2.0
 length_um = 0.13
+min_fingers = 2
 max_fingers = 8
+finger_step = 2          # an odd count leaves the tail's strips off the mirror axis
 
 # The latch NMOS and PMOS of a column share their middle drain strip in the layout, so both
 # are two fingers. At 0.13 um either one's length mismatch, through roll-off, doubles its
