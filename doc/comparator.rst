@@ -290,7 +290,7 @@ The sum is 0.62 ns. The decision bench gave 0.659 ns on the same netlist (the be
 Results
 -------
 
-The figures below are from ``signoff run signoff/sar_adc.toml`` on the extracted layout of PILAR's sizes (run of 2026-12-25 at 12:10 UTC on the tree of the commit that adds the sizing notes, verdict SIGNOFF OPEN because the converter's other blocks are not built yet). The hand-sized comparator's figures, from the sign-off run on commit c27128f and, for the offset at ff_hot_high, on commit 53deba8, are given in brackets.
+The figures below are from ``signoff run signoff/sar_adc.toml`` on the extracted layout of PILAR's sizes (clean-clone CI run of commit 16d27be on 2026-12-25, verdict SIGNOFF OPEN because the converter's other blocks are not built yet). The hand-sized comparator's figures, from the sign-off run on commit c27128f and, for the offset at ff_hot_high, on commit 53deba8, are given in brackets.
 
 .. list-table::
    :header-rows: 1

@@ -143,9 +143,9 @@ def size(spec, tables_folder, mismatch_path, runs, command="pilar size", workers
                   for step in (-design_shift, design_shift))
         taus[point] = (bottom, top)
     sheet = vcm.kit_resistor()
-    area, decap_f, current_ua, slope = vcm.network(spec, array_f, taus, sheet)
+    _, decap_f, current_ua, slope = vcm.network(spec, array_f, taus, sheet)
     found.append(slope)
-    if area - decap_f / kit["area_f_per_um2"] > 0 and not slope.met:
+    if not slope.met:
         notes.append(f"no decoupling capacitor within {spec.sizing['vcm']['decap_area_max_um2']:g} um2 and divider "
                      f"current within {spec.sizing['vcm']['current_max_ua']:g} uA keeps the VCM slope error within "
                      f"{spec.sizing['vcm']['slope_error_lsb']:g} LSB; the record holds the one with the least error")
