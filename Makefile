@@ -3,7 +3,8 @@ VENV = .venv
 PILAR = $(VENV)/bin/pilar
 SPEC = specs/sar_adc.toml
 TABLE_SOURCES = $(SPEC) pilar/tables.py pilar/ngspice.py pilar/spec.py
-SIZING_SOURCES = $(SPEC) $(wildcard pilar/sizing/*.py) pilar/lookup.py pilar/spec.py pilar/comparator.py
+SIZING_SOURCES = $(SPEC) $(wildcard pilar/sizing/*.py) pilar/lookup.py pilar/spec.py pilar/comparator.py \
+	pilar/netlist/switches.py pilar/switch_check.py benches/top_switch_ron.sp
 RECORD = build/sizing/sar_adc.json
 NETLIST_SOURCES = $(RECORD) pilar/comparator.py $(wildcard pilar/netlist/*.py)
 LAYOUT_SOURCES = $(RECORD) pilar/comparator.py $(wildcard pilar/layout/*.py)

@@ -17,6 +17,7 @@ SWITCH_ROLES = (
     "top", "boot_charge_p", "boot_charge_n", "boot_gate_p", "boot_gate_n", "boot_input_n",
 )
 WIRING_NODES = ("dip", "sa", "buffer", "output")
+FRACTIONS = (("switches", "top_share"), ("switches.top", "gate_drive"), ("vcm", "replica_mismatch"))
 SIZING_KEYS = {
     "timing": ("phase_period_ns", "sampling_phases", "settle_ns", "settle_lsb", "hold_ns"),
     "capacitor": ("dnl_3sigma_lsb", "ktc_sigma_lsb", "grid_um"),
@@ -148,10 +149,10 @@ def _role(table, path, where, widths, lengths, choosable=False):
     if kind not in KIT_DEVICES and not (choosable and kind == "choose"):
         raise SpecError(f"{path}: [{where}] type = {kind!r} is neither nmos nor pmos")
     if isinstance(table.get("finger_um"), list):
-        fingers = _numbers(table, "finger_um", path, where)
+        finger_widths = _numbers(table, "finger_um", path, where)
     else:
-        fingers = (_need(table, "finger_um", path, where, float),)
-    for finger in fingers:
+        finger_widths = (_need(table, "finger_um", path, where, float),)
+    for finger in finger_widths:
         if finger not in widths:
             raise SpecError(f"{path}: [{where}] finger_um = {finger} is not one of the swept widths {widths}")
     if "length_um" in table and "lengths_um" in table:
@@ -172,7 +173,7 @@ def _role(table, path, where, widths, lengths, choosable=False):
         raise SpecError(f"{path}: [{where}] max_fingers = {most} is below min_fingers = {least}")
     instances = _whole(table, "instances", path, where, 1)
     step = _whole(table, "finger_step", path, where, 1)
-    return Role(kind, fingers, choices, least, most, instances, step)
+    return Role(kind, finger_widths, choices, least, most, instances, step)
 
 
 def _positive(table, path, where, keys):
@@ -235,6 +236,9 @@ def load(path):
         switches[role] = _role(_section(data, where, path), path, where, widths, lengths)
 
     sizing = {name: _positive(_section(data, name, path), path, name, keys) for name, keys in SIZING_KEYS.items()}
+    for where, key in FRACTIONS:
+        if not sizing[where][key] < 1:
+            raise SpecError(f"{path}: [{where}] {key} = {sizing[where][key]} is not below 1")
     where = "comparator.wiring_ff"
     sizing[where] = _positive(_section(data, where, path), path, where, WIRING_NODES)
     vcm = _section(data, "vcm", path)

@@ -77,6 +77,8 @@ def tail(**changes):
     ("offset_sigma_mv = 1.5", "offset_sigma_mv = -1.5", "offset_sigma_mv = -1.5 is not above 0"),
     ("dip = 7", "dip = 0", "dip = 0.0 is not above 0"),
     ("currents_ua = [0.05,", "currents_ua = [0.0, 0.01,", "holds a value of 0 or less"),
+    ("top_share = 0.5", "top_share = 1.0", "top_share = 1.0 is not below 1"),
+    ("gate_drive = 0.9", "gate_drive = 1.0", "gate_drive = 1.0 is not below 1"),
 ])
 def test_value_just_past_a_limit_fails_naming_file_and_key(tmp_path, old, new, words):
     path = edited(tmp_path, old, new)
@@ -84,6 +86,12 @@ def test_value_just_past_a_limit_fails_naming_file_and_key(tmp_path, old, new, w
         spec.load(path)
     assert str(path) in str(error.value)
     assert words in str(error.value)
+
+
+@pytest.mark.parametrize("old, new", [("top_share = 0.5", "top_share = 0.999"),
+                                      ("gate_drive = 0.9", "gate_drive = 0.999")])
+def test_fraction_just_under_one_passes(tmp_path, old, new):
+    spec.load(edited(tmp_path, old, new))
 
 
 @pytest.mark.parametrize("length", ["0.13", "2.0"])
