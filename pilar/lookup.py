@@ -22,7 +22,6 @@ LOG_AXES = {
 }
 INTERPOLATED = ("length_um", "vsb", "vds", "vgs")
 STENCIL_POINTS = 4
-DIRECTIONS = ("largest", "smallest")
 
 
 class QueryError(ValueError):
@@ -204,24 +203,29 @@ class Tables:
     def worst(self, size, quantity, corners, temperatures, supplies, bias_at, direction, label=""):
         """The worst value of a quantity over every corner, temperature and supply, and its point.
         bias_at(vdd) gives the bias; quantity is a table quantity or a function of the values and bias."""
+        # One selection serves the tool, so the sizing step and this query cannot disagree. It is
+        # imported here because the sizing package imports this module.
+        from .sizing.worst import DIRECTIONS, SizingError, pick
+
         if direction not in DIRECTIONS:
             raise QueryError(f"direction {direction!r} is neither of {DIRECTIONS}")
         if not callable(quantity) and quantity not in QUANTITIES:
             raise QueryError(f"quantity {quantity!r} is not in the tables ({', '.join(QUANTITIES)})")
-        best = None
+        values_at = []
         for corner, temperature, vdd in itertools.product(corners, temperatures, supplies):
             bias = bias_at(vdd)
             values = self.at(size, corner, temperature, bias, label)
             value = quantity(values, bias) if callable(quantity) else values[quantity]
             if not math.isfinite(value):
                 raise QueryError(f"{label or size.model}: {value} at {corner}, {temperature:g} C, {vdd:g} V")
-            worse = best is None or (value > best[0] if direction == "largest" else value < best[0])
-            if worse:
-                best = (value, {"corner": corner, "temperature": temperature, "vdd": vdd,
-                                "vgs": bias.vgs, "vds": bias.vds, "vsb": bias.vsb})
-        if best is None:
+            values_at.append((value, {"corner": corner, "temperature": temperature, "vdd": vdd,
+                                      "vgs": bias.vgs, "vds": bias.vds, "vsb": bias.vsb}))
+        if not values_at:
             raise QueryError(f"{label or size.model}: no corner, temperature or supply to search")
-        return best
+        try:
+            return pick(values_at, direction)
+        except SizingError as error:
+            raise QueryError(f"{label or size.model}: {error}") from None
 
     def write_log(self, path):
         path = Path(path)
