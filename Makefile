@@ -6,13 +6,15 @@ TABLE_SOURCES = $(SPEC) pilar/tables.py pilar/ngspice.py pilar/spec.py
 SIZING_SOURCES = $(SPEC) $(wildcard pilar/sizing/*.py) pilar/lookup.py pilar/spec.py pilar/comparator.py \
 	pilar/netlist/switches.py pilar/switch_check.py benches/top_switch_ron.sp
 RECORD = build/sizing/sar_adc.json
-NETLIST_SOURCES = $(RECORD) pilar/comparator.py $(wildcard pilar/netlist/*.py)
-LAYOUT_SOURCES = $(RECORD) pilar/comparator.py $(wildcard pilar/layout/*.py)
+NETLIST_SOURCES = $(RECORD) pilar/comparator.py pilar/cdac.py $(wildcard pilar/netlist/*.py)
+LAYOUT_SOURCES = $(RECORD) pilar/comparator.py pilar/cdac.py $(wildcard pilar/layout/*.py)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
-VIEWS = build/netlist/comparator.spice build/gds/comparator.gds
+NETLISTS = build/netlist/comparator.spice build/netlist/cdac.spice build/netlist/cdac_replica.spice
+LAYOUTS = build/gds/comparator.gds build/gds/cdac.gds build/gds/cdac_replica.gds build/gds/cdac_placement.txt
+VIEWS = $(NETLISTS) $(LAYOUTS)
 
 all: build/tables/.done $(RECORD) $(VIEWS)
 
@@ -44,13 +46,13 @@ test-sizing: | $(VENV)/.done
 	$(VENV)/bin/python -m pytest -q tests/test_sizing.py
 
 # VIEWS
-# The switch cells' netlists are written with the comparator's.
+# One run writes every netlist (the switch cells' too), one every layout and the array's placement map.
 views: $(VIEWS)
 
-build/netlist/comparator.spice: $(NETLIST_SOURCES) | $(VENV)/.done
+$(NETLISTS) &: $(NETLIST_SOURCES) | $(VENV)/.done
 	$(PILAR) netlist --record $(RECORD) --out build/netlist
 
-build/gds/comparator.gds: $(LAYOUT_SOURCES) | $(VENV)/.done
+$(LAYOUTS) &: $(LAYOUT_SOURCES) | $(VENV)/.done
 	$(PILAR) layout --record $(RECORD) --out build/gds
 
 # CHECKS
@@ -61,6 +63,8 @@ check: all
 	$(VENV)/bin/python -m pilar.switch_check --record $(RECORD) --netlists build/netlist --report reports/switch_ron.md
 	$(VENV)/bin/python -m pilar.offset_check --record $(RECORD) --mismatch build/sizing/mismatch.json
 	@status=0; signoff run signoff/sar_adc.toml || status=$$?; \
+	$(VENV)/bin/python -m pilar.cdac_caps --record $(RECORD) --netlists build/signoff/sar_adc/netlists \
+		--report reports/cdac_caps.md || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

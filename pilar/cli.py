@@ -7,23 +7,34 @@ from .spec import SpecError
 
 def netlist(args):
     from . import netlist as netlists, sizing
-    from .netlist import switches
+    from .netlist import cdac, switches
 
     record = sizing.load(args.record)
     paths = [netlists.write(netlists.comparator(sizing.comparator_sizes(record, args.record)),
                             f"{args.out}/comparator.spice")]
     paths += switches.write_switches(record, args.out)
+    side, bits = sizing.array_unit(record, args.record)
+    for module in (cdac.cdac(side, bits), cdac.replica(side, bits)):
+        paths.append(netlists.write(module, f"{args.out}/{module.name}.spice"))
     for path in paths:
         print(f"wrote {path}")
 
 
 def layout(args):
-    from . import sizing
-    from .layout import comparator as drawing
+    from . import cdac as array, sizing
+    from .layout import cdac as array_drawing, comparator as drawing
 
     record = sizing.load(args.record)
-    path = drawing.write(sizing.comparator_sizes(record, args.record), f"{args.out}/comparator.gds")
-    print(f"wrote {path}")
+    paths = [drawing.write(sizing.comparator_sizes(record, args.record), f"{args.out}/comparator.gds")]
+    side, bits = sizing.array_unit(record, args.record)
+    placement = array.placement(bits)
+    faults = array.check(placement, bits)
+    if faults:
+        raise array.PlacementError("; ".join(faults))
+    paths.append(array.write_map(placement, f"{args.out}/cdac_placement.txt", args.record))
+    paths += array_drawing.write(placement, side, bits, args.out)
+    for path in paths:
+        print(f"wrote {path}")
 
 
 def mismatch(args):
@@ -120,6 +131,8 @@ def main(argv=None):
     step.set_defaults(run=verify)
 
     args = parser.parse_args(argv)
+    from .cdac import PlacementError
+    from .layout.cdac import LayoutError
     from .lookup import QueryError
     from .mismatch import MismatchError
     from .ngspice import NgspiceError
@@ -129,7 +142,8 @@ def main(argv=None):
 
     try:
         return args.run(args) or 0
-    except (SpecError, QueryError, NgspiceError, TableError, VerifyError, MismatchError, SizingError) as error:
+    except (SpecError, PlacementError, LayoutError, QueryError, NgspiceError, TableError, VerifyError, MismatchError,
+            SizingError) as error:
         print(f"pilar: {error}", file=sys.stderr)
         return 2
 

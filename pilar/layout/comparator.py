@@ -1,35 +1,21 @@
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from .. import comparator as circuit
-from . import kit, layers
+from . import geometry, layers
+from .geometry import Canvas as Drawing, Ring, nm, ring_size, snap, snap_up
 from .rules import (
-    Act_b, Cnt_a, Cnt_b, Cnt_d, Gat_b, Gat_c, Gat_d, M1_b, M1_d, M1_e, Mn_a, Mn_b, Mn_d, NBL_a,
+    Act_b, Cnt_a, Cnt_d, Gat_b, Gat_c, Gat_d, M1_b, M1_d, M1_e, Mn_a, Mn_b, Mn_d, NBL_a,
     NW_d, NW_e, NW_f, V1_a, V1_c, V1_c1, pSD_d1,
 )
 
 TOP = "comparator"
-GRID = 5  # nm
-
-
-def nm(value_um):
-    return int(round(value_um * 1000))
-
-
-def snap(value):
-    return GRID * round(value / GRID)
-
-
-def snap_up(value):
-    return GRID * math.ceil(value / GRID - 1e-9)
 
 
 # SIZES IN NM
 CONTACT_HALF = nm(Cnt_a) // 2
-CONTACT_PITCH = nm(Cnt_a + Cnt_b)
 VIA_HALF = nm(V1_a) // 2
 PAD_X = VIA_HALF + nm(V1_c1)  # via_stack landing, half sizes
 PAD_Y = VIA_HALF + nm(V1_c)
@@ -106,17 +92,10 @@ def merged_boxes(cell, layer):
     return sorted((b.left, b.right, b.bottom, b.top) for b in (polygon.bbox() for polygon in region.each()))
 
 
-class Parts:
+class Parts(geometry.Cells):
     def __init__(self, layout):
-        self.layout = layout
-        self.cells = {}
+        super().__init__(layout)
         self.prints = {}
-
-    def cell(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cells:
-            self.cells[key] = self.layout.create_cell(name, kit.LIBRARY, params)
-        return self.cells[key]
 
     def footprint(self, size, fingers=None):
         fingers = fingers or size.fingers
@@ -138,10 +117,7 @@ class Parts:
         return self.prints[key]
 
     def tie_inset(self, name, width):
-        """Metal1 of a tie piece: its inset from the sides and from the ends."""
-        cell = self.cell(name, w=f"{width / 1000:g}u", l=f"{ring_size(4 * width, width) / 1000:g}u")
-        box = db.Region(cell.begin_shapes_rec(self.layout.layer(*layers.Metal1))).bbox()
-        return box.left, box.bottom
+        return geometry.tie_inset(self, name, width)
 
 
 @dataclass
@@ -195,45 +171,19 @@ def mirrored(placed, device):
 
 
 # DRAWING
-LABEL_LAYERS = {
-    "Metal1": (layers.Metal1_pin, layers.Metal1_text),
-    "Metal2": (layers.Metal2_pin, layers.Metal2_text),
-    "Metal3": (layers.Metal3_pin, layers.Metal3_text),
-}
-WIRE_LAYERS = {"Metal1": layers.Metal1, "Metal2": layers.Metal2, "Metal3": layers.Metal3}
-
-
-class Canvas:
-    def __init__(self, parts, cell):
-        self.parts = parts
-        self.cell = cell
-        self.layout = cell.layout()
-
-    def box(self, layer, x0, y0, x1, y1):
-        box = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        self.cell.shapes(self.layout.layer(*layer)).insert(box)
-
-    def put(self, cell, x, y):
-        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
-
+class Canvas(Drawing):
     def device(self, placed):
         trans = db.Trans(db.Trans.M90, placed.right, placed.y) if placed.flip else db.Trans(placed.x, placed.y)
         self.cell.insert(db.CellInstArray(placed.footprint.cell.cell_index(), trans))
-
-    def via(self, x, y, bottom, top):
-        self.put(self.parts.cell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1), x, y)
-
-    def tie(self, name, x0, y0, x1, y1):
-        self.put(self.parts.cell(name, w=f"{(x1 - x0) / 1000:g}u", l=f"{(y1 - y0) / 1000:g}u"), x0, y0)
 
     def wire(self, metal, x0, y0, x1, y1):
         """Line between two via landings, horizontal or vertical, as long as the landings."""
         half = TRACK // 2
         if y0 == y1:
-            self.box(WIRE_LAYERS[metal], min(x0, x1) - PAD_X, y0 - half, max(x0, x1) + PAD_X, y0 + half)
+            self.box(geometry.WIRE_LAYERS[metal], min(x0, x1) - PAD_X, y0 - half, max(x0, x1) + PAD_X, y0 + half)
         else:
             end = PAD_Y if metal == "Metal1" else half
-            self.box(WIRE_LAYERS[metal], x0 - half, min(y0, y1) - end, x0 + half, max(y0, y1) + end)
+            self.box(geometry.WIRE_LAYERS[metal], x0 - half, min(y0, y1) - end, x0 + half, max(y0, y1) + end)
 
     def strap(self, y, xs, reach=()):
         """Metal2 at y with a Via1 on the strips at xs, running on to the x of reach."""
@@ -241,11 +191,6 @@ class Canvas:
             self.via(x, y, "Metal1", "Metal2")
         ends = list(xs) + list(reach)
         self.wire("Metal2", min(ends), y, max(ends), y)
-
-    def label(self, net, metal, x, y, half_x, half_y):
-        pin, text = LABEL_LAYERS[metal]
-        self.box(pin, x - half_x, y - half_y, x + half_x, y + half_y)
-        self.cell.shapes(self.layout.layer(*text)).insert(db.Text(net, db.Trans(x, y)))
 
 
 def gate_contact(canvas, placed, side, x, top="Metal1", edge=None):
@@ -270,35 +215,6 @@ def dummy_metal(canvas, placed, y0, y1):
     """Metal1 over both strips of a dummy, which also covers its gate contact."""
     (a0, a1), (b0, b1) = placed.strip(0), placed.strip(1)
     canvas.box(layers.Metal1, min(a0, b0), y0, max(a1, b1), y1)
-
-
-# TIE RINGS
-def ring_size(length, width):
-    """A ring side, rounded up so that the contacts of crossing pieces coincide at the corners."""
-    return width + CONTACT_PITCH * math.ceil(max(length - width, 0) / CONTACT_PITCH)
-
-
-@dataclass
-class Ring:
-    name: str
-    width: int  # of the pieces
-    half_width: int  # outer
-    bottom: int
-    height: int  # outer
-    inset: tuple  # Metal1 inset from the sides and from the ends of a piece
-
-    @property
-    def top(self):
-        return self.bottom + self.height
-
-    def draw(self, canvas):
-        """Closed ring of tie PCells. The top and bottom pieces run the full width and the sides
-        the full height, so each corner is drawn twice with the same contacts."""
-        x0, x1, y0, y1, width = -self.half_width, self.half_width, self.bottom, self.top, self.width
-        canvas.tie(self.name, x0, y0, x1, y0 + width)
-        canvas.tie(self.name, x0, y1 - width, x1, y1)
-        canvas.tie(self.name, x0, y0, x0 + width, y1)
-        canvas.tie(self.name, x1 - width, y0, x1, y1)
 
 
 # PLACEMENT
@@ -473,9 +389,7 @@ def arrange(parts, devices):
 
 
 def plan(sizes):
-    kit.library()
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout, _ = geometry.new_layout(TOP)
     return arrange(Parts(layout), circuit.devices(sizes))
 
 
@@ -706,11 +620,7 @@ def draw_latch(canvas, latch, rail, well, spines):
 
 # CELL
 def comparator(sizes):
-    kit.library()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = kit.technology().name
-    top = layout.create_cell(TOP)
+    layout, top = geometry.new_layout(TOP)
     parts = Parts(layout)
     canvas = Canvas(parts, top)
     chosen = arrange(parts, circuit.devices(sizes))

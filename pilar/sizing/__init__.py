@@ -254,3 +254,17 @@ def comparator_sizes(record, where="record"):
             raise SizingError(f"{where}: no comparator size of {role}")
         out[role] = mos(sizes[role], f"{where}: comparator.{role}")
     return out
+
+
+def array_unit(record, where="record"):
+    """The capacitor array's unit side in um and the resolution that its unit count gives."""
+    entry = record.get("capacitor")
+    if not isinstance(entry, dict):
+        raise SizingError(f"{where}: no capacitor")
+    side, count = entry.get("side_um"), entry.get("units")
+    if isinstance(side, bool) or not isinstance(side, (int, float)) or not math.isfinite(side) or side <= 0:
+        raise SizingError(f"{where}: capacitor side_um = {side!r} is not a positive number")
+    if isinstance(count, bool) or not isinstance(count, int) or count < 2 or count & (count - 1):
+        raise SizingError(f"{where}: capacitor units = {count!r} is not a power of two")
+    return float(side), count.bit_length() - 1
+

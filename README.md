@@ -1,13 +1,13 @@
 # PILAR
 
-PILAR sizes the transistors of a converter on IHP SG13G2 (`sg13_lv_nmos` and `sg13_lv_pmos`) and emits its Hdl21 netlists, klayout.db layouts and ngspice benches. It proves itself on an 8-bit charge-redistribution SAR ADC. `pilar size` sizes the unit capacitor, the StrongARM comparator, the bottom-plate and bootstrapped top-plate switches and the VCM network into one record, `build/sizing/sar_adc.json`, from which the netlists and layouts are generated (`doc/sizing.rst`). The comparator is the first cell signed off (`doc/comparator.rst`, with the hand calculation that cross-checks the sizing). PILAR's gm/ID tables, their lookup and the accuracy check against ngspice are described in `doc/tables.rst`.
+PILAR sizes the transistors of a converter on IHP SG13G2 (`sg13_lv_nmos` and `sg13_lv_pmos`) and emits its Hdl21 netlists, klayout.db layouts and ngspice benches. It proves itself on an 8-bit charge-redistribution SAR ADC. `pilar size` sizes the unit capacitor, the StrongARM comparator, the bottom-plate and bootstrapped top-plate switches and the VCM network into one record, `build/sizing/sar_adc.json`, from which the netlists and layouts are generated (`doc/sizing.rst`). The comparator is the first cell signed off (`doc/comparator.rst`, with the hand calculation that cross-checks the sizing), and the capacitor array with its replica the second (`doc/cdac.rst`). PILAR's gm/ID tables, their lookup and the accuracy check against ngspice are described in `doc/tables.rst`.
 
 ## Commands
 
 ```
 make            # the venv if it is missing, then the gm/ID tables, the sizing record and every view into build/
 make check      # unit tests, the guard-ring rule, pilar verify, the switch and offset-model checks,
-                # signoff run signoff/sar_adc.toml, signoff/pending
+                # signoff run signoff/sar_adc.toml, the array's capacitance check, signoff/pending
 ```
 
 `make check` ends with the sign-off verdict and prints `signoff/pending`, the one list of what is not met yet. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, so the design is not finished.
@@ -20,9 +20,10 @@ The steps of `make` can be run alone from the project's root:
 | `pilar mismatch` | `build/sizing/mismatch.json`, the kit's mismatch coefficients from the draws of one fixed-seed ngspice run |
 | `pilar size specs/sar_adc.toml` | `build/sizing/sar_adc.json`, every device, capacitor and timing figure with the point that set it, and `build/sizing/lookups.json`, every lookup of the final evaluation |
 | `pilar verify` | `reports/accuracy.md`, every logged lookup against ngspice; exits 1 if a point is more than 10 % off |
-| `pilar netlist`, `pilar layout` | `build/netlist/comparator.spice` and the switch cells, `build/gds/comparator.gds`, all from the sizing record |
+| `pilar netlist`, `pilar layout` | `build/netlist/` (the comparator, the switch cells, `cdac` and `cdac_replica`), `build/gds/` (the comparator, `cdac`, `cdac_replica` and the array's placement map), all from the sizing record |
 | `python -m pilar.switch_check` | `reports/switch_ron.md`, the switch cells' on-resistance benches against the record |
 | `python -m pilar.offset_check` | `reports/offset_model.md`, PILAR's offset sigma against a 40-run Monte Carlo at L = 0.13 and 0.68 um |
+| `python -m pilar.cdac_caps` | `reports/cdac_caps.md`, the top-plate capacitance of the extracted array and replica in ngspice and by hand; run after `signoff`, whose extracted netlists it reads |
 | `make test-sizing` | the unit tests of the sizing step, which the planted best-corner fault must fail |
 
 ## Tools
@@ -48,6 +49,7 @@ The project needs these tools of the machine, none of which is copied into the t
 | `pilar/` | the package: specification reader, gm/ID tables and lookup, mismatch coefficients, sizing, accuracy check, cell generators, netlists, layouts, rules of our own |
 | `benches/` | ngspice benches that `signoff` runs |
 | `signoff/` | sign-off configurations, the locked limits and `signoff/pending` |
+| `views/` | small generated views that are committed: the array's placement map, compared with a rebuilt one by `signoff` |
 | `studies/` | one-off ngspice decks behind figures in the notes |
 | `tests/` | unit tests, test cases (`tests/cases/`, with a small table made by `pilar tables`) and planted faults (`tests/faults/`) |
 | `reports/` | generated reports, each naming the run that made it |
