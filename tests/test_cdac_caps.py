@@ -1,5 +1,4 @@
 import math
-import shutil
 
 import pytest
 
@@ -121,7 +120,6 @@ def test_printed_figure_missing_fails():
         cdac_caps.read_printed("c_vx = 1e-12\nc_b1 = 5e-13\n", ["VX", "B1", "B0"], "bench.log")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_bench_agrees_with_the_hand_sum(tmp_path):
     # second method: the kit's cap_cmim in ngspice against area and edge by hand
     netlist = write(tmp_path, SMALL)
