@@ -346,6 +346,25 @@ def test_replica_ports_are_labelled_on_their_metal(gds):
     assert found == {"VXR": [((134, 25), True)], "BOT": [((10, 25), True)], "VSS": [((67, 25), True)]}
 
 
+@pytest.mark.parametrize("name", ["cdac", "cdac_replica"])
+def test_no_substrate_text_lies_under_the_top_plate_strap(gds, name):
+    # Magic moves a text on a layer it does not know to the topmost metal under it, so a tie
+    # PCell's sub! under the TopMetal2 strap would name the top plate after the substrate.
+    layout, top = top_of(gds[name])
+    strap = db.Region(top.begin_shapes_rec(layout.find_layer(*layers.TopMetal2)))
+    texts = []
+    for index in layout.layer_indexes():
+        iterator = top.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if shape.is_text() and shape.text_string == "sub!":
+                text = shape.text.transformed(iterator.trans())
+                texts.append(db.Point(text.x, text.y))
+            iterator.next()
+    assert texts  # the ring's pieces carry them
+    assert not [point for point in texts if strap.interacting(db.Region(db.Box(point, point).enlarged(1))).count()]
+
+
 def test_cdac_and_replica_have_the_same_outline(gds):
     tops = [top_of(path) for path in gds.values()]
     boxes = [top.bbox() for _, top in tops]

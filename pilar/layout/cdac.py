@@ -26,6 +26,7 @@ TV1_MIM = 600  # the TopVia1 column's distance from a dummy's MIM (our own margi
 TV2 = nm(TV2_a)
 TM2_WIDTH = nm(TM2_a)
 TIE = 1000  # substrate ring pieces, under the frame
+TIE_CLEAR = 500  # the top plate's strap to the substrate ring
 TIE_VIA_PITCH = 10000
 BUS_LABEL = 800
 
@@ -272,13 +273,18 @@ class Array:
             self.canvas.via(middle, a, "Metal1", "Metal5", 2, 2)
         return ring
 
-    def exit(self, frame_outer):
-        """The top plate's port: TopVia2 on the sheet near the top, TopMetal2 over the dummies."""
+    def exit(self):
+        """The top plate's port: TopVia2 on the sheet near the top, TopMetal2 over the dummies.
+
+        The strap stops short of the substrate ring, whose PCell carries a sub! text at the middle
+        of each piece. Magic moves a text from an unknown layer to the topmost metal under it, and
+        on the strap that would name VX after the substrate."""
         y0 = self.grid.centre(self.grid.size - 2)
+        end = self.frame_outer() - TIE - TIE_CLEAR
         half = TV2 // 2
         self.canvas.box(layers.TopVia2, -half, y0 - half, half, y0 + half)
-        self.canvas.box(layers.TopMetal2, -TM2_WIDTH // 2, y0 - TM2_WIDTH // 2, TM2_WIDTH // 2, frame_outer)
-        self.canvas.label(self.top_net, "TopMetal2", 0, frame_outer - TM2_WIDTH // 2, TM2_WIDTH // 2 - 100,
+        self.canvas.box(layers.TopMetal2, -TM2_WIDTH // 2, y0 - TM2_WIDTH // 2, TM2_WIDTH // 2, end)
+        self.canvas.label(self.top_net, "TopMetal2", 0, end - TM2_WIDTH // 2, TM2_WIDTH // 2 - 100,
                           TM2_WIDTH // 2 - 100)
 
     def draw(self):
@@ -290,7 +296,7 @@ class Array:
         self.lanes(bus_y)
         self.join_buses(bus_y)
         self.ties(min(bus_y.values()) - BUS // 2 - CHANNEL_GAP - TIE)
-        self.exit(outer)
+        self.exit()
 
         # ports
         left = self.grid.centre(0)
