@@ -56,7 +56,9 @@ Layout
    * - Metal1, Activ
      - a closed ring of substrate ties under the frame and below the buses, tied to the frame by via stacks
 
-The pitch is 4.54 um. It is set by the dummies' TopMetal1: the PCell draws a 1.26 um square over each MIM, which must be covered by TopMetal1 at least 1.64 um wide, and the sheet must keep 1.64 um from it while reaching halfway to the dummy row. The plates are widened to fill the pitch, so that every lane runs under a plate and sees the top plate only through the 215 nm gaps. The Metal4 strips close those gaps too. Without them the lanes of the low bits, which start near the centre and cross more gaps per unit than those of the high bits, coupled unevenly to the top plate, and a local sign-off extraction of that earlier layout gave bit 6 a weight error of -0.12 LSB.
+The pitch is 4.54 um. It is set by the dummies' TopMetal1: the PCell draws a 1.26 um square over each MIM, which must be covered by TopMetal1 at least 1.64 um wide, and the sheet must keep 1.64 um from it while reaching halfway to the dummy row. The plates are widened to fill the pitch, so that every lane runs under a plate and sees the top plate only through the 215 nm gaps. The Metal4 strips close those gaps too. Without them the lanes of the low bits, which start near the centre and cross more gaps per unit than those of the high bits, coupled unevenly to the top plate. A local sign-off extraction of an earlier layout, with the lanes on Metal4 and no strips, gave bit 6 a weight error of -0.12 LSB.
+
+The TopMetal2 strap of the top plate stops 0.5 um short of the substrate ring. Each tie piece of the kit carries a ``sub!`` text on a layer that Magic does not extract, and Magic moves such a text to the topmost metal under it. On the strap it would give VX the substrate's name, and a probe extraction of a trial layout without lanes did join VX to VSS that way. The sign-off's own extraction of the earlier strap did not, but the strap is kept clear all the same.
 
 Each unit's plate overlaps the sheet outside its MIM, which adds about 0.72 fF of extracted wiring to every unit (about 12 % of the unit). It scales every weight alike.
 
@@ -82,14 +84,14 @@ From the local sign-off run of 2026-12-25 on the tree that became the issue's fi
      - 7448.3
      - 7448.3
    * - extracted wiring (fF)
-     - 1406
-     - 585.6
+     - 1405.8
+     - 585.4
    * - top plate in all (fF)
-     - 1729.55
-     - 1729.55
+     - 1729.36
+     - 1729.37
    * - top plate to VSS (fF)
-     - 44.18
-     - 44.18
+     - 44.00
+     - 44.00
 
 The two cells together take 14,897 um2 against the target of 0.02 mm2 (each 82.3 um wide and 90.5 um high, the buses and the substrate ring below the array included). The cdac's extracted wiring is larger because its lanes and buses of different bits couple to each other, which loads the switches but does not move a weight. The weight errors without mismatch lie between -0.032 LSB (bit 6) and +0.018 LSB (bit 7). The linearity rows take these weights in a later step, with the units' mismatch.
 
