@@ -72,7 +72,7 @@ Checks
 Results
 -------
 
-From the local sign-off run of 2026-12-25 on the tree that became the issue's first commit, and ``reports/cdac_caps.md``:
+From a local sign-off run of the drawn checks (``signoff run signoff/sar_adc.toml --only drc,lvs,pex,rebuilt``) on the tree of commit 3ec09d4 and ``python -m pilar.cdac_caps`` on its extraction (``reports/cdac_caps.md``), both of 2026-12-25:
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,8 @@ From the local sign-off run of 2026-12-25 on the tree that became the issue's fi
    * - top plate to VSS (fF)
      - 44.00
      - 44.00
+
+The clean-clone CI run of commit b474a3e, two cores, found the same areas, DRC, LVS and extraction clean, and 1729.55 fF on both top plates (its strap still ran over the substrate ring). Generating both layouts took 0.2 s and Magic's extraction of ``cdac`` 0.7 s on one core (local timing).
 
 The two cells together take 14,897 um2 against the target of 0.02 mm2 (each 82.3 um wide and 90.5 um high, the buses and the substrate ring below the array included). The cdac's extracted wiring is larger because its lanes and buses of different bits couple to each other, which loads the switches but does not move a weight. The weight errors without mismatch lie between -0.032 LSB (bit 6) and +0.018 LSB (bit 7). The linearity rows take these weights in a later step, with the units' mismatch.
 

@@ -49,7 +49,7 @@ Findings of the plan review
      - high
      - The pair's kickback on VX and VXR of unequal capacitance gives 0.78 mV.
      - The replica is built from the same unit cells as the array.
-     - Node capacitance: the replica is its own cell, ``cdac_replica``, drawn by the array's generator with every bottom plate on one net. ``python -m pilar.cdac_caps`` runs the extracted ``cdac`` and ``cdac_replica`` of every CI sign-off run in ngspice and fails when VXR's total capacitance lies more than 2 % from VX's, or when a hand sum of the units and the extracted wiring differs from ngspice by more than 1 % (``reports/cdac_caps.md``; 1729.55 fF for both nodes in the CI run of the issue's last commit, see the array's notes). The kickback part comes with the core: an extracted bench at the bit-1 trial of code 218.
+     - Node capacitance: the replica is its own cell, ``cdac_replica``, drawn by the array's generator with every bottom plate on one net. ``python -m pilar.cdac_caps`` runs the extracted ``cdac`` and ``cdac_replica`` of every CI sign-off run in ngspice and fails when VXR's total capacitance lies more than 2 % from VX's, or when a hand sum of the units and the extracted wiring differs from ngspice by more than 1 % (``reports/cdac_caps.md``). The clean-clone CI run of commit b474a3e measured 1729.55 fF on both nodes, and a local run on the tree of commit 3ec09d4, whose top-plate strap is shorter, 1729.36 fF on VX and 1729.37 fF on VXR. The kickback part comes with the core: an extracted bench at the bit-1 trial of code 218.
    * - DR-8
      - high
      - An area-only mismatch model predicts 1.5 mV for a short pair that the kit simulates at 4.1 mV.

@@ -59,12 +59,12 @@ The project needs these tools of the machine, none of which is copied into the t
 
 `.ci/run` installs missing Debian packages, then runs `make setup`, `make tables`, `make` and `make check`, and prints the time of each stage. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
-Stage times of `.ci/run` on a clean clone of commit 16d27be with an empty HOME, held to two cores with `taskset` (run of 2026-12-25):
+Stage times of `.ci/run` on a clean clone of commit b474a3e with an empty HOME, held to two cores with `taskset` (run of 2026-12-25):
 
 | Stage | Time | Of which |
 |---|---|---|
-| setup | 22 s | the venv from PyPI |
-| tables | 103 s | the gm/ID tables of five corners, two ngspice runs at a time |
-| build | 350 s | `pilar mismatch`, `pilar size` (three rounds of latch-gain runs, one ngspice run a corner), the netlists and the layout |
-| check | 1665 s | unit tests 135 s (the narrower specification's sizing among them), `pilar verify` on 4275 lookups, the switch check, the offset-model check 230 s; in the sign-off run DRC 137 s, the specification benches 753 s (the 40-sample Monte Carlo at tt and at ff_hot_high among them), the two planted faults 521 s |
-| total | 2140 s | |
+| setup | 26 s | the venv from PyPI |
+| tables | 108 s | the gm/ID tables of five corners, two ngspice runs at a time |
+| build | 337 s | `pilar mismatch`, `pilar size` (three rounds of latch-gain runs, one ngspice run a corner), the netlists and the layouts |
+| check | 1633 s | unit tests 138 s (the narrower specification's sizing among them), `pilar verify` on 4275 lookups, the switch check, the offset-model check 240 s; in the sign-off run DRC 123 s, LVS and extraction 6 s each, the specification benches 712 s (the 40-sample Monte Carlo at tt and at ff_hot_high among them), the two planted faults 515 s; the array's capacitance check |
+| total | 2104 s | |
