@@ -276,9 +276,9 @@ class Array:
     def exit(self):
         """The top plate's port: TopVia2 on the sheet near the top, TopMetal2 over the dummies.
 
-        The strap stops short of the substrate ring, whose PCell carries a sub! text at the middle
-        of each piece. Magic moves a text from an unknown layer to the topmost metal under it, and
-        on the strap that would name VX after the substrate."""
+        The strap stops short of the substrate ring, whose tie PCells carry sub! texts. Magic moves
+        a text from a layer it does not extract to the topmost metal under it, and on the strap that
+        would name VX after the substrate."""
         y0 = self.grid.centre(self.grid.size - 2)
         end = self.frame_outer() - TIE - TIE_CLEAR
         half = TV2 // 2
