@@ -98,45 +98,62 @@ def test_tail_limits_the_current_when_it_carries_less_than_the_pair():
 # LATCH GAIN RUN
 def gain_output(offsets, ends=(-1.0, 1.0), drop=None):
     lines = []
-    for index, (n, p) in enumerate(offsets):
-        for copy, value in (("n", n), ("p", p)):
-            for name, number in (("low_end", ends[0]), ("high_end", ends[1]), ("offset", value)):
-                if drop != (name, copy, index):
-                    lines.append(f"const.{name}_{copy}_{index} = {number:.6e}")
+    for copy, value in zip(("n", "p"), offsets):
+        for name, number in (("low_end", ends[0]), ("high_end", ends[1]), ("offset", value)):
+            if drop != (name, copy):
+                lines.append(f"const.{name}_{copy} = {number:.6e}")
     return "\n".join(lines) + "\n"
 
 
-def test_gain_run_is_read_by_condition():
-    found = comparator.read_gain_run(gain_output([(-2e-3, -1e-3), (-3e-3, -0.5e-3)]), 2)
-    assert found == [{"n": -2e-3, "p": -1e-3}, {"n": -3e-3, "p": -0.5e-3}]
+def test_gain_run_is_read_by_copy():
+    assert comparator.read_gain_run(gain_output((-2e-3, -1e-3))) == {"n": -2e-3, "p": -1e-3}
 
 
 def test_gain_run_without_a_flip_fails():
     with pytest.raises(SizingError, match="does not flip"):
-        comparator.read_gain_run(gain_output([(-2e-3, -1e-3)], ends=(1.0, 1.0)), 1)
+        comparator.read_gain_run(gain_output((-2e-3, -1e-3), ends=(1.0, 1.0)))
 
 
 def test_gain_run_with_a_missing_figure_fails():
-    with pytest.raises(SizingError, match="no offset of the p copy at condition 1"):
-        comparator.read_gain_run(gain_output([(-2e-3, -1e-3), (-2e-3, -1e-3)], drop=("offset", "p", 1)), 2)
+    with pytest.raises(SizingError, match="no offset of the p copy"):
+        comparator.read_gain_run(gain_output((-2e-3, -1e-3), drop=("offset", "p")))
 
 
 def test_gain_run_with_a_garbled_figure_fails():
-    text = gain_output([(-2e-3, -1e-3)]).replace("const.offset_n_0 = -2.000000e-03", "const.offset_n_0 = nan(x)")
+    text = gain_output((-2e-3, -1e-3)).replace("const.offset_n = -2.000000e-03", "const.offset_n = nan(x)")
     with pytest.raises(SizingError, match="unparsed line"):
-        comparator.read_gain_run(text, 1)
+        comparator.read_gain_run(text)
 
 
-def test_gain_deck_moves_one_latch_gate_in_each_copy_and_sets_each_temperature():
-    sizes = {role: MosSize("nmos" if role.endswith("_n") or role in ("input", "tail") else "pmos", 1.0, 4, 0.26,
-                           4 if role == "input" else 1) for role in spec.COMPARATOR_ROLES}
-    deck = comparator.gain_deck(sizes, "mos_tt", [(27.0, 1.2), (125.0, 1.32)], {"dip": 7, "sa": 5, "buffer": 2,
-                                                                                  "output": 4})
+def small_comparator():
+    return {role: MosSize("nmos" if role.endswith("_n") or role in ("input", "tail") else "pmos", 1.0, 4, 0.26,
+                          4 if role == "input" else 1) for role in spec.COMPARATOR_ROLES}
+
+
+WIRING = {"dip": 7, "sa": 5, "buffer": 2, "output": 4}
+
+
+def test_gain_deck_moves_one_latch_gate_in_each_copy_at_its_point():
+    deck = comparator.gain_deck(small_comparator(), Point("mos_tt", 125.0, 1.32), WIRING)
     assert "vos_n n_shifted n_sa_p 0.02" in deck and "vos_p p_shifted p_sa_p 0.02" in deck
     assert re.search(r"^xn_mlatch_np n_sa_n n_shifted ", deck, re.MULTILINE)
     assert re.search(r"^xp_mlatch_pp p_sa_n p_shifted ", deck, re.MULTILINE)
-    assert deck.count("option temp=125") == deck.count("option temp=27") == 2 + 1
+    assert ".lib cornerMOSlv.lib mos_tt" in deck and ".temp 125" in deck and "vdd vdd 0 1.32" in deck
+    assert not re.search(r"^\s*reset\s*$", deck, re.MULTILINE) and deck.count("tran 20p 6n") == 3
     assert "cw_n_dip n_dip 0 7f" in deck
+
+
+def test_gain_deck_reads_back_a_source_in_series_with_one_input(tmp_path):
+    # second method: 3 mV in series with the n copy's INP must come back as its trip point, -3 mV,
+    # within one bisection step, and the p copy without a latch source must read about zero
+    point = Point("mos_tt", 27.0, 1.2)
+    deck = comparator.gain_deck(small_comparator(), point, WIRING, vos=0.0)
+    assert deck.count("vinp_n n_inp 0 ") == 1
+    deck = deck.replace("vinp_n n_inp 0 ", "vseries n_inp n_inp_source 3m\nvinp_n n_inp_source 0 ")
+    found = comparator.read_gain_run(ngspice.run(deck, tmp_path, "gain"))
+    step = 2 * comparator.GAIN_SPAN * point.vdd / 2 ** comparator.BISECTION_STEPS
+    assert found["n"] == pytest.approx(-3e-3, abs=step)
+    assert found["p"] == pytest.approx(0.0, abs=step)
 
 
 # SWITCHES

@@ -39,8 +39,9 @@ def test_narrow_window_sizes_a_smaller_comparator_with_a_smaller_pair(records):
     assert gate_area(narrow_sizes["input"]) < gate_area(wide_sizes["input"])
 
 
-@pytest.mark.xfail(reason="listed miss: the narrow window's pair is shorter and carries more current at VCM, "
-                          "so its tail grows; the case expected every role to shrink", strict=False)
+# Before the search measured every design's latch gains on itself, a milder window could get a
+# larger pair and tail than the wide one. The tail follows the pair's current, so a shorter pair
+# can still need a larger tail without any fault of the search.
 def test_narrow_window_sizes_a_comparator_no_larger_and_not_the_same(records):
     wide, narrow = records
     wide_sizes, narrow_sizes = wide["comparator"]["sizes"], narrow["comparator"]["sizes"]
@@ -50,6 +51,15 @@ def test_narrow_window_sizes_a_comparator_no_larger_and_not_the_same(records):
     for role in ("input", "tail"):
         assert width(narrow_sizes[role]) * narrow_sizes[role]["length_um"] <= \
             width(wide_sizes[role]) * wide_sizes[role]["length_um"]
+
+
+def test_narrow_window_search_shows_its_descent(records):
+    _, narrow = records
+    found = narrow["comparator"]["search"]
+    assert found["walk"][-1]["outcome"] == "meets with its own gains"
+    assert [step["step"] for step in found["descent"]] == ["one finger step fewer", "one length step shorter"]
+    for step in found["descent"]:
+        assert (step["tried"] and not step["met"]) or (not step["tried"] and step["reason"]), step
 
 
 def test_narrow_window_needs_no_wider_switches(records):

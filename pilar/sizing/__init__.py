@@ -2,16 +2,16 @@
 import datetime
 import json
 import math
+import os
 from pathlib import Path
 
 from .. import lookup, mismatch as kit_mismatch
 from ..spec import COMPARATOR_ROLES, KIT, MosSize, SWITCH_ROLES
-from . import capacitor, comparator, switches, vcm
+from . import capacitor, comparator, search, switches, vcm
 from .devices import Devices
 from .worst import SizingError, pick, points
 
 FORMAT = 1
-GAIN_ROUNDS = 3
 
 
 def size_dict(size):
@@ -25,36 +25,36 @@ def size_comparator(spec, devices, coefficients, shift, runs, workers=None):
     if kind != "nmos":
         raise SizingError(f"the tables favour a {kind} input pair, and the comparator's generators draw an NMOS pair only")
 
-    # The latch's share of the offset is referred to the input through gains measured on the
-    # sized comparator at every point. A design is taken once it meets every requirement with
-    # the gains measured on itself; failing that, the measured design of least offset.
-    gains, rounds, measured = None, [], []
+    # The latch's share of the offset is referred to the input through gains measured on each
+    # candidate itself, so the search walks the candidates from the least gate area up.
+    options, rejected = comparator.candidates(spec, devices, coefficients, shift, kind)
     wiring = spec.sizing["comparator.wiring_ff"]
-    for round_number in range(1, GAIN_ROUNDS + 1):
-        found = comparator.search(spec, devices, coefficients, gains, shift, kind)
-        if found is None:
-            raise SizingError("no comparator within the finger and length limits meets the decision, reset "
-                              "and tail requirements")
-        chosen = found[0]
-        if any(entry[1] == chosen for entry in measured):
-            break
-        sizes = comparator.sizes_of(spec, chosen, kind)
-        gains, _ = comparator.latch_gains(sizes, devices.points, wiring, Path(runs) / f"latch_gain_{round_number}",
-                                          workers)
-        results = comparator.requirements(spec, devices, sizes, coefficients, gains, shift)
-        others_met = all(item.met for item in results if item.name != "comparator.offset_sigma")
-        offset = next(item for item in results if item.name == "comparator.offset_sigma")
-        measured.append((offset.value, chosen, gains, others_met, offset.met))
-        rounds.append({"round": round_number, "sizes": chosen, "offset_sigma_mv": offset.value,
-                       "met_with_own_gains": others_met and offset.met})
-        if others_met and offset.met:
-            break
-    usable = [entry for entry in measured if entry[3]] or measured
-    _, chosen, gains, others_met, offset_met = min(usable, key=lambda entry: (not entry[4], entry[0]))
-    if not (others_met and offset_met):
-        notes.append(f"no comparator met every requirement with its own latch gains within {GAIN_ROUNDS} rounds; "
-                     "the record holds the measured design of least offset")
-    return comparator.sizes_of(spec, chosen, kind), gains, rounds, currents, notes
+    workers = workers or len(os.sched_getaffinity(0))
+
+    def measure(candidate, points):
+        sizes = comparator.sizes_of(spec, candidate.chosen, kind)
+        folder = Path(runs) / "latch_gain" / design_folder(candidate.chosen)
+        gains, _ = comparator.latch_gains(sizes, points, wiring, folder, workers)
+        return gains
+
+    walk = search.Search(devices.points, spec.sizing["comparator"]["offset_sigma_mv"], measure, workers)
+    chosen, met, log = walk.run(options)
+    steps = search.descent(walk, chosen, options, rejected, spec.comparator["input"])
+    if not met:
+        notes.append(f"no comparator meets the offset sigma of {walk.limit:g} mV with its own latch gains; the "
+                     "record holds the one of least offset without the latch")
+    for step in steps:
+        if step.get("tried") and step["met"]:
+            notes.append(f"the descent check found a smaller pair that meets ({step['step']}: input "
+                         f"{step['input']} x {step['input_length']:g} um)")
+    found = {"candidates": len(options), "limit_mv": walk.limit, "top_temperature": walk.top,
+             "gain_runs": walk.runs, "walk": log, "descent": steps}
+    return comparator.sizes_of(spec, chosen.chosen, kind), walk.gains(chosen), found, currents, notes
+
+
+def design_folder(chosen):
+    return (f"input{chosen['input']}_l{chosen['input_length']:g}_tail{chosen['tail']}"
+            f"_latch{chosen['latch_n']}_{chosen['latch_p']}")
 
 
 def worst_resistance(values):
@@ -81,7 +81,7 @@ def size(spec, tables_folder, mismatch_path, runs, command="pilar size", workers
     design_shift = vcm.shift(array_f, least_decap, spec.vdd_max)
 
     # COMPARATOR
-    sizes, gains, gain_rounds, input_currents, comparator_notes = size_comparator(
+    sizes, gains, walk, input_currents, comparator_notes = size_comparator(
         spec, devices, coefficients, design_shift, runs, workers)
     notes += comparator_notes
 
@@ -171,7 +171,7 @@ def size(spec, tables_folder, mismatch_path, runs, command="pilar size", workers
             "input_type": sizes["input"].type,
             "input_type_currents": input_currents,
             "latch_gains": [{**point.as_dict(), **values} for point, values in gains.items()],
-            "gain_rounds": gain_rounds,
+            "search": walk,
             "mismatch": {kind: {key: coefficients[kind][key] for key in kit_mismatch.COEFFICIENTS}
                          for kind in coefficients},
         },

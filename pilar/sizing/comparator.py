@@ -3,6 +3,7 @@ import math
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -210,15 +211,16 @@ WIRED_NODES = {"dip": "dip", "din": "dip", "sa_n": "sa", "sa_p": "sa", "sa_n_b":
                "sa_n_bb": "buffer", "sa_p_bb": "buffer", "OUTP": "output", "OUTN": "output"}
 
 
-def gain_deck(sizes, corner, conditions, wiring, vos=LATCH_GAIN_VOS, steps=BISECTION_STEPS):
+def gain_deck(sizes, point, wiring, vos=LATCH_GAIN_VOS, steps=BISECTION_STEPS, max_step_ps=None):
     """Two copies of the comparator with the expected wiring, one with a source on a latch NMOS gate
-    and one on a latch PMOS gate, bisecting their input offsets together at every (temperature,
-    supply) of one process corner. The wiring lengthens the integration and so lowers the latch's
-    share. The copies are symmetric, so their offset without the source is taken as zero."""
+    and one on a latch PMOS gate, bisecting their input offsets together at one point. The wiring
+    lengthens the integration and so lowers the latch's share. The copies are symmetric, so their
+    offset without the source is taken as zero."""
     copies = {"n": "mlatch_np", "p": "mlatch_pp"}
-    lines = [f"* latch gain at {corner}", f".lib cornerMOSlv.lib {corner}",
-             f".param vdd={conditions[0][1]:g} vmid={{vdd/2}} trial_n=0 trial_p=0",
-             "vdd vdd 0 {vdd}", "vclk clk 0 pulse(0 {vdd} 1n 100p 100p 1 2)"]
+    vdd = point.vdd
+    lines = [f"* latch gain at {point.corner}, {point.temperature:g} C, {vdd:g} V",
+             f".lib cornerMOSlv.lib {point.corner}", f".temp {point.temperature:g}",
+             f"vdd vdd 0 {vdd:g}", f"vclk clk 0 pulse(0 {vdd:g} 1n 100p 100p 1 2)"]
     shared = {"VDD": "vdd", "VSS": "0", "CLK": "clk"}
     for copy, moved in copies.items():
         def net(name):
@@ -232,90 +234,97 @@ def gain_deck(sizes, corner, conditions, wiring, vos=LATCH_GAIN_VOS, steps=BISEC
             lines.append(f"x{copy}_{device.name} {net(device.d)} {gate} {net(device.s)} {net(device.b)} {size.model} "
                          f"w={size.finger_um * size.fingers:g}u l={size.length_um:g}u ng={size.fingers}")
         lines += [f"cw_{copy}_{node.lower()} {net(node)} 0 {wiring[kind]:g}f" for node, kind in WIRED_NODES.items()]
-        lines += [f"vinp_{copy} {copy}_inp 0 {{vmid+trial_{copy}/2}}",
-                  f"vinn_{copy} {copy}_inn 0 {{vmid-trial_{copy}/2}}",
+        lines += [f"vinp_{copy} {copy}_inp 0 {vdd / 2:.9g}", f"vinn_{copy} {copy}_inn 0 {vdd / 2:.9g}",
                   f"c{copy}p {copy}_outp 0 5f", f"c{copy}n {copy}_outn 0 5f"]
-    lines.append(".ic " + " ".join(f"v({copy}_outp)=0 v({copy}_outn)={{vdd}}" for copy in copies))
+    lines.append(".ic " + " ".join(f"v({copy}_outp)=0 v({copy}_outn)={vdd:g}" for copy in copies))
+
+    # The inputs are moved with alter, which needs no reset: every tran starts again from the
+    # operating point with the .ic, and a reset would cost a quarter of each trial.
+    span = GAIN_SPAN * vdd
+    tran = "tran 20p 6n" if max_step_ps is None else f"tran 20p 6n 0 {max_step_ps:g}p"
+
+    def trial(indent, values):
+        out = []
+        for copy, value in zip(copies, values):
+            out += [f"let inp_{copy} = {vdd / 2:.9g} + {value}/2", f"let inn_{copy} = {vdd / 2:.9g} - {value}/2",
+                    f"alter vinp_{copy} dc = $&inp_{copy}", f"alter vinn_{copy} dc = $&inn_{copy}"]
+        out += [tran, "let last = length(time) - 1"]
+        return [indent + line for line in out]
+
+    # Vectors made after a tran belong to its plot, which destroy removes, so every result is
+    # made in const first and assigned there by name.
     lines += [".control", "set num_threads=1", "set numdgt=10"]
+    for copy in copies:
+        lines += [f"let low_{copy} = {-span:.9g}", f"let high_{copy} = {span:.9g}", f"let low_end_{copy} = 0",
+                  f"let high_end_{copy} = 0", f"let offset_{copy} = 0"]
 
-    for index, (temperature, vdd) in enumerate(conditions):
-        # reset takes the options back to the deck's, so the temperature is set after every reset
-        def trial():
-            return ["reset", f"option temp={temperature:g}", "tran 20p 6n", "let last = length(time) - 1"]
+    # END CHECKS
+    for end in ("low", "high"):
+        lines += trial("", [f"{end}_{copy}" for copy in copies])
+        lines += [f"let const.{end}_end_{copy} = v({copy}_outp)[last] - v({copy}_outn)[last]" for copy in copies]
+        lines.append("destroy all")
 
-        span = GAIN_SPAN * vdd
-        names = [f"{kind}_{copy}_{index}" for copy in copies for kind in ("low", "high", "low_end", "high_end", "offset")]
-        lines.append(f"alterparam vdd={vdd:g}")
-        lines += [f"let {name} = {(-span if name.startswith('low_') and 'end' not in name else span if name.startswith('high_') and 'end' not in name else 0):g}"
-                  for name in names]
-        for end, value in (("low", -span), ("high", span)):
-            lines += [f"alterparam trial_{copy} = {value:g}" for copy in copies] + trial()
-            lines += [f"let const.{end}_end_{copy}_{index} = v({copy}_outp)[last] - v({copy}_outn)[last]"
-                      for copy in copies]
-            lines.append("destroy all")
-        lines.append(f"repeat {steps}")
-        for copy in copies:
-            lines += [f"  let middle_{copy} = (low_{copy}_{index} + high_{copy}_{index})/2",
-                      f"  alterparam trial_{copy} = $&middle_{copy}"]
-        lines += ["  " + line for line in trial()]
-        for copy in copies:
-            lines += [f"  if v({copy}_outp)[last] gt v({copy}_outn)[last]",
-                      f"    let const.high_{copy}_{index} = middle_{copy}",
-                      "  else", f"    let const.low_{copy}_{index} = middle_{copy}", "  end"]
-        lines += ["  destroy all", "end"]
-        for copy in copies:
-            lines += [f"let const.offset_{copy}_{index} = (low_{copy}_{index} + high_{copy}_{index})/2",
-                      f"print const.low_end_{copy}_{index} const.high_end_{copy}_{index} const.offset_{copy}_{index}"]
+    # BISECTION
+    lines.append(f"repeat {steps}")
+    lines += [f"  let middle_{copy} = (low_{copy} + high_{copy})/2" for copy in copies]
+    lines += trial("  ", [f"middle_{copy}" for copy in copies])
+    for copy in copies:
+        lines += [f"  if v({copy}_outp)[last] gt v({copy}_outn)[last]", f"    let const.high_{copy} = middle_{copy}",
+                  "  else", f"    let const.low_{copy} = middle_{copy}", "  end"]
+    lines += ["  destroy all", "end"]
+    for copy in copies:
+        lines += [f"let const.offset_{copy} = (low_{copy} + high_{copy})/2",
+                  f"print const.low_end_{copy} const.high_end_{copy} const.offset_{copy}"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_gain_run(output, count):
+def read_gain_run(output):
+    """The input offset of each copy, from a run of gain_deck()."""
     values = {}
     for line in output.splitlines():
-        match = re.fullmatch(r"\s*(?:const\.)?(low_end|high_end|offset)_(n|p)_(\d+)\s*=\s*(\S+)\s*", line)
+        match = re.fullmatch(r"\s*(?:const\.)?(low_end|high_end|offset)_(n|p)\s*=\s*(\S+)\s*", line)
         if match:
             try:
-                values[(match[1], match[2], int(match[3]))] = float(match[4])
+                values[(match[1], match[2])] = float(match[3])
             except ValueError:
                 raise SizingError(f"latch gain run: unparsed line {line.strip()!r}") from None
-    offsets = []
-    for index in range(count):
-        found = {}
-        for copy in ("n", "p"):
-            for name in ("low_end", "high_end", "offset"):
-                value = values.get((name, copy, index))
-                if value is None or not math.isfinite(value):
-                    raise SizingError(f"latch gain run: no {name} of the {copy} copy at condition {index}")
-            if not (values[("low_end", copy, index)] < 0 < values[("high_end", copy, index)]):
-                raise SizingError(f"latch gain run: the {copy} copy does not flip within the span at condition {index}")
-            found[copy] = values[("offset", copy, index)]
-        offsets.append(found)
-    return offsets
+    found = {}
+    for copy in ("n", "p"):
+        for name in ("low_end", "high_end", "offset"):
+            value = values.get((name, copy))
+            if value is None or not math.isfinite(value):
+                raise SizingError(f"latch gain run: no {name} of the {copy} copy")
+        if not values[("low_end", copy)] < 0 < values[("high_end", copy)]:
+            raise SizingError(f"latch gain run: the {copy} copy does not flip within the span")
+        found[copy] = values[("offset", copy)]
+    return found
 
 
-def latch_gains(sizes, points, wiring, folder, workers=None, vos=LATCH_GAIN_VOS):
-    """Gain from each latch group's gate to the input at every point, one ngspice run a corner."""
-    corners = {}
-    for point in points:
-        corners.setdefault(point.corner, []).append(point)
+def point_folder(point):
+    return f"{point.corner}_{point.temperature:g}C_{point.vdd:g}V"
 
-    def run(corner):
-        group = corners[corner]
-        deck = gain_deck(sizes, corner, [(point.temperature, point.vdd) for point in group], wiring, vos)
-        return group, read_gain_run(ngspice.run(deck, Path(folder) / corner, "latch_gain"), len(group))
+
+def latch_gains(sizes, points, wiring, folder, workers=None, vos=LATCH_GAIN_VOS, max_step_ps=None):
+    """Gain from each latch group's gate to the input at every point, one ngspice run a point."""
+    def run(point):
+        deck = gain_deck(sizes, point, wiring, vos, max_step_ps=max_step_ps)
+        output = ngspice.run(deck, Path(folder) / point_folder(point), "latch_gain")
+        try:
+            return read_gain_run(output)
+        except SizingError as error:
+            raise SizingError(f"{Path(folder) / point_folder(point)}: {error}") from None
 
     gains, offsets = {}, {}
     with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
-        for group, found in pool.map(run, corners):
-            for point, values in zip(group, found):
-                gains[point] = {}
-                for role, copy in (("latch_n", "n"), ("latch_p", "p")):
-                    if not abs(values[copy]) > 0:
-                        raise SizingError(f"latch gain run: {vos:g} V on the {role} gate did not move the offset "
-                                          f"at {point.corner}, {point.temperature:g} C, {point.vdd:g} V")
-                    gains[point][role] = vos / abs(values[copy])
-                offsets[point] = values
+        for point, values in zip(points, pool.map(run, points)):
+            gains[point] = {}
+            for role, copy in (("latch_n", "n"), ("latch_p", "p")):
+                if not abs(values[copy]) > 0:
+                    raise SizingError(f"latch gain run: {vos:g} V on the {role} gate did not move the offset "
+                                      f"at {point.corner}, {point.temperature:g} C, {point.vdd:g} V")
+                gains[point][role] = vos / abs(values[copy])
+            offsets[point] = values
     return gains, offsets
 
 
@@ -374,10 +383,30 @@ def at_on(point):
     return on_bias(point.vdd)
 
 
-def search(spec, devices, mismatch, gains, shift, kind):
-    """The comparator of least gate area that meets every requirement, with True; failing that, the
-    one of least offset that meets the others, with False; or None. The equations are those of
-    requirements(), taken over arrays of points."""
+@dataclass
+class Candidate:
+    """A comparator that meets the decision, reset and tail requirements, with its offset parts over
+    the points: the pair's share and each latch group's own sigma before its gain."""
+    chosen: dict
+    area_um2: float
+    pair_mv: np.ndarray     # one instance of the pair
+    instances: int
+    latch_mv: dict
+
+    @property
+    def key(self):
+        return tuple(sorted(self.chosen.items()))
+
+    def offset_mv(self, gains):
+        """Offset sigma over the points with gains {role: array}; None leaves the latch out."""
+        total, _ = combine_offset(self.pair_mv, self.instances, self.latch_mv, gains)
+        return total
+
+
+def candidates(spec, devices, mismatch, shift, kind):
+    """Every comparator of the finger and length options that meets the decision, reset and tail
+    requirements, least gate area first. The equations are those of requirements(), taken over
+    arrays of points."""
     roles = spec.comparator
     settings = spec.sizing["comparator"]
     wiring = spec.sizing["comparator.wiring_ff"]
@@ -385,8 +414,6 @@ def search(spec, devices, mismatch, gains, shift, kind):
     arrays = Arrays(devices)
     points = devices.points
     vdd = np.array([point.vdd for point in points])
-    gain = None if gains is None else {role: np.array([gains[point][role] for point in points])
-                                       for role in ("latch_n", "latch_p")}
     steps = (-shift, 0.0, shift)
     biases = {step: (lambda point, step=step: pair_bias(point.vdd, point.vdd / 2 + step)) for step in steps}
 
@@ -396,9 +423,6 @@ def search(spec, devices, mismatch, gains, shift, kind):
     def options(role):
         return [(fingers, length) for length in roles[role].lengths_um for fingers in roles[role].finger_counts]
 
-    def area(role, option):
-        return option[0] * roles[role].finger_um * option[1]
-
     logic_sizes = {role: roles[role].size(roles[role].min_fingers) for role in LOGIC_ROLES}
     logic = {role: arrays.scaled(size, at_trip) for role, size in logic_sizes.items()}
     drive = {role: arrays.scaled(size, at_on)["id"] for role, size in logic_sizes.items()}
@@ -407,71 +431,69 @@ def search(spec, devices, mismatch, gains, shift, kind):
         size = roles[role].size(option[0], option[1])
         values = arrays.scaled(size, at_trip)
         sigma, _, _ = sigma_terms(values, arrays.slope(size, at_trip), size, mismatch[size.type])
-        return size, values, sigma
+        return values, sigma
 
     latch_options = {role: {option: latch_state(role, option) for option in options(role)}
                      for role in ("latch_n", "latch_p")}
-    latches = sorted(((n, p) for n in options("latch_n") for p in options("latch_p")),
-                     key=lambda pair: (area("latch_n", pair[0]) + area("latch_p", pair[1]), pair))
-    pairs = sorted(options("input"), key=lambda option: (option[0] * option[1], option[1]))
 
-    best, closest = None, None
-    for latch_n, latch_p in latches:
-        size_n, values_n, sigma_n = latch_options["latch_n"][latch_n]
-        size_p, values_p, sigma_p = latch_options["latch_p"][latch_p]
+    found, rejected = [], []
+    for latch_n in options("latch_n"):
+        for latch_p in options("latch_p"):
+            values_n, sigma_n = latch_options["latch_n"][latch_n]
+            values_p, sigma_p = latch_options["latch_p"][latch_p]
 
-        # reset: the fewest fingers that recharge the latch nodes in time
-        reset = None
-        for count in roles["reset"].finger_counts:
-            reset_values = arrays.scaled(roles["reset"].size(count), at_on)
-            if np.all(1e9 * reset_from(vdd, values_n, values_p, reset_values, wiring) <= settings["reset_ns"]):
-                reset = count
-                break
-        if reset is None:
-            continue
-
-        for fingers, length in pairs:
-            pair = roles["input"].size(fingers, length, kind)
-            pair_values = arrays.scaled(pair, at_vcm)
-            pair_sigma, _, _ = sigma_terms(pair_values, arrays.slope(pair, at_vcm), pair, mismatch[kind])
-            total, _ = combine_offset(pair_sigma, pair.instances, {"latch_n": sigma_n, "latch_p": sigma_p}, gain)
-            worst_offset = float(np.max(1e3 * total))
-            offset_met = worst_offset <= settings["offset_sigma_mv"]
-            if not offset_met and (best is not None or (closest is not None and worst_offset >= closest[0])):
-                continue
-
-            # tail: the fewest fingers that keep its drop within the headroom at VCM
-            side_id = pair_values["id"] * pair.instances
-            tail = None
-            for count in roles["tail"].finger_counts:
-                if np.all(arrays.scaled(roles["tail"].size(count), headroom)["id"] / (2 * side_id) >= 1.0):
-                    tail = count
+            # reset: the fewest fingers that recharge the latch nodes in time
+            reset = None
+            for count in roles["reset"].finger_counts:
+                reset_values = arrays.scaled(roles["reset"].size(count), at_on)
+                if np.all(1e9 * reset_from(vdd, values_n, values_p, reset_values, wiring) <= settings["reset_ns"]):
+                    reset = count
                     break
-            if tail is None:
-                continue
-            tail_values = arrays.scaled(roles["tail"].size(tail), at_on)
-
-            met = True
-            for step in steps:
-                side = side_values(arrays.scaled(pair, biases[step]), pair.instances)
-                seconds, _ = decision_from(vdd, side, tail_values, values_n, values_p, reset_values, logic, drive,
-                                           wiring, load)
-                limit = settings["decision_mid_ns"] if step == 0.0 else settings["decision_ns"]
-                if np.max(1e9 * seconds) > min(limit, settings["decision_ns"]):
-                    met = False
-                    break
-            if not met:
+            if reset is None:
+                rejected.append(({"latch_n": latch_n[0], "latch_n_length": latch_n[1], "latch_p": latch_p[0],
+                                  "latch_p_length": latch_p[1]},
+                                 f"no reset device of at most {roles['reset'].max_fingers} fingers recharges the "
+                                 f"latch nodes within {settings['reset_ns']:g} ns"))
                 continue
 
-            chosen = {"input": fingers, "input_length": length, "latch_n": latch_n[0], "latch_n_length": latch_n[1],
-                      "latch_p": latch_p[0], "latch_p_length": latch_p[1], "reset": reset, "tail": tail}
-            if not offset_met:
-                closest = (worst_offset, chosen)
-                continue
-            total_area = gate_area(sizes_of(spec, chosen, kind))
-            if best is None or total_area < best[0]:
-                best = (total_area, chosen)
-            break
-    if best is not None:
-        return best[1], True
-    return (closest[1], False) if closest is not None else None
+            for fingers, length in options("input"):
+                chosen = {"input": fingers, "input_length": length, "latch_n": latch_n[0],
+                          "latch_n_length": latch_n[1], "latch_p": latch_p[0], "latch_p_length": latch_p[1],
+                          "reset": reset}
+                pair = roles["input"].size(fingers, length, kind)
+                pair_values = arrays.scaled(pair, at_vcm)
+
+                # tail: the fewest fingers that keep its drop within the headroom at VCM
+                side_id = pair_values["id"] * pair.instances
+                tail = None
+                for count in roles["tail"].finger_counts:
+                    if np.all(arrays.scaled(roles["tail"].size(count), headroom)["id"] / (2 * side_id) >= 1.0):
+                        tail = count
+                        break
+                if tail is None:
+                    rejected.append((chosen, f"no tail of at most {roles['tail'].max_fingers} fingers keeps its drop "
+                                             f"within {settings['tail_headroom_v']:g} V"))
+                    continue
+                chosen["tail"] = tail
+                tail_values = arrays.scaled(roles["tail"].size(tail), at_on)
+
+                slow = None
+                for step in steps:
+                    side = side_values(arrays.scaled(pair, biases[step]), pair.instances)
+                    seconds, _ = decision_from(vdd, side, tail_values, values_n, values_p, reset_values, logic,
+                                               drive, wiring, load)
+                    limit = min(settings["decision_mid_ns"] if step == 0.0 else settings["decision_ns"],
+                                settings["decision_ns"])
+                    if np.max(1e9 * seconds) > limit:
+                        slow = (float(np.max(1e9 * seconds)), limit, step)
+                        break
+                if slow is not None:
+                    rejected.append((chosen, f"decision time {slow[0]:.3g} ns over {slow[1]:g} ns at a common-mode "
+                                             f"step of {slow[2]:+.3g} V"))
+                    continue
+
+                pair_sigma, _, _ = sigma_terms(pair_values, arrays.slope(pair, at_vcm), pair, mismatch[kind])
+                found.append(Candidate(chosen, gate_area(sizes_of(spec, chosen, kind)),
+                                       1e3 * pair_sigma, pair.instances,
+                                       {"latch_n": 1e3 * sigma_n, "latch_p": 1e3 * sigma_p}))
+    return sorted(found, key=lambda candidate: (candidate.area_um2, candidate.key)), rejected
