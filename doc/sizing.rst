@@ -104,7 +104,9 @@ with gm/ID and d ln ID / dL from the tables at the start of evaluation. The four
 
 These agree with the kit's statistical parameters (3.9 mV um, 0.5 % um, 2 nm, 4 nm for the NMOS) within the 5 % scatter of 200 draws. The length slope from the tables was compared once with ngspice: for a 2 x 2 um PMOS at 0.13 um, mos_ff, 125 C, VGS = VDS = 0.66 V, the lookup gives -15.3 /um and two operating points 2 nm apart give -15.6 /um.
 
-The pair's four instances a side average their draws, and the two sides add. The latch devices' own sigma is referred to the input by a gain from each latch group's gate to the input, measured at every point by a bisection of the input offset with 20 mV on one latch gate (two copies of the comparator with the expected wiring in one run a process corner). The gain depends on the pair and on the latch lengths, so the search is repeated on the gains measured on its last design until a design meets every requirement with its own gains. The measured shares explain the hand-sized comparator's sign-off figures: the model gives 1.09 mV at tt and 1.68 mV at ff_hot_high for it, against 1.09 mV and 1.66 mV from the 40-sample runs of the extracted cell.
+The pair's four instances a side average their draws, and the two sides add. The latch devices' own sigma is referred to the input by a gain from each latch group's gate to the input, measured by a bisection of the input offset with 20 mV on one latch gate. Two copies of the comparator with the expected wiring share one ngspice run a point, and the inputs are moved with ``alter`` between the transients, so the deck is loaded once. The gain depends on the pair and on the latch lengths, so each design is judged with gains measured on itself. The measured shares explain the hand-sized comparator's sign-off figures: the model gives 1.09 mV at tt and 1.68 mV at ff_hot_high for it, against 1.09 mV and 1.66 mV from the 40-sample runs of the extracted cell.
+
+The search sorts the designs that meet the decision, reset and tail requirements by gate area and walks them from the least up. A design whose pair alone exceeds the offset target fails without a gain run. Otherwise its gains are measured at the top temperature of every corner and supply, two runs at a time, worst estimate first, and the design fails at the first point past the target. The gain rises as the temperature falls (at every corner and supply, by 1.35 to 1.65 times for the latch NMOS and 2.5 to 3.8 times for the latch PMOS from 125 C to -40 C, and by at least 1.22 and 1.81 times at 27 C, in a run of all 45 points on the shipped design on 2026-12-25), so a colder point takes the top temperature's gain as a lower bound and is run only when that bound could fail the target or be the worst point. A design that meets is also run at the bottom temperature, and at every point if a bottom gain falls below its top gain. The record's ``comparator.search`` lists every design walked with its outcome, and a descent check: the pair one finger step smaller and one length step shorter, each run with its own gains or given the reason it was not tried. A descent step that meets goes into the record's ``open`` list and the command's output.
 
 The decision time is modelled as the integration of the pair's current on ``dip`` and the latch nodes until the latch thresholds are crossed, the regeneration with tau = C / gm of the latch, and the three gate delays. The model leaves the drain junctions out. For the hand-sized comparator it gives 11.9 ns at ss_cold_low with VCM 0.25 V low, against 8.6 ns from the decision bench on the extracted cell, and 8.06 ns for its own sizes against 6.95 ns, so it errs on the slow side.
 
@@ -133,13 +135,13 @@ Sizes
      - L (um)
      - Set by
    * - comparator input, 4 a side
-     - 2 um x 8
+     - 2 um x 4
      - 1.4
-     - offset sigma 1.27 mV at mos_ff, 125 C, 1.08 V
+     - offset sigma 1.44 mV at mos_ff, 125 C, 1.08 V, the least gate area that meets 1.5 mV
    * - comparator tail
-     - 2 um x 6
+     - 2 um x 4
      - 0.13
-     - tail drop at mos_ff, -40 C, 1.32 V (five fingers would do, but the count is even)
+     - the fewest fingers that carry the pair's current at VCM with 0.3 V across the tail
    * - latch NMOS, latch PMOS
      - 2 um x 2
      - 0.26
@@ -147,7 +149,7 @@ Sizes
    * - reset, buffers, NAND gates
      - 1 finger
      - 0.13
-     - smallest, with a reset of 0.40 ns and a decision of 8.06 ns at mos_ss, -40 C, 1.08 V
+     - smallest, with a reset of 0.40 ns and a decision of 12.7 ns at mos_ss, -40 C, 1.08 V and VCM 0.25 V low
    * - VIN gate of bit 7, 6, 5, 4, bits 3 to 0 and the terminating unit
      - 1 um x 13, 7, 4, 2, 1
      - 0.13
@@ -214,7 +216,9 @@ The offset model against the Monte Carlo, in the run of ``reports/offset_model.m
 
 The case at L = 0.13 um and ff_hot_high misses the 15 % and stays in the check as a listed miss, which the check reports without failing. Runs outside CI with the mismatch switched off outside one device group (``mm_ok = 0``) split it up: the pair alone gave 2.48 mV in 120 seeds against the model's 2.10 mV, the tail, reset, buffer and NAND devices with the latch PMOS gave 0.58 mV in 40 seeds where the model counts 0.16 mV for the latch PMOS alone, and the latch NMOS matched (1.07 against 1.14 mV). Seeds 41 to 120 added to the full run give 2.79 mV, 14 % above the prediction. The model does not yet explain the pair's shortfall at this length and corner. The table's length slope there is 18 % above ngspice's, so the length term is overestimated rather than missed.
 
-The narrower specification (1.14 to 1.26 V at 27 C, run of ``tests/test_sizing_narrow.py`` on 2026-12-25) sizes the pair at 2 um x 8 and L = 0.7 um instead of 1.4 um, the MSB's VIN gate at 3 fingers instead of 13, the top-plate switch at 2 x 0.15 um instead of 0.5 um, and a decoupling capacitor of 8.5 pF with a 0.2 uA divider. Its tail grows from 6 to 8 fingers, because the shorter pair carries more current at VCM. The case that expected every role to shrink is kept as a listed miss.
+The narrower specification (1.14 to 1.26 V at 27 C, ``tests/test_sizing_narrow.py``) sizes a pair of 2 um x 4 at L = 1.0 um with a tail of four fingers, no larger than the shipped pair, and shrinks the switches and the VCM network. Its search turned down four shorter pairs on the pair alone, failed 4 x 0.5, 4 x 0.7 and 6 x 0.5 um with their own gains in 21 gain runs, and took the next design (run of the test on 2026-12-25). The case that the tail should not grow stays as a listed miss, because the tail carries the pair's current at VCM and a shorter pair carries more.
+
+``studies/milder_window.toml`` is the shipped specification with a supply of 1.1 to 1.3 V and a top temperature of 100 C. Before the search judged each design by its own gains, ``pilar size`` gave it a pair of 2 um x 16 at L = 2.0 um with a tail of eight fingers and 0.83 mV, 2.9 times the gate area of the shipped pair: the gains of the first, smallest design understated every larger one. Sized again on 2026-12-25 from tables of its own (``pilar tables studies/milder_window.toml``), it gets the shipped pair, 2 um x 4 at L = 1.4 um with a tail of four fingers, at 1.37 mV at mos_ff, 100 C, 1.1 V. The walk failed 4 x 0.7, 6 x 0.5, 4 x 1.0 and 6 x 0.7 um with their own gains (1.57 to 2.01 mV) in 38 gain runs, and the descent check names 4 x 1.0 um at 1.57 mV, while two fingers are below the least count.
 
 Performance
 -----------

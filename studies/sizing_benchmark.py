@@ -117,14 +117,11 @@ def lookup_count(path):
     return len(lookups)
 
 
-def gain_rounds(path):
-    rounds = field(read_json(path), "comparator.gain_rounds", path)
-    if not isinstance(rounds, list) or not rounds:
-        raise StudyError(f"{path}: comparator.gain_rounds is not a list of at least one round")
-    numbers = [entry.get("round") if isinstance(entry, dict) else None for entry in rounds]
-    if numbers != list(range(1, len(rounds) + 1)):
-        raise StudyError(f"{path}: comparator.gain_rounds numbers its rounds {numbers!r}")
-    return len(rounds)
+def gain_runs(path):
+    runs = field(read_json(path), "comparator.search.gain_runs", path)
+    if not isinstance(runs, int) or isinstance(runs, bool) or runs < 1:
+        raise StudyError(f"{path}: comparator.search.gain_runs is {runs!r}, not a count of 1 or more")
+    return runs
 
 
 def run_folders(folder):
@@ -149,24 +146,23 @@ def span(runs):
     return max(end for _, end in runs) - min(begin for begin, _ in runs)
 
 
-def latch_gain_runs(folder, rounds):
-    """Runs of each latch-gain round, one folder a corner under latch_gain_<round>, and the wall time
-    of all the rounds. The rounds follow one another, and the corners of a round run in parallel."""
+def latch_gain_runs(folder, expected):
+    """Runs of the latch gains, one folder a condition under latch_gain/<design>, and the wall time
+    from the first of them to the last. The search measures the designs one after another, and the
+    conditions of a design in parallel."""
     folder = Path(folder)
     runs = run_folders(folder)
     found = {}
     for path, times in runs.items():
-        match = re.fullmatch(r"latch_gain_(\d+)", path.parent.name)
-        if match and path.parent.parent == folder:
-            found.setdefault(int(match[1]), {})[path.name] = times
-    if sorted(found) != list(range(1, rounds + 1)):
-        raise StudyError(f"{folder}: latch-gain rounds {sorted(found)} on disk, {rounds} in the record")
-    corners = {round_number: sorted(group) for round_number, group in found.items()}
-    if any(names != corners[1] for names in corners.values()):
-        raise StudyError(f"{folder}: the latch-gain rounds ran different corners ({corners})")
-    durations = [end - begin for group in found.values() for begin, end in group.values()]
-    return {"runs": len(durations), "corners": len(corners[1]), "shortest": min(durations),
-            "longest": max(durations), "seconds": sum(span(group.values()) for group in found.values())}
+        if path.parent.parent == folder / "latch_gain":
+            found.setdefault(path.parent.name, {})[path.name] = times
+    count = sum(len(group) for group in found.values())
+    if count != expected:
+        raise StudyError(f"{folder}: {count} latch-gain runs on disk, {expected} in the record")
+    times = [pair for group in found.values() for pair in group.values()]
+    durations = [end - begin for begin, end in times]
+    return {"runs": count, "designs": len(found), "shortest": min(durations), "longest": max(durations),
+            "seconds": span(times)}
 
 
 def verify_counts(path):
@@ -211,11 +207,11 @@ def target_sentence(seconds, target=SIZING_TARGET_S):
 def share_sentences(sizing, cores):
     latch = sizing["latch"]
     share = latch["seconds"] / sizing["seconds"]
-    rounds = "round" if sizing["rounds"] == 1 else "rounds"
+    designs = "design" if latch["designs"] == 1 else "designs"
     text = (f"The latch-gain measurement made {latch['runs']} of the {sizing['runs']} ngspice runs, "
-            f"one run per process corner in each of {sizing['rounds']} {rounds} ({latch['corners']} corners). "
-            f"A single run took {latch['shortest']:.1f} to {latch['longest']:.1f} s, and the runs of a round share "
-            f"the {cores} CPUs. The rounds took {latch['seconds']:.1f} s from the first deck written to the last log "
+            f"one run per condition on {latch['designs']} {designs} of the search. "
+            f"A single run took {latch['shortest']:.1f} to {latch['longest']:.1f} s, and the runs of a design share "
+            f"the {cores} CPUs. They took {latch['seconds']:.1f} s from the first deck written to the last log "
             f"closed, {100 * share:.0f} % of the sizing")
     if share > 0.5:
         return text + ", so they dominate the sizing time."
@@ -241,8 +237,8 @@ def write_report(path, facts):
         "",
         "| Step | Command | Wall time (s) | Produced |",
         "|---|---|---|---|",
-        f"| Sizing | `{sizing['command']}` | {sizing['seconds']:.1f} | `{sizing['record']}` from {sizing['rounds']} "
-        f"latch-gain {'round' if sizing['rounds'] == 1 else 'rounds'} and {sizing['runs']} ngspice runs, with "
+        f"| Sizing | `{sizing['command']}` | {sizing['seconds']:.1f} | `{sizing['record']}` from {sizing['runs']} ngspice runs, "
+        f"{sizing['latch']['runs']} of them latch-gain runs, with "
         f"{sizing['lookups']} lookups in `{sizing['log']}` |",
         f"| Accuracy check | `{verify['command']}` | {verify['seconds']:.1f} | {verify['points']} points checked in "
         f"{verify['runs']} ngspice runs, {verify['failed']} failed, in `{verify['report']}` |",
@@ -286,11 +282,11 @@ def main(argv=None):
     print(f"sizing on {cores} CPUs", flush=True)
     seconds = run_step(command, out / "size.log")
     print(f"sizing took {seconds:.1f} s", flush=True)
-    rounds = gain_rounds(ROOT / record)
+    expected = gain_runs(ROOT / record)
     facts["sizing"] = {
         "command": shlex.join(command), "seconds": seconds, "record": record, "log": log,
-        "lookups": lookup_count(ROOT / log), "rounds": rounds, "runs": len(run_folders(ROOT / runs)),
-        "latch": latch_gain_runs(ROOT / runs, rounds),
+        "lookups": lookup_count(ROOT / log), "runs": len(run_folders(ROOT / runs)),
+        "latch": latch_gain_runs(ROOT / runs, expected),
     }
 
     # accuracy check

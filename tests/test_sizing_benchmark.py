@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "studies"))
 import sizing_benchmark  # noqa: E402
 
-CORNERS = ("mos_tt", "mos_ss", "mos_ff")
+POINTS = ("mos_ff_125_1.32", "mos_ff_125_1.08", "mos_ss_125_1.08")
+DESIGNS = ("input4_l0.7_tail2_latch2_2", "input4_l1_tail4_latch2_2")
 REPORT_HEAD = [
     "# Accuracy of the table lookups",
     "",
@@ -22,9 +23,8 @@ REPORT_HEAD = [
 ]
 
 
-def record(rounds=2):
-    return {"format": 1, "comparator": {"gain_rounds": [{"round": number, "offset_sigma_mv": 1.5}
-                                                        for number in range(1, rounds + 1)]}}
+def record(runs=6):
+    return {"format": 1, "comparator": {"search": {"gain_runs": runs, "limit_mv": 1.5}}}
 
 
 def write_json(path, data):
@@ -41,12 +41,12 @@ def run(folder, name, begin, seconds):
     os.utime(log, (begin + seconds, begin + seconds))
 
 
-def sizing_runs(folder, rounds=2):
-    """Two rounds of three corners, two at a time, and one bootstrap run."""
+def sizing_runs(folder):
+    """Three conditions of two designs, two runs at a time, and one bootstrap run."""
     start = 1000.0
-    for number in range(1, rounds + 1):
-        for index, corner in enumerate(CORNERS):
-            run(folder / f"latch_gain_{number}" / corner, "latch_gain", start + 5 * (index // 2), 4.0)
+    for design in DESIGNS:
+        for index, point in enumerate(POINTS):
+            run(folder / "latch_gain" / design / point, "latch_gain", start + 5 * (index // 2), 4.0)
         start += 20.0
     run(folder / "bootstrap_1", "bench", start, 1.0)
 
@@ -65,8 +65,8 @@ def facts(sizing_seconds=41.2, latch_seconds=30.5):
         "command": "studies/sizing_benchmark.py", "date": "then", "commit": "abc1234-dirty", "cores": 2,
         "ngspice": "45", "load_start": "0.10 0.20 0.30", "load_end": "1.00 0.50 0.40",
         "sizing": {"command": ".venv/bin/pilar size specs/sar_adc.toml", "seconds": sizing_seconds,
-                   "record": "out/sar_adc.json", "log": "out/lookups.json", "lookups": 362, "rounds": 2, "runs": 11,
-                   "latch": {"runs": 10, "corners": 5, "shortest": 5.5, "longest": 7.26,
+                   "record": "out/sar_adc.json", "log": "out/lookups.json", "lookups": 362, "runs": 11,
+                   "latch": {"runs": 10, "designs": 3, "shortest": 5.5, "longest": 7.26,
                              "seconds": latch_seconds}},
         "verify": {"command": ".venv/bin/pilar verify", "seconds": 3.2, "report": "out/accuracy.md", "points": 362,
                    "failed": 0, "runs": 15},
@@ -75,22 +75,22 @@ def facts(sizing_seconds=41.2, latch_seconds=30.5):
 
 # SIZING RECORD AND LOOKUP LOG
 def test_record_and_log_with_every_field(tmp_path):
-    assert sizing_benchmark.gain_rounds(write_json(tmp_path / "sar_adc.json", record(2))) == 2
+    assert sizing_benchmark.gain_runs(write_json(tmp_path / "sar_adc.json", record(6))) == 6
     log = write_json(tmp_path / "lookups.json", {"kit": "ihp-sg13g2", "lookups": [{"label": "a"}, {"label": "b"}]})
     assert sizing_benchmark.lookup_count(log) == 2
 
 
 @pytest.mark.parametrize("data, message", [
-    ({"format": 1}, "no comparator.gain_rounds"),
-    ({"comparator": {"sizes": {}}}, "no comparator.gain_rounds"),
-    ({"comparator": {"gain_rounds": []}}, "comparator.gain_rounds is not a list of at least one round"),
-    ({"comparator": {"gain_rounds": [{"round": 2}]}}, "comparator.gain_rounds numbers its rounds"),
-    ({"comparator": {"gain_rounds": ["1"]}}, "comparator.gain_rounds numbers its rounds"),
-], ids=["no comparator", "no rounds", "empty", "misnumbered", "not a dict"])
-def test_record_without_rounds_fails(tmp_path, data, message):
+    ({"format": 1}, "no comparator.search.gain_runs"),
+    ({"comparator": {"search": {}}}, "no comparator.search.gain_runs"),
+    (record(0), "comparator.search.gain_runs is 0, not a count of 1 or more"),
+    (record("6"), "comparator.search.gain_runs is '6', not a count"),
+    (record(True), "comparator.search.gain_runs is True, not a count"),
+], ids=["no comparator", "no count", "zero", "text", "boolean"])
+def test_record_without_gain_runs_fails(tmp_path, data, message):
     path = write_json(tmp_path / "sar_adc.json", data)
     with pytest.raises(sizing_benchmark.StudyError, match=f"sar_adc.json: {message}"):
-        sizing_benchmark.gain_rounds(path)
+        sizing_benchmark.gain_runs(path)
 
 
 @pytest.mark.parametrize("data, message", [
@@ -105,14 +105,14 @@ def test_log_without_lookups_fails(tmp_path, data, message):
 
 
 @pytest.mark.parametrize("text, message", [
-    ('{"comparator": {"gain_rounds": [', "not valid JSON"),
+    ('{"comparator": {"search": {', "not valid JSON"),
     ("", "not valid JSON"),
     ("[1, 2]", "not a JSON object"),
 ], ids=["cut short", "empty", "list"])
 def test_garbled_json_fails(tmp_path, text, message):
     path = write_json(tmp_path / "sar_adc.json", text)
     with pytest.raises(sizing_benchmark.StudyError, match=f"sar_adc.json: {message}"):
-        sizing_benchmark.gain_rounds(path)
+        sizing_benchmark.gain_runs(path)
 
 
 def test_missing_file_fails(tmp_path):
@@ -124,21 +124,22 @@ def test_missing_file_fails(tmp_path):
 def test_latch_gain_runs_are_counted_and_timed(tmp_path):
     sizing_runs(tmp_path)
     assert len(sizing_benchmark.run_folders(tmp_path)) == 7
-    latch = sizing_benchmark.latch_gain_runs(tmp_path, 2)
-    assert latch["runs"] == 6 and latch["corners"] == 3
-    assert latch["seconds"] == pytest.approx(2 * 9.0)
+    latch = sizing_benchmark.latch_gain_runs(tmp_path, 6)
+    assert latch["runs"] == 6 and latch["designs"] == 2
+    assert latch["seconds"] == pytest.approx(20.0 + 9.0)
     assert latch["shortest"] == latch["longest"] == pytest.approx(4.0)
 
 
-def test_rounds_on_disk_and_in_the_record_must_agree(tmp_path):
+@pytest.mark.parametrize("expected", [5, 7])
+def test_runs_on_disk_and_in_the_record_must_agree(tmp_path, expected):
     sizing_runs(tmp_path)
-    with pytest.raises(sizing_benchmark.StudyError, match=r"rounds \[1, 2\] on disk, 3 in the record"):
-        sizing_benchmark.latch_gain_runs(tmp_path, 3)
+    with pytest.raises(sizing_benchmark.StudyError, match=f"6 latch-gain runs on disk, {expected} in the record"):
+        sizing_benchmark.latch_gain_runs(tmp_path, expected)
 
 
 def test_run_without_a_log_fails(tmp_path):
     sizing_runs(tmp_path)
-    (tmp_path / "latch_gain_2" / "mos_ff" / "latch_gain.log").unlink()
+    (tmp_path / "latch_gain" / DESIGNS[1] / POINTS[0] / "latch_gain.log").unlink()
     with pytest.raises(sizing_benchmark.StudyError, match="latch_gain.sp: no log"):
         sizing_benchmark.run_folders(tmp_path)
 
@@ -244,10 +245,11 @@ def test_report_holds_both_steps(tmp_path):
     text = path.read_text()
     assert "at commit abc1234-dirty, with 2 CPUs" in text
     assert "| Sizing | `.venv/bin/pilar size specs/sar_adc.toml` | 41.2 |" in text
-    assert "from 2 latch-gain rounds and 11 ngspice runs, with 362 lookups" in text
+    assert "from 11 ngspice runs, 10 of them latch-gain runs, with 362 lookups" in text
     assert "| 362 points checked in 15 ngspice runs, 0 failed, in `out/accuracy.md` |" in text
     assert "missed the 30 s target by 11.2 s" in text
-    assert "A single run took 5.5 to 7.3 s, and the runs of a round share the 2 CPUs." in text
+    assert "one run per condition on 3 designs of the search" in text
+    assert "A single run took 5.5 to 7.3 s, and the runs of a design share the 2 CPUs." in text
     assert "30.5 s from the first deck written to the last log closed, 74 % of the sizing, so they dominate" in text
     assert not (tmp_path / "report.md.partial").exists()
 

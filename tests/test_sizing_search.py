@@ -129,6 +129,41 @@ def test_colder_point_that_fails_on_its_own_gain_fails_the_design():
     assert not met and point == COLD and outcome == "fails with its own gains"
 
 
+MID = Point("mos_ff", 27.0, 1.2)
+SPREAD = [COLD, MID, HOT]
+
+
+def test_chosen_design_is_measured_at_the_bottom_temperature_too():
+    gains = Gains()
+    search = Search(SPREAD, LIMIT, gains)
+    chosen, met, log = search.run(FAILING_CASE)
+    assert met and chosen is SECOND
+    by_point = search.gains(chosen)
+    assert by_point[COLD] == {"latch_n": 30.0, "latch_p": 1.0, "measured": True}
+    assert by_point[MID] == {"latch_n": 20.0, "latch_p": 1.0, "measured": False}
+    assert log[-1]["measured_points"] == 2
+
+
+@pytest.mark.parametrize("factor", [0.99, 1.0], ids=["just below", "equal"])
+def test_bottom_gain_below_the_top_gain_measures_every_point(factor):
+    gains = Gains(cold_factor=factor)
+    search = Search(SPREAD, LIMIT, gains)
+    chosen, _, _ = search.run([SECOND])
+    measured = {point for point, values in search.gains(chosen).items() if values["measured"]}
+    assert measured == ({COLD, MID, HOT} if factor < 1 else {COLD, HOT})
+
+
+def test_colder_point_below_its_bound_fails_the_design_when_it_is_measured_last():
+    # a gain that falls towards the cold breaks the bound; the measurement at the bottom catches it
+    gains = Gains(cold_factor=0.5)
+    assert offset(0.9, 20.0) <= LIMIT < offset(0.9, 10.0)
+    chosen, met, log = Search(POINTS, LIMIT, gains).run(FAILING_CASE)
+    assert met and chosen is THIRD
+    assert [entry["outcome"] for entry in log] == ["fails with its own gains"] * 2 + ["meets with its own gains"]
+    assert (log[1]["corner"], log[1]["temperature"]) == (COLD.corner, COLD.temperature)
+    assert log[1]["offset_sigma_mv"] == pytest.approx(offset(0.9, 10.0))
+
+
 def test_gains_are_measured_once_a_design_and_point():
     gains = Gains()
     search = Search(POINTS, LIMIT, gains)

@@ -4,7 +4,7 @@ import math
 import numpy as np
 
 from .comparator import combine_offset
-from .worst import SizingError
+from .worst import Point, SizingError
 
 ROLES = ("latch_n", "latch_p")
 
@@ -41,10 +41,11 @@ class Search:
     """Walks the candidates from the least gate area up and measures the latch gains of each on
     itself, one batch of points at a time, until one meets the offset limit at every point.
 
-    The gains are measured at the top temperature of every corner and supply. The gain falls as
-    the temperature rises, so a colder point takes the top temperature's gain as a lower bound,
+    The gains are measured at the top temperature of every corner and supply first. The gain falls
+    as the temperature rises, so a colder point takes the top temperature's gain as a lower bound,
     which overstates its latch share; a colder point is measured too when that bound could fail
-    the limit or exceed the worst measured offset."""
+    the limit or exceed the worst measured offset. A design that meets on these is measured at the
+    bottom temperature before it is taken, which checks the bound at the far end."""
 
     def __init__(self, points, limit_mv, measure, workers=1):
         self.points = list(points)
@@ -133,17 +134,34 @@ class Search:
         log = []
         for candidate in ordered:
             met, value, point, outcome = self.evaluate(candidate)
+            if met:
+                met, value, point, outcome = self.confirm(candidate)
             log.append(entry(candidate, outcome, value, point, len(self.measured.get(candidate.key, {}))))
             if met:
                 return candidate, True, log
 
-        # nothing meets: the candidate of least offset without the latch, measured at every hot point
+        # nothing meets: the candidate of least offset without the latch
         fallback = min(ordered, key=lambda candidate: (float(np.max(candidate.offset_mv(None))),
                                                       candidate.area_um2, candidate.key))
-        met, value, point, outcome = self.evaluate(fallback, stop_at_failure=False)
+        met, value, point, outcome = self.confirm(fallback)
         log.append(entry(fallback, f"kept as the closest: {outcome}", value, point,
                          len(self.measured.get(fallback.key, {}))))
         return fallback, False, log
+
+    def confirm(self, candidate):
+        """Measures a design that meets on its bounds at the bottom temperature too, and at every
+        point where a bottom gain falls below the top one, since the bound then does not hold.
+        The design is judged again on these gains."""
+        bottom = min(point.temperature for point in self.points)
+        own = self.gains_of(candidate, [point for point in self.points if point.temperature == bottom])
+        for point in self.points:
+            if point.temperature != bottom:
+                continue
+            top, _ = self.bound(candidate, Point(point.corner, self.top, point.vdd))
+            if top is not None and any(own[point][role] < top[role] for role in ROLES):
+                self.gains_of(candidate, self.points)
+                break
+        return self.evaluate(candidate, stop_at_failure=False)
 
     def gains(self, candidate):
         """Gains at every point, with whether each was measured or bounded."""

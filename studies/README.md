@@ -14,4 +14,5 @@ cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice
 | `hold_leakage.sp` | drain, source and bulk current of an off NMOS switch at ff, 125 C | |
 | `decision_regeneration.sp` | integration time, initial imbalance, latch gm and the capacitance of `sa_n` for the hand estimate of decision time | ss, -40 C, 1.08 V, VCM = VDD / 2 |
 | `table_benchmark.py` | wall time of the table sweep on two cores, table size on disk and in memory, lookups per second against one ngspice operating point, accuracy score of 400 random lookups | run from the project's root as `taskset -c 0,1 .venv/bin/python studies/table_benchmark.py`, which takes about 4 minutes and writes `reports/table_benchmark.md`. With `--skip-sweep` it reuses `build/tables` and the sweep is not timed |
-| `sizing_benchmark.py` | wall time of `pilar size` from tables and the mismatch record on disk, and of `pilar verify` on its lookups, with the latch-gain runs' share | run from the project's root as `taskset -c 0,1 .venv/bin/python studies/sizing_benchmark.py`, which takes about 8 minutes and writes `reports/sizing_benchmark.md` |
+| `sizing_benchmark.py` | wall time of `pilar size` from tables and the mismatch record on disk, and of `pilar verify` on its lookups, with the latch-gain runs' share | run from the project's root as `taskset -c 0,1 .venv/bin/python studies/sizing_benchmark.py`, which takes about 2 minutes and writes `reports/sizing_benchmark.md` |
+| `milder_window.toml` | the comparator that `pilar size` gives a supply of 1.1 to 1.3 V and a top temperature of 100 C, every other entry as in `specs/sar_adc.toml` | run from the project's root: `.venv/bin/pilar tables studies/milder_window.toml --out build/studies/milder/tables --runs build/studies/milder/runs/tables`, then `.venv/bin/pilar size studies/milder_window.toml --tables build/studies/milder/tables --mismatch build/sizing/mismatch.json --out build/studies/milder/sar_adc.json --log build/studies/milder/lookups.json --runs build/studies/milder/runs/sizing`, about 2.5 minutes on two cores |
