@@ -96,33 +96,55 @@ def test_tail_limits_the_current_when_it_carries_less_than_the_pair():
 
 
 # LATCH GAIN RUN
-def gain_output(offsets, ends=(-1.0, 1.0), drop=None):
+SPAN = 0.012
+
+
+def gain_output(offsets, drop=None, stuck=None):
+    """Printed bisection results, the interval one step wide around each offset; a stuck copy
+    keeps one end of its interval at the span."""
+    step = 2 * SPAN / 2 ** comparator.BISECTION_STEPS
     lines = []
     for copy, value in zip(("n", "p"), offsets):
-        for name, number in (("low_end", ends[0]), ("high_end", ends[1]), ("offset", value)):
+        low, high = value - step / 2, value + step / 2
+        if stuck == (copy, "low"):
+            low, high = -SPAN, -SPAN + step
+        elif stuck == (copy, "high"):
+            low, high = SPAN - step, SPAN
+        for name, number in (("low", low), ("high", high), ("offset", (low + high) / 2)):
             if drop != (name, copy):
-                lines.append(f"const.{name}_{copy} = {number:.6e}")
+                lines.append(f"const.{name}_{copy} = {number:.9e}")
     return "\n".join(lines) + "\n"
 
 
 def test_gain_run_is_read_by_copy():
-    assert comparator.read_gain_run(gain_output((-2e-3, -1e-3))) == {"n": -2e-3, "p": -1e-3}
+    found = comparator.read_gain_run(gain_output((-2e-3, -1e-3)), SPAN)
+    assert found == pytest.approx({"n": -2e-3, "p": -1e-3})
 
 
-def test_gain_run_without_a_flip_fails():
-    with pytest.raises(SizingError, match="does not flip"):
-        comparator.read_gain_run(gain_output((-2e-3, -1e-3), ends=(1.0, 1.0)))
+@pytest.mark.parametrize("stuck", [("n", "low"), ("n", "high"), ("p", "low"), ("p", "high")])
+def test_gain_run_without_a_flip_fails(stuck):
+    with pytest.raises(SizingError, match=f"the {stuck[0]} copy does not flip"):
+        comparator.read_gain_run(gain_output((-2e-3, -1e-3), stuck=stuck), SPAN)
+
+
+def test_gain_run_one_step_inside_each_end_is_read():
+    step = 2 * SPAN / 2 ** comparator.BISECTION_STEPS
+    found = comparator.read_gain_run(gain_output((-SPAN + 1.5 * step, SPAN - 1.5 * step)), SPAN)
+    assert found == pytest.approx({"n": -SPAN + 1.5 * step, "p": SPAN - 1.5 * step})
 
 
 def test_gain_run_with_a_missing_figure_fails():
     with pytest.raises(SizingError, match="no offset of the p copy"):
-        comparator.read_gain_run(gain_output((-2e-3, -1e-3), drop=("offset", "p")))
+        comparator.read_gain_run(gain_output((-2e-3, -1e-3), drop=("offset", "p")), SPAN)
+    with pytest.raises(SizingError, match="no high of the n copy"):
+        comparator.read_gain_run(gain_output((-2e-3, -1e-3), drop=("high", "n")), SPAN)
 
 
 def test_gain_run_with_a_garbled_figure_fails():
-    text = gain_output((-2e-3, -1e-3)).replace("const.offset_n = -2.000000e-03", "const.offset_n = nan(x)")
+    text = gain_output((-2e-3, -1e-3))
+    text = text.replace(text.splitlines()[2], "const.offset_n = nan(x)")
     with pytest.raises(SizingError, match="unparsed line"):
-        comparator.read_gain_run(text)
+        comparator.read_gain_run(text, SPAN)
 
 
 def small_comparator():
@@ -139,7 +161,7 @@ def test_gain_deck_moves_one_latch_gate_in_each_copy_at_its_point():
     assert re.search(r"^xn_mlatch_np n_sa_n n_shifted ", deck, re.MULTILINE)
     assert re.search(r"^xp_mlatch_pp p_sa_n p_shifted ", deck, re.MULTILINE)
     assert ".lib cornerMOSlv.lib mos_tt" in deck and ".temp 125" in deck and "vdd vdd 0 1.32" in deck
-    assert not re.search(r"^\s*reset\s*$", deck, re.MULTILINE) and deck.count("tran 20p 6n") == 3
+    assert not re.search(r"^\s*reset\s*$", deck, re.MULTILINE) and deck.count("tran 20p 6n") == 1
     assert "cw_n_dip n_dip 0 7f" in deck
 
 
@@ -150,10 +172,19 @@ def test_gain_deck_reads_back_a_source_in_series_with_one_input(tmp_path):
     deck = comparator.gain_deck(small_comparator(), point, WIRING, vos=0.0)
     assert deck.count("vinp_n n_inp 0 ") == 1
     deck = deck.replace("vinp_n n_inp 0 ", "vseries n_inp n_inp_source 3m\nvinp_n n_inp_source 0 ")
-    found = comparator.read_gain_run(ngspice.run(deck, tmp_path, "gain"))
+    found = comparator.read_gain_run(ngspice.run(deck, tmp_path, "gain"), comparator.GAIN_SPAN * point.vdd)
     step = 2 * comparator.GAIN_SPAN * point.vdd / 2 ** comparator.BISECTION_STEPS
     assert found["n"] == pytest.approx(-3e-3, abs=step)
     assert found["p"] == pytest.approx(0.0, abs=step)
+
+
+def test_gain_deck_with_a_source_beyond_its_span_fails(tmp_path):
+    # 20 mV in series with the n copy's INP lies outside plus and minus 14.4 mV at 1.2 V
+    point = Point("mos_tt", 27.0, 1.2)
+    deck = comparator.gain_deck(small_comparator(), point, WIRING, vos=0.0)
+    deck = deck.replace("vinp_n n_inp 0 ", "vseries n_inp n_inp_source 20m\nvinp_n n_inp_source 0 ")
+    with pytest.raises(SizingError, match="the n copy does not flip within the span"):
+        comparator.read_gain_run(ngspice.run(deck, tmp_path, "gain"), comparator.GAIN_SPAN * point.vdd)
 
 
 # SWITCHES

@@ -255,16 +255,11 @@ def gain_deck(sizes, point, wiring, vos=LATCH_GAIN_VOS, steps=BISECTION_STEPS, m
     # made in const first and assigned there by name.
     lines += [".control", "set num_threads=1", "set numdgt=10"]
     for copy in copies:
-        lines += [f"let low_{copy} = {-span:.9g}", f"let high_{copy} = {span:.9g}", f"let low_end_{copy} = 0",
-                  f"let high_end_{copy} = 0", f"let offset_{copy} = 0"]
-
-    # END CHECKS
-    for end in ("low", "high"):
-        lines += trial("", [f"{end}_{copy}" for copy in copies])
-        lines += [f"let const.{end}_end_{copy} = v({copy}_outp)[last] - v({copy}_outn)[last]" for copy in copies]
-        lines.append("destroy all")
+        lines += [f"let low_{copy} = {-span:.9g}", f"let high_{copy} = {span:.9g}", f"let offset_{copy} = 0"]
 
     # BISECTION
+    # No trial is run at the span's ends. A copy that does not flip within the span leaves one end
+    # of its interval where it started, which read_gain_run() refuses.
     lines.append(f"repeat {steps}")
     lines += [f"  let middle_{copy} = (low_{copy} + high_{copy})/2" for copy in copies]
     lines += trial("  ", [f"middle_{copy}" for copy in copies])
@@ -274,28 +269,29 @@ def gain_deck(sizes, point, wiring, vos=LATCH_GAIN_VOS, steps=BISECTION_STEPS, m
     lines += ["  destroy all", "end"]
     for copy in copies:
         lines += [f"let const.offset_{copy} = (low_{copy} + high_{copy})/2",
-                  f"print const.low_end_{copy} const.high_end_{copy} const.offset_{copy}"]
+                  f"print const.low_{copy} const.high_{copy} const.offset_{copy}"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_gain_run(output):
-    """The input offset of each copy, from a run of gain_deck()."""
+def read_gain_run(output, span, steps=BISECTION_STEPS):
+    """The input offset of each copy, from a run of gain_deck() over plus and minus span volts."""
     values = {}
     for line in output.splitlines():
-        match = re.fullmatch(r"\s*(?:const\.)?(low_end|high_end|offset)_(n|p)\s*=\s*(\S+)\s*", line)
+        match = re.fullmatch(r"\s*(?:const\.)?(low|high|offset)_(n|p)\s*=\s*(\S+)\s*", line)
         if match:
             try:
                 values[(match[1], match[2])] = float(match[3])
             except ValueError:
                 raise SizingError(f"latch gain run: unparsed line {line.strip()!r}") from None
     found = {}
+    half_step = span / 2 ** steps
     for copy in ("n", "p"):
-        for name in ("low_end", "high_end", "offset"):
+        for name in ("low", "high", "offset"):
             value = values.get((name, copy))
             if value is None or not math.isfinite(value):
                 raise SizingError(f"latch gain run: no {name} of the {copy} copy")
-        if not values[("low_end", copy)] < 0 < values[("high_end", copy)]:
+        if not (values[("low", copy)] > -span + half_step and values[("high", copy)] < span - half_step):
             raise SizingError(f"latch gain run: the {copy} copy does not flip within the span")
         found[copy] = values[("offset", copy)]
     return found
@@ -311,7 +307,7 @@ def latch_gains(sizes, points, wiring, folder, workers=None, vos=LATCH_GAIN_VOS,
         deck = gain_deck(sizes, point, wiring, vos, max_step_ps=max_step_ps)
         output = ngspice.run(deck, Path(folder) / point_folder(point), "latch_gain")
         try:
-            return read_gain_run(output)
+            return read_gain_run(output, GAIN_SPAN * point.vdd)
         except SizingError as error:
             raise SizingError(f"{Path(folder) / point_folder(point)}: {error}") from None
 
