@@ -169,6 +169,42 @@ def test_a_narrower_input_device_is_drawn_narrower(tmp_path, monkeypatch):
     assert sum(1 for _, params, _ in drawn if is_input(params, size)) == 2 * size.instances - 1
 
 
+def port_nets(path):
+    """The net under each port label, traced through poly, contacts, metals and vias but not
+    through diffusion, which would join every source to its drain."""
+    layout = read(path)
+    top = layout.cell(drawing.TOP)
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    stack = [netlist.make_layer(layout.layer(*layer), "_".join(map(str, layer)))
+             for layer in (layers.GatPoly, layers.Cont, layers.Metal1, layers.Via1, layers.Metal2, layers.Via2,
+                           layers.Metal3)]
+    for lower, upper in zip(stack, stack[1:]):
+        netlist.connect(lower)
+        netlist.connect(lower, upper)
+    netlist.connect(stack[-1])
+    netlist.extract_netlist()
+
+    nets = {}
+    for text_layer, metal in ((layers.Metal1_text, 2), (layers.Metal2_text, 4), (layers.Metal3_text, 6)):
+        for shape in top.shapes(layout.layer(*text_layer)).each():
+            if shape.is_text():
+                net = netlist.probe_net(stack[metal], db.DPoint(shape.text_dpos.x, shape.text_dpos.y))
+                nets[shape.text_string] = None if net is None else net.cluster_id
+    return nets
+
+
+@pytest.mark.parametrize("fingers", [4, 6, 8, 12])
+def test_inputs_stay_apart_at_every_even_finger_count(tmp_path, fingers):
+    # At four fingers the lower and upper gate contacts once took the same drain column, so the
+    # two inputs' climbs through the channel fell on one another and shorted INP to INN.
+    table = dict(sizes())
+    table["input"] = dataclasses.replace(table["input"], fingers=fingers)
+    nets = port_nets(drawing.write(table, tmp_path / "comparator.gds"))
+    assert nets.get("INP") is not None and nets.get("INN") is not None, nets
+    assert nets["INP"] != nets["INN"]
+    assert len({nets[port] for port in ("INP", "INN", "CLK", "OUTP", "OUTN")}) == 5
+
+
 def test_rule_values_are_the_kit_deck_values():
     deck = kit.drc_rules()
     names = [name for name in vars(rules) if not name.startswith("_")]

@@ -421,10 +421,11 @@ def draw_pair(canvas, pair, rail, strap):
             canvas.box(layers.Metal1, x0, below.top, x1, above.y)
 
     # gate contacts
-    # The lower stack is contacted over the middle drain column of each device and the upper
-    # stack over the outer one, so that the two inputs can change sides in the channel.
+    # The lower stack is contacted over the middle drain column of each device, or the inner one
+    # of two, and the upper stack over the outer one, so that the two inputs can change sides in
+    # the channel.
     drains = low[0].strips_of("d")
-    low_x = -drains[len(drains) // 2]
+    low_x = -drains[min(len(drains) // 2, len(drains) - 2)]
     high_x = -high[0].strips_of("d")[-1]
     edge = max(placed.top for placed in low)
     low_y = gate_contact(canvas, low[0], 1, -low_x, "Metal2", edge)
