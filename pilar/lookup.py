@@ -94,7 +94,10 @@ class CornerTable:
         for name, axis in axes.items():
             if len(axis) < (2 if name in INTERPOLATED else 1) or np.any(np.diff(axis) <= 0):
                 raise QueryError(f"{path}: axis {name} does not rise strictly over enough points")
-        self.path, self.meta, self.axes = path, meta, axes
+        shunt = meta.get("shunt_s")
+        if not isinstance(shunt, dict) or not all(_number(shunt.get(kind)) for kind in KIT_DEVICES):
+            raise QueryError(f"{path}: no drain-source shunt of {' and '.join(KIT_DEVICES)} ({shunt!r})")
+        self.path, self.meta, self.axes, self.shunt = path, meta, axes, shunt
         self.corner = meta.get("corner")
         self.names = tuple(QUANTITIES)
         self.stack = np.stack([arrays[name] for name in self.names])
@@ -129,6 +132,19 @@ class CornerTable:
             cube = _combine(cube, stencils[axis][1], mask)
         return {name: float(value) for name, value in zip(self.names, cube)}
 
+    def whole(self, device, fingers, per_finger, vds):
+        """A device of whole fingers in one instance: currents, conductances and capacitances times
+        the count, and the model's drain-source shunt once."""
+        values = {name: value * fingers if QUANTITIES[name][0] != "V" else value
+                  for name, value in per_finger.items()}
+        values["id"] += self.shunt[device] * vds
+        values["gds"] += self.shunt[device]
+        return values
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
 
 class Tables:
     """Tables of every corner in one folder, loaded on first use, with a log of the lookups."""
@@ -162,9 +178,9 @@ class Tables:
         """Every quantity of the whole device (a whole number of fingers) at one bias point."""
         if not isinstance(size.fingers, int) or isinstance(size.fingers, bool) or size.fingers < 1:
             raise QueryError(f"{label or size.model}: {size.fingers!r} fingers is not a whole number of 1 or more")
-        per_finger = self.corner(corner).per_finger(size.type, size.finger_um, size.length_um, temperature, bias)
-        values = {name: value * size.fingers if QUANTITIES[name][0] != "V" else value
-                  for name, value in per_finger.items()}
+        table = self.corner(corner)
+        per_finger = table.per_finger(size.type, size.finger_um, size.length_um, temperature, bias)
+        values = table.whole(size.type, size.fingers, per_finger, bias.vds)
         self._record(label, size, corner, temperature, bias, values)
         return values
 

@@ -2,6 +2,7 @@
 import datetime
 import hashlib
 import json
+import math
 import os
 import re
 import threading
@@ -12,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
+from .spec import KIT_DEVICES
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 QUANTITIES = {
@@ -39,7 +41,10 @@ MODEL_FILES = (
     "libs.tech/ngspice/osdi/psp103.osdi",
     "libs.tech/ngspice/.spiceinit",
 )
-FORMAT = 1
+FORMAT = 2
+SHUNT_FINGERS = (1, 4)
+SHUNT_AGREEMENT = 0.01
+SHUNT_FLOOR_S = 1e-20   # for a model without the shunt, where both read near zero
 
 
 class TableError(RuntimeError):
@@ -124,6 +129,71 @@ def deck(grid, corner):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+# DRAIN-SOURCE SHUNT
+# PSP puts a fixed conductance (GMIN in its code) between the inner drain and source, once per
+# instance and outside its current ide. The run below measures it for the lookup to add, because
+# at ss, -40 C it is several percent of an off current.
+def shunt_deck(grid, corner):
+    """One and four fingers of each device, off, with the top of the VDS axis across them."""
+    width, length = min(grid["finger_um"]), max(grid["length_um"])
+    vds = grid["vds"][-1]
+    lines = [
+        f"* drain-source shunt of {' and '.join(DEVICES)} at {corner}",
+        f".lib cornerMOSlv.lib {corner}",
+        f".temp {min(grid['temperature']):.12g}",
+        ".options reltol=1e-5 abstol=1e-14",
+    ]
+    prints = []
+    for kind, device in KIT_DEVICES.items():
+        sign = 1 if kind == "nmos" else -1
+        for fingers in SHUNT_FINGERS:
+            name = f"{kind}{fingers}"
+            lines += [f"vd_{name} d_{name} 0 {sign * vds:.12g}",
+                      f"x{name} d_{name} 0 0 0 {device} w={width * fingers:g}u l={length:g}u ng={fingers}"]
+            prints += [f"i(vd_{name})", f"@n.x{name}.n{device}[ide]"]
+    lines += [".control", "set num_threads=1", "set numdgt=12", "op"]
+    lines += [f"print {name}" for name in prints]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def shunt_of(output, grid, log_path):
+    """Shunt conductance by device type: the drain terminal current less ide, over VDS.
+    The finger counts must agree, because the lookup adds the shunt once a device."""
+    printed = {}
+    for line in output.splitlines():
+        match = re.fullmatch(r"\s*(i\(vd_\w+\)|@n\.x\w+\.n\w+\[ide\])\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                printed[match[1]] = float(match[2])
+            except ValueError:
+                raise TableError(f"{log_path}: unparsed line {line.strip()!r}") from None
+
+    vds = grid["vds"][-1]
+    shunt = {}
+    for kind, device in KIT_DEVICES.items():
+        values = []
+        for fingers in SHUNT_FINGERS:
+            terminal, model = f"i(vd_{kind}{fingers})", f"@n.x{kind}{fingers}.n{device}[ide]"
+            if terminal not in printed or model not in printed:
+                raise TableError(f"{log_path}: {terminal} or {model} missing from the run")
+            # i(vd) is positive into the source's positive node, so an NMOS drain current reads negative.
+            current = -printed[terminal] if kind == "nmos" else printed[terminal]
+            values.append((current - printed[model]) / vds)
+        if not all(math.isfinite(value) for value in values):
+            raise TableError(f"{log_path}: {kind} shunt is not a number ({values})")
+        if max(values) - min(values) > SHUNT_AGREEMENT * max(abs(value) for value in values) + SHUNT_FLOOR_S:
+            raise TableError(f"{log_path}: {kind} shunt differs with the finger count "
+                             f"({', '.join(f'{value:.4g} S' for value in values)})")
+        shunt[kind] = values[0]
+    return shunt
+
+
+def measure_shunt(grid, corner, folder):
+    output = ngspice.run(shunt_deck(grid, corner), folder, "shunt")
+    return shunt_of(output, grid, Path(folder) / "shunt.log")
 
 
 # RAW FILE
@@ -256,10 +326,19 @@ def sweep(spec, out, runs, workers=None, command="pilar tables"):
                         process.terminate()
 
     def one(corner):
+        folder = runs / corner
         with lock:
             if failures:
                 return None
-            folder = runs / corner
+        try:
+            shunt = measure_shunt(grid, corner, folder)
+        except (ngspice.NgspiceError, TableError) as error:
+            fail(error)
+            return None
+
+        with lock:
+            if failures:
+                return None
             (folder / "sweep.raw").unlink(missing_ok=True)
             begin = time.monotonic()
             process = ngspice.start(deck(grid, corner), folder, "sweep")
@@ -275,7 +354,8 @@ def sweep(spec, out, runs, workers=None, command="pilar tables"):
             with lock:
                 running.pop(corner, None)
         made = datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")
-        path = write(out / f"{corner}.npz", tables, dict(meta, corner=corner, sweep_seconds=round(seconds, 1), made=made))
+        path = write(out / f"{corner}.npz", tables,
+                     dict(meta, corner=corner, shunt_s=shunt, sweep_seconds=round(seconds, 1), made=made))
         (folder / "sweep.raw").unlink()
         return path, seconds
 

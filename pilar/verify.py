@@ -1,5 +1,4 @@
 """Predicted ID and gm of every logged lookup against the real device simulated in ngspice."""
-import itertools
 import json
 import math
 import os
@@ -12,7 +11,11 @@ from .provenance import generated
 from .spec import KIT_DEVICES
 
 LIMIT = 0.10
+MARGIN = LIMIT / 2      # the error we aim to stay under, counted but not a failure
 STEP_V = 1e-3           # central difference for gm
+SHOWN = 10              # worst points in the short report
+TABLE = "accuracy_points.md"
+UNITS = {"id": "A", "gm": "S"}
 FIELDS = ("label", "device", "type", "finger_um", "fingers", "length_um", "corner", "temperature", "vgs", "vds", "vsb")
 NUMBERS = ("finger_um", "length_um", "temperature", "vgs", "vds", "vsb")
 
@@ -127,7 +130,9 @@ def simulate(points, corner, temperature, folder):
 
 
 # RUN
-def verify(log_path, report_path, runs, workers=None, command="pilar verify"):
+def verify(log_path, report_path, runs, workers=None, command="pilar verify", table_path=None):
+    """Simulates every logged point, writes the row of each into table_path (by default in the
+    runs folder) and the counts and worst points into report_path."""
     points = read_log(log_path)
     groups = {}
     for point in points:
@@ -150,7 +155,7 @@ def verify(log_path, report_path, runs, workers=None, command="pilar verify"):
             for quantity in ("id", "gm"):
                 row["verdicts"][quantity] = judge(point["predicted"].get(quantity), result[quantity])
             rows.append(row)
-    write_report(report_path, rows, log_path, command)
+    write_report(report_path, rows, log_path, command, Path(runs) / TABLE if table_path is None else table_path)
     return rows
 
 
@@ -158,36 +163,73 @@ def failures(rows):
     return [row for row in rows if any(reason for _, reason in row["verdicts"].values())]
 
 
-def worst(rows):
-    """The row and quantity of the largest error; an unformed error counts as the worst."""
+def point_error(row):
+    """The size and quantity of a row's larger error; an unformed error is infinite."""
     found = None
-    for row, quantity in itertools.product(rows, ("id", "gm")):
+    for quantity in ("id", "gm"):
         error, _ = row["verdicts"][quantity]
         size = math.inf if error is None else abs(error)
         if found is None or size > found[0]:
-            found = (size, row, quantity)
+            found = (size, quantity)
     return found
 
 
-def write_report(path, rows, log_path, command):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    failed = failures(rows)
+def ranked(rows, count):
+    """(size, row, quantity) of the count largest errors, largest first; equal errors keep the
+    order of the rows."""
+    errors = [(*point_error(row), index) for index, row in enumerate(rows)]
+    errors.sort(key=lambda item: (-item[0], item[2]))
+    return [(size, rows[index], quantity) for size, quantity, index in errors[:count]]
+
+
+def worst(rows):
+    """The row and quantity of the largest error; an unformed error counts as the worst."""
+    if not rows:
+        raise VerifyError("no verified points")
+    return ranked(rows, 1)[0]
+
+
+def by_label(rows):
+    """Points, failures, points above the margin and the largest error of every label."""
+    groups = {}
+    for row in rows:
+        size, _ = point_error(row)
+        group = groups.setdefault(row["point"]["label"] or row["point"]["device"],
+                                  {"points": 0, "failed": 0, "above_margin": 0, "worst": 0.0})
+        group["points"] += 1
+        group["failed"] += bool(failures([row]))
+        group["above_margin"] += size > MARGIN
+        group["worst"] = max(group["worst"], size)
+    return groups
+
+
+def _percent(size):
+    return "not formed" if math.isinf(size) else f"{100 * size:.2f} %"
+
+
+def _where(point, quantity):
+    return (f"{point['label'] or point['device']}, {quantity}, {point['corner']}, {point['temperature']:g} C, "
+            f"VGS {point['vgs']:.4g} V, VDS {point['vds']:.4g} V, VSB {point['vsb']:.4g} V")
+
+
+def _summary(rows):
     size, row, quantity = worst(rows)
-    point = row["point"]
-    where = (f"{point['label'] or point['device']}, {quantity}, {point['corner']}, {point['temperature']:g} C, "
-             f"VGS {point['vgs']:.4g} V, VDS {point['vds']:.4g} V, VSB {point['vsb']:.4g} V")
+    return [
+        f"- points: {len(rows)}, failed: {len(failures(rows))}",
+        f"- worst error: {_percent(size)} ({_where(row['point'], quantity)})",
+        f"- points above {100 * MARGIN:g} %, half the limit: {sum(point_error(row)[0] > MARGIN for row in rows)}",
+    ]
+
+
+# REPORTS
+def write_table(path, rows, log_path, command):
+    """Every point with both quantities and its verdict."""
     lines = [
-        "# Accuracy of the table lookups",
+        "# Accuracy of the table lookups, every point",
         "",
         generated(command, f"from the lookups in `{log_path}` and ngspice {ngspice.version()}"),
         "",
-        f"Every logged point was simulated as its own device with its fingers and its own sources. "
-        f"gm is the central difference of the drain current over plus and minus {1e3 * STEP_V:g} mV of VGS. "
-        f"A point fails when ID or gm differs by more than {100 * LIMIT:g} %, or when the error cannot be formed.",
-        "",
-        f"- points: {len(rows)}, failed: {len(failed)}",
-        f"- worst error: {'not formed' if math.isinf(size) else f'{100 * size:.2f} %'} ({where})",
+        *_summary(rows),
         "",
         "| Label | Device | Finger x count | L (um) | Corner | T (C) | VGS | VDS | VSB "
         "| ID predicted | ID simulated | ID error | gm predicted | gm simulated | gm error | Verdict |",
@@ -207,5 +249,65 @@ def write_report(path, rows, log_path, command):
             f"| {point['vds']:.4g} | {point['vsb']:.4g} | " + " | ".join(cells)
             + f" | {'; '.join(reasons) or 'pass'} |"
         )
-    path.write_text("\n".join(lines) + "\n")
+    _write(path, lines, "full table")
+
+
+def write_report(path, rows, log_path, command, table_path):
+    """The short report: counts, the worst points and the path of the full table, which is
+    written first, so that a report never names a table that could not be written."""
+    write_table(table_path, rows, log_path, command)
+    lines = [
+        "# Accuracy of the table lookups",
+        "",
+        generated(command, f"from the lookups in `{log_path}` and ngspice {ngspice.version()}"),
+        "",
+        f"Every logged point was simulated as its own device with its fingers and its own sources. "
+        f"gm is the central difference of the drain current over plus and minus {1e3 * STEP_V:g} mV of VGS. "
+        f"A point fails when ID or gm differs by more than {100 * LIMIT:g} %, or when the error cannot be formed. "
+        f"The row of every point is in `{table_path}`, which is written with this report and not committed.",
+        "",
+        *_summary(rows),
+        "",
+        "## By label",
+        "",
+        f"| Label | Points | Failed | Above {100 * MARGIN:g} % | Worst error |",
+        "|---|---|---|---|---|",
+    ]
+    for label, group in sorted(by_label(rows).items()):
+        lines.append(f"| {label} | {group['points']} | {group['failed']} | {group['above_margin']} "
+                     f"| {_percent(group['worst'])} |")
+
+    shown = ranked(rows, SHOWN)
+    lines += [
+        "",
+        "## Worst points",
+        "",
+        f"The {len(shown)} points of the largest ID or gm error, largest first, with the quantity that sets each.",
+        "",
+        "| Label | Device | Finger x count | L (um) | Corner | T (C) | VGS (V) | VDS (V) | VSB (V) "
+        "| Quantity | Predicted | Simulated | Error | Verdict |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for _, row, quantity in shown:
+        point = row["point"]
+        error, _ = row["verdicts"][quantity]
+        reasons = [f"{q}: {reason}" for q, (_, reason) in row["verdicts"].items() if reason]
+        lines.append(
+            f"| {point['label']} | {point['device']} | {point['finger_um']:g} um x {point['fingers']} "
+            f"| {point['length_um']:g} | {point['corner']} | {point['temperature']:g} | {point['vgs']:.4g} "
+            f"| {point['vds']:.4g} | {point['vsb']:.4g} | {quantity} "
+            f"| {_shown(point['predicted'].get(quantity), '.4g')} {UNITS[quantity]} "
+            f"| {_shown(row['simulated'][quantity], '.4g')} {UNITS[quantity]} "
+            f"| {'n/a' if error is None else f'{100 * error:+.2f} %'} | {'; '.join(reasons) or 'pass'} |"
+        )
+    _write(path, lines, "report")
+
+
+def _write(path, lines, what):
+    path = Path(path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(lines) + "\n")
+    except OSError as error:
+        raise VerifyError(f"{path}: the {what} cannot be written ({error.strerror})") from None
     return path

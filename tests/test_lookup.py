@@ -19,7 +19,7 @@ GRID = {
 NMOS = MosSize("nmos", 1.0, 1, 0.13)
 
 
-def synthetic(folder, corner="mos_tt", scale=1.0, kit="ihp-sg13g2", grid=GRID, edit=None):
+def synthetic(folder, corner="mos_tt", scale=1.0, kit="ihp-sg13g2", grid=GRID, edit=None, shunt=0.0):
     """A table whose values follow simple laws of the axes, for hand calculations.
 
     id = scale * 1 nA * 4 ** (VGS / 0.1 V) * VDS / 0.6 V, gm = id * 13.86 / V,
@@ -41,7 +41,8 @@ def synthetic(folder, corner="mos_tt", scale=1.0, kit="ihp-sg13g2", grid=GRID, e
     arrays = {name: np.stack([value, value]).astype(np.float32) for name, value in values.items()}
     if edit:
         edit(arrays)
-    meta = {"format": tables.FORMAT, "kit": kit, "corner": corner, "grid": grid}
+    meta = {"format": tables.FORMAT, "kit": kit, "corner": corner, "grid": grid,
+            "shunt_s": {"nmos": shunt, "pmos": shunt}}
     return tables.write(folder / f"{corner}.npz", arrays, meta)
 
 
@@ -96,6 +97,20 @@ def test_fingers_multiply_currents_and_capacitances_not_the_threshold(table):
     for name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd"):
         assert three[name] == pytest.approx(3 * one[name], rel=1e-9)
     assert three["vth"] == pytest.approx(one["vth"])
+
+
+def test_shunt_is_added_once_a_device(tmp_path):
+    # 1 fA a finger at VGS 0 and VDS 0.6 V with a 1e-15 S shunt: 3 fA + 0.6 fA for three fingers,
+    # and gds 3 x 0.1 fA + 1e-12 S + 1e-15 S
+    def off(arrays):
+        arrays["id"][..., 0] = 1e-15
+        arrays["gds"][..., 0] = 1e-16 + 1e-12
+
+    synthetic(tmp_path, edit=off, shunt=1e-15)
+    values = lookup.Tables(tmp_path).at(MosSize("pmos", 1.0, 3, 0.13), "mos_tt", 27, Bias(0.0, 0.6, 0.0))
+    assert values["id"] == pytest.approx(3.6e-15, rel=1e-6)
+    assert values["gds"] == pytest.approx(3 * (1e-16 + 1e-12) + 1e-15, rel=1e-6)
+    assert values["gm"] == pytest.approx(3 * 1e-9 * math.log(4) / 0.1, rel=1e-6)
 
 
 # GRID LIMITS
@@ -232,6 +247,31 @@ def test_table_asked_for_another_kit_fails(tmp_path):
     synthetic(tmp_path)
     with pytest.raises(QueryError, match="not of 'nokit'"):
         lookup.Tables(tmp_path, kit="nokit").at(NMOS, "mos_tt", 27, Bias(0.5, 0.6, 0.0))
+
+
+@pytest.mark.parametrize("shunt, words", [
+    (None, "no drain-source shunt"), ({"nmos": 1e-15}, "no drain-source shunt"),
+    ({"nmos": 1e-15, "pmos": "1e-15"}, "no drain-source shunt"), ({"nmos": 1e-15, "pmos": math.nan}, "shunt"),
+])
+def test_table_without_a_shunt_fails(tmp_path, shunt, words):
+    path = synthetic(tmp_path)
+    with np.load(path) as data:
+        arrays = {name: data[name] for name in tables.QUANTITIES}
+        meta = json.loads(str(data["meta"]))
+    meta["shunt_s"] = shunt
+    tables.write(path, arrays, meta)
+    with pytest.raises(QueryError, match=words):
+        lookup.Tables(tmp_path).at(NMOS, "mos_tt", 27, Bias(0.5, 0.6, 0.0))
+
+
+def test_table_of_the_previous_format_fails(tmp_path):
+    path = synthetic(tmp_path)
+    with np.load(path) as data:
+        arrays = {name: data[name] for name in tables.QUANTITIES}
+        meta = json.loads(str(data["meta"]))
+    tables.write(path, arrays, dict(meta, format=1))
+    with pytest.raises(QueryError, match="table format 1, expected 2"):
+        lookup.Tables(tmp_path).at(NMOS, "mos_tt", 27, Bias(0.5, 0.6, 0.0))
 
 
 @pytest.mark.parametrize("edit, words", [

@@ -65,6 +65,9 @@ def test_sweep_remakes_the_committed_small_table(tmp_path):
     assert [Path(f["path"]).name for f in meta["model_files"]][:2] == ["cornerMOSlv.lib", "sg13g2_moslv_mod.lib"]
     assert all(len(f["sha256"]) == 64 for f in meta["model_files"])
     assert not (tmp_path / "runs/mos_ss/sweep.raw").exists()
+    with np.load(SMALL_TABLE) as committed:
+        shunt = json.loads(str(committed["meta"]))["shunt_s"]
+    assert meta["shunt_s"] == pytest.approx(shunt, rel=1e-6)
 
 
 def test_supply_window_off_the_vgs_step_sweeps(tmp_path):
@@ -91,6 +94,16 @@ def test_failed_ngspice_run_stops_the_sweep_with_its_log(tmp_path, monkeypatch):
     assert not (tmp_path / "runs/mos_ff").exists()
 
 
+def test_failed_shunt_run_stops_the_sweep_with_its_log(tmp_path, monkeypatch):
+    loaded = small_spec(tmp_path, 'corners = ["mos_ss"]', 'corners = ["mos_ss", "mos_tt"]')
+    good = tables.shunt_deck
+    monkeypatch.setattr(tables, "shunt_deck", lambda grid, corner: good(grid, corner).replace(
+        "sg13_lv_pmos w=", "sg13_nokit_pmos w=") if corner == "mos_tt" else good(grid, corner))
+    with pytest.raises(ngspice.NgspiceError, match=r"runs/mos_tt/shunt\.log"):
+        tables.sweep(loaded, tmp_path / "tables", tmp_path / "runs", workers=1)
+    assert not (tmp_path / "tables/mos_tt.npz").exists()
+
+
 def test_unknown_corner_fails_before_any_run(tmp_path):
     loaded = small_spec(tmp_path, 'corners = ["mos_ss"]', 'corners = ["mos_ss", "mos_xx"]')
     with pytest.raises(TableError, match=r"\['mos_xx'\] are not in the kit's cornerMOSlv.lib"):
@@ -112,6 +125,62 @@ def test_kit_missing_under_pdk_root_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(ngspice.NgspiceError, match="not installed under PDK_ROOT"):
         tables.model_files()
+
+
+# DRAIN-SOURCE SHUNT
+def shunt_output(nmos=(-7.2e-15, 6.6e-15, -2.88e-14, 2.82e-14), pmos=(7.2e-15, 6.6e-15, 2.88e-14, 2.82e-14)):
+    lines = []
+    for kind, device, (one, one_model, four, four_model) in (("nmos", "sg13_lv_nmos", nmos),
+                                                            ("pmos", "sg13_lv_pmos", pmos)):
+        lines += [f"i(vd_{kind}1) = {one!r}", f"@n.x{kind}1.n{device}[ide] = {one_model!r}",
+                  f"i(vd_{kind}4) = {four!r}", f"@n.x{kind}4.n{device}[ide] = {four_model!r}"]
+    return "\n".join(lines) + "\n"
+
+
+GRID_06 = {"vds": [0.0, 0.6]}
+
+
+def test_shunt_deck_holds_one_and_four_fingers_of_each_device_off(tmp_path):
+    deck = tables.shunt_deck(tables.grid_of(small_spec(tmp_path)), "mos_ss")
+    assert "xnmos4 d_nmos4 0 0 0 sg13_lv_nmos w=0.6u l=0.5u ng=4" in deck.splitlines()
+    assert "vd_pmos1 d_pmos1 0 -1.32" in deck.splitlines()
+
+
+def test_shunt_is_the_terminal_current_less_ide_over_vds():
+    # 0.6 fA over 0.6 V in both finger counts
+    shunt = tables.shunt_of(shunt_output(), GRID_06, "shunt.log")
+    assert shunt["nmos"] == pytest.approx(1e-15, rel=1e-9) and shunt["pmos"] == pytest.approx(1e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("four, fails", [
+    (-2.880612e-14, True), (-2.880588e-14, False), (-2.879388e-14, True), (-2.879412e-14, False),
+])
+def test_shunt_that_differs_with_the_finger_count_fails(four, fails):
+    # four fingers read 1.02 or 0.98 % more, or less, than the 1e-15 S of one finger
+    output = shunt_output(nmos=(-7.2e-15, 6.6e-15, four, 2.82e-14))
+    if fails:
+        with pytest.raises(TableError, match="nmos shunt differs with the finger count"):
+            tables.shunt_of(output, GRID_06, "shunt.log")
+    else:
+        tables.shunt_of(output, GRID_06, "shunt.log")
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda text: text.replace("i(vd_pmos4)", "i(vd_pmos5)"), "i\\(vd_pmos4\\) or .* missing"),
+    (lambda text: text.replace("[ide] = 6.6e-15", "[ide] = 6.6e-15x", 1), "unparsed line"),
+    (lambda text: text.replace("[ide] = 6.6e-15", "[ide] = nan", 1), "nmos shunt is not a number"),
+    (lambda text: "", "missing from the run"),
+])
+def test_missing_or_garbled_shunt_run_fails(edit, words):
+    with pytest.raises(TableError, match=words):
+        tables.shunt_of(edit(shunt_output()), GRID_06, "shunt.log")
+
+
+def test_committed_table_holds_the_model_shunt():
+    # GMIN of the kit's PSP 103 code is 1e-15 S
+    with np.load(SMALL_TABLE) as committed:
+        shunt = json.loads(str(committed["meta"]))["shunt_s"]
+    assert shunt == {"nmos": pytest.approx(1e-15, rel=1e-6), "pmos": pytest.approx(1e-15, rel=1e-6)}
 
 
 # RAW FILE

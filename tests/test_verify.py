@@ -53,6 +53,24 @@ def test_worst_error_in_either_order(errors, label):
     assert (row["point"]["label"], quantity) == (label, "id")
 
 
+@pytest.mark.parametrize("errors, order", [
+    ([0.03, -0.07, 0.05], ["p1", "p2", "p0"]),
+    ([0.05, -0.07, 0.03], ["p1", "p0", "p2"]),
+    ([0.03, None, -0.05], ["p1", "p2", "p0"]),
+    ([-0.05, 0.03, None], ["p2", "p0", "p1"]),
+])
+def test_worst_points_rank_in_either_order(errors, order):
+    ranked = verify.ranked(rows_with(errors), 3)
+    assert [row["point"]["label"] for _, row, _ in ranked] == order
+    assert [row["point"]["label"] for _, row, _ in verify.ranked(rows_with(errors), 2)] == order[:2]
+
+
+@pytest.mark.parametrize("id_error, gm_error, quantity", [(0.02, -0.04, "gm"), (-0.04, 0.02, "id"), (0.02, None, "gm")])
+def test_larger_quantity_of_a_point_sets_its_rank(id_error, gm_error, quantity):
+    row = {"point": {"label": "p0"}, "verdicts": {"id": (id_error, ""), "gm": (gm_error, "")}}
+    assert verify.point_error(row)[1] == quantity
+
+
 # LOG AND OUTPUT
 def test_missing_log_fails(tmp_path):
     with pytest.raises(VerifyError, match="cannot be read"):
@@ -111,7 +129,83 @@ def test_run_that_did_not_converge_or_erred_fails(tmp_path, line):
         ngspice.check(f"Circuit: * probe\n{line}\n", tmp_path / "run.log")
 
 
+# REPORTS
+def row(label, id_error, gm_error=0.0):
+    point = {"label": label, "device": "sg13_lv_nmos", "type": "nmos", "finger_um": 1.0, "fingers": 1,
+             "length_um": 0.13, "corner": CORNER, "temperature": TEMPERATURE, "vgs": 0.54, "vds": 0.6, "vsb": 0.0,
+             "predicted": {"id": 1e-6 * (1 + id_error), "gm": 1e-5 * (1 + gm_error)}}
+    simulated = {"id": 1e-6, "gm": 1e-5}
+    verdicts = {quantity: verify.judge(point["predicted"][quantity], simulated[quantity]) for quantity in ("id", "gm")}
+    return {"point": point, "simulated": simulated, "verdicts": verdicts}
+
+
+def written(tmp_path, rows):
+    verify.write_report(tmp_path / "accuracy.md", rows, "lookups.json", "pilar verify", tmp_path / "table.md")
+    return (tmp_path / "accuracy.md").read_text(), (tmp_path / "table.md").read_text()
+
+
+@pytest.mark.parametrize("error, failed, above", [
+    (0.1001, 1, 1), (0.0999, 0, 1), (-0.1001, 1, 1), (0.0501, 0, 1), (0.0499, 0, 0),
+])
+def test_report_counts_a_point_just_past_each_limit(tmp_path, error, failed, above):
+    report, table = written(tmp_path, [row("switch.top_off", error), row("comparator.input", 0.001)])
+    assert f"- points: 2, failed: {failed}" in report and f"- points: 2, failed: {failed}" in table
+    assert f"- points above 5 %, half the limit: {above}" in report
+    assert f"| switch.top_off | 1 | {failed} | {above} | {100 * abs(error):.2f} % |" in report
+    assert f"worst error: {100 * abs(error):.2f} % (switch.top_off, id," in report
+
+
+def test_short_report_holds_the_ten_worst_and_the_table_every_point(tmp_path):
+    rows = [row(f"r{number}", 0.001 * number) for number in range(1, 13)]
+    report, table = written(tmp_path, rows)
+    worst = report.split("## Worst points", 1)[1]
+    assert [f"| r{number} |" in worst for number in range(12, 0, -1)] == [True] * 10 + [False] * 2
+    assert worst.index("| r12 |") < worst.index("| r3 |")
+    assert all(f"| r{number} |" in table for number in range(1, 13))
+    assert str(tmp_path / "table.md") in report
+
+
+def test_report_whose_full_table_cannot_be_written_fails(tmp_path):
+    (tmp_path / "build").write_text("a file where the table's folder should be\n")
+    with pytest.raises(VerifyError, match="full table cannot be written"):
+        verify.write_report(tmp_path / "accuracy.md", [row("p", 0.0)], "lookups.json", "pilar verify",
+                            tmp_path / "build/table.md")
+    assert not (tmp_path / "accuracy.md").exists()
+
+
+def test_garbled_log_writes_neither_report(tmp_path):
+    path = tmp_path / "lookups.json"
+    path.write_text("{\"lookups\": [{\"device\": ")
+    with pytest.raises(VerifyError, match="not valid JSON"):
+        verify.verify(path, tmp_path / "accuracy.md", tmp_path / "runs")
+    assert not (tmp_path / "accuracy.md").exists() and not (tmp_path / "runs" / verify.TABLE).exists()
+
+
 # AGAINST NGSPICE
+# The kit's PSP model adds a fixed 1e-15 S between drain and source once per instance, outside ide.
+# At ss, -40 C it is a quarter of the off current of one 0.15 um NMOS finger at VDS = 0.6 V, and added
+# per finger it would overstate four fingers by a fifth.
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_off_current_with_the_shunt_once_a_device_passes(tmp_path, kind):
+    tables = lookup.Tables(SMALL_TABLE)
+    for finger, fingers in ((0.15, 1), (0.15, 4), (1.0, 1), (1.0, 4)):
+        tables.at(MosSize(kind, finger, fingers, 0.13), CORNER, TEMPERATURE, Bias(0.0, 0.6, 0.0),
+                  label=f"off {finger:g} um x {fingers}")
+    path = tables.write_log(tmp_path / "lookups.json")
+    rows = verify.verify(path, tmp_path / "accuracy.md", tmp_path / "runs")
+    assert len(rows) == 4 and not verify.failures(rows)
+    assert max(abs(row["verdicts"]["id"][0]) for row in rows) < 0.01
+    assert (tmp_path / "runs" / verify.TABLE).is_file()
+
+    shunt = tables.corner(CORNER).shunt[kind] * 0.6
+    errors = {row["point"]["label"]: (row["point"]["predicted"]["id"] - shunt) / row["simulated"]["id"] - 1
+              for row in rows}
+    if kind == "nmos":
+        assert errors["off 0.15 um x 1"] < -0.15
+    fingers = next(row for row in rows if row["point"]["label"] == "off 0.15 um x 4")
+    assert (fingers["point"]["predicted"]["id"] + 3 * shunt) / fingers["simulated"]["id"] - 1 > 0.02
+
+
 # DR-2 at ss, -40 C: a single 10 um finger predicted as ten times the 1 um finger carries about
 # 2.7 times more current in ngspice, and a 0.15 um switch finger at VDS = 50 mV with its source at
 # 0.54 V carries 30 % (NMOS) and 63 % (PMOS) less per um than the 1 um finger.
