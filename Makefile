@@ -59,7 +59,8 @@ $(LAYOUTS) &: $(LAYOUT_SOURCES) | $(VENV)/.done
 check: all
 	$(VENV)/bin/python -m pytest -q
 	$(VENV)/bin/python -m pilar.rules.guard_ring build/gds/comparator.gds --cell comparator
-	$(PILAR) verify --log build/sizing/lookups.json --report reports/accuracy.md --runs build/runs/verify
+	$(PILAR) verify --log build/sizing/lookups.json --report reports/accuracy.md \
+		--table build/reports/accuracy_points.md --runs build/runs/verify
 	$(VENV)/bin/python -m pilar.switch_check --record $(RECORD) --netlists build/netlist --report reports/switch_ron.md
 	$(VENV)/bin/python -m pilar.offset_check --record $(RECORD) --mismatch build/sizing/mismatch.json
 	@status=0; signoff run signoff/sar_adc.toml || status=$$?; \

@@ -79,10 +79,14 @@ def tables(args):
 def verify(args):
     from . import verify as accuracy
 
-    rows = accuracy.verify(args.log, args.report, args.runs, workers=args.workers)
+    command = f"pilar verify --log {args.log} --report {args.report} --table {args.table} --runs {args.runs}"
+    if args.workers is not None:
+        command += f" --workers {args.workers}"
+    rows = accuracy.verify(args.log, args.report, args.runs, workers=args.workers, command=command,
+                           table_path=args.table)
     failed = accuracy.failures(rows)
     size, row, quantity = accuracy.worst(rows)
-    print(f"wrote {args.report}: {len(rows)} points, {len(failed)} failed, worst {quantity} error "
+    print(f"wrote {args.report} and {args.table}: {len(rows)} points, {len(failed)} failed, worst {quantity} error "
           f"{100 * size:.2f} % ({row['point']['label']} at {row['point']['corner']}, {row['point']['temperature']:g} C)")
     return 1 if failed else 0
 
@@ -125,7 +129,8 @@ def main(argv=None):
 
     step = steps.add_parser("verify", help="every logged lookup against ngspice, into reports/accuracy.md")
     step.add_argument("--log", default="build/sizing/lookups.json")
-    step.add_argument("--report", default="reports/accuracy.md")
+    step.add_argument("--report", default="reports/accuracy.md", help="counts and the worst points")
+    step.add_argument("--table", default="build/reports/accuracy_points.md", help="the row of every point")
     step.add_argument("--runs", default="build/runs/verify")
     step.add_argument("--workers", type=int, default=None)
     step.set_defaults(run=verify)

@@ -133,13 +133,16 @@ class CornerTable:
         return {name: float(value) for name, value in zip(self.names, cube)}
 
     def whole(self, device, fingers, per_finger, vds):
-        """A device of whole fingers in one instance: currents, conductances and capacitances times
-        the count, and the model's drain-source shunt once."""
-        values = {name: value * fingers if QUANTITIES[name][0] != "V" else value
-                  for name, value in per_finger.items()}
-        values["id"] += self.shunt[device] * vds
-        values["gds"] += self.shunt[device]
-        return values
+        return whole(per_finger, fingers, self.shunt[device], vds)
+
+
+def whole(per_finger, fingers, shunt, vds):
+    """A device of whole fingers in one instance: currents, conductances and capacitances times
+    the count, and the model's drain-source shunt once. Takes numbers or arrays over points."""
+    values = {name: value * fingers if QUANTITIES[name][0] != "V" else value for name, value in per_finger.items()}
+    values["id"] = values["id"] + shunt * vds
+    values["gds"] = values["gds"] + shunt
+    return values
 
 
 def _number(value):

@@ -80,7 +80,7 @@ def run_step(command, log_path, cwd=ROOT, timeout=STEP_TIMEOUT_S):
 
 def clear_outputs(out):
     """Stale files of an earlier run would be counted as this run's, so they are removed first."""
-    for name in ("sar_adc.json", "lookups.json", "accuracy.md"):
+    for name in ("sar_adc.json", "lookups.json", "accuracy.md", "accuracy_points.md"):
         (out / name).unlink(missing_ok=True)
     for folder in (out / "runs" / "sizing", out / "runs" / "verify"):
         if folder.exists():
@@ -170,8 +170,8 @@ def latch_gain_runs(folder, rounds):
 
 
 def verify_counts(path):
-    """Points checked and failed, from the summary line of the verify report and from its rows,
-    which must agree."""
+    """Points checked and failed, from the summary line of the verify run's table of every point and
+    from its rows, which must agree."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -294,16 +294,17 @@ def main(argv=None):
     }
 
     # accuracy check
-    accuracy, verify_runs = f"{args.out}/accuracy.md", f"{args.out}/runs/verify"
-    command = [PILAR, "verify", "--log", log, "--report", accuracy, "--runs", verify_runs]
+    accuracy, table = f"{args.out}/accuracy.md", f"{args.out}/accuracy_points.md"
+    verify_runs = f"{args.out}/runs/verify"
+    command = [PILAR, "verify", "--log", log, "--report", accuracy, "--table", table, "--runs", verify_runs]
     print("checking the logged lookups", flush=True)
     seconds = run_step(command, out / "verify.log")
     print(f"accuracy check took {seconds:.1f} s", flush=True)
-    points, failed = verify_counts(ROOT / accuracy)
+    points, failed = verify_counts(ROOT / table)
     if points != facts["sizing"]["lookups"]:
-        raise StudyError(f"{accuracy}: {points} points checked of {facts['sizing']['lookups']} lookups in {log}")
+        raise StudyError(f"{table}: {points} points checked of {facts['sizing']['lookups']} lookups in {log}")
     if failed:
-        raise StudyError(f"{accuracy}: {failed} points failed, yet pilar verify exited 0")
+        raise StudyError(f"{table}: {failed} points failed, yet pilar verify exited 0")
     facts["verify"] = {"command": shlex.join(command), "seconds": seconds, "report": accuracy, "points": points,
                        "failed": failed, "runs": len(run_folders(ROOT / verify_runs))}
 

@@ -68,7 +68,7 @@ def test_current_between_two_vds_points_is_linear(table):
 def test_length_is_interpolated_on_a_logarithmic_axis(table):
     # 0.26 um is the geometric mean of 0.13 and 0.52 um, so cgg lies halfway: 2.5 fF, not 2 fF
     size = MosSize("nmos", 1.0, 1, 0.26)
-    assert table.at(size, "mos_tt", 27, Bias(0.5, 0.6, 0.0))["cgg"] == pytest.approx(2.5e-15, rel=1e-6)
+    assert table.at(size, "mos_tt", 27, Bias(0.5, 0.6, 0.0))["cgg"] == pytest.approx(2.5e-15, rel=1e-6, abs=0)
 
 
 def test_cubic_along_vgs_is_reproduced_exactly(tmp_path):
@@ -79,7 +79,7 @@ def test_cubic_along_vgs_is_reproduced_exactly(tmp_path):
 
     synthetic(tmp_path, edit=cubic)
     values = lookup.Tables(tmp_path).at(NMOS, "mos_tt", 27, Bias(0.25, 0.6, 0.0))
-    assert values["cgs"] == pytest.approx(1.015625e-15, rel=1e-6)
+    assert values["cgs"] == pytest.approx(1.015625e-15, rel=1e-6, abs=0)
 
 
 def test_threshold_between_two_vsb_points_is_linear(table):
@@ -108,9 +108,9 @@ def test_shunt_is_added_once_a_device(tmp_path):
 
     synthetic(tmp_path, edit=off, shunt=1e-15)
     values = lookup.Tables(tmp_path).at(MosSize("pmos", 1.0, 3, 0.13), "mos_tt", 27, Bias(0.0, 0.6, 0.0))
-    assert values["id"] == pytest.approx(3.6e-15, rel=1e-6)
-    assert values["gds"] == pytest.approx(3 * (1e-16 + 1e-12) + 1e-15, rel=1e-6)
-    assert values["gm"] == pytest.approx(3 * 1e-9 * math.log(4) / 0.1, rel=1e-6)
+    assert values["id"] == pytest.approx(3.6e-15, rel=1e-6, abs=0)
+    assert values["gds"] == pytest.approx(3 * (1e-16 + 1e-12) + 1e-15, rel=1e-6, abs=0)
+    assert values["gm"] == pytest.approx(3 * 1e-9 * math.log(4) / 0.1, rel=1e-6, abs=0)
 
 
 # GRID LIMITS

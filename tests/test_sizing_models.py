@@ -13,6 +13,7 @@ from pilar.spec import MosSize
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "sar_adc.toml"
 TABLES = ROOT / "build" / "tables"
+SMALL_TABLE = ROOT / "tests" / "cases" / "small_table"
 COLD = Point("mos_ss", -40.0, 1.08)
 HOT = Point("mos_ff", 125.0, 1.32)
 COEFFICIENTS = {"a_vt_mv_um": 4.0, "a_beta_pct_um": 0.5, "sigma_l_nm": 2.0, "sigma_w_nm": 4.0}
@@ -154,6 +155,31 @@ def test_gain_deck_reads_back_a_source_in_series_with_one_input(tmp_path):
     step = 2 * comparator.GAIN_SPAN * point.vdd / 2 ** comparator.BISECTION_STEPS
     assert found["n"] == pytest.approx(-3e-3, abs=step)
     assert found["p"] == pytest.approx(0.0, abs=step)
+
+
+# DRAIN-SOURCE SHUNT
+# Four 0.15 um NMOS fingers, off at ss, -40 C and VDS = 0.6 V, where the model's shunt is a tenth of
+# the current, so a shunt taken per finger or left out is plain in every path.
+@pytest.mark.parametrize("fingers", [1, 4])
+def test_search_arrays_and_logged_lookups_add_the_shunt_once(fingers):
+    tables = lookup.Tables(SMALL_TABLE)
+    devices = Devices(tables)
+    devices.points = [Point("mos_ss", -40.0, 1.2)]
+    size, bias = MosSize("nmos", 0.15, fingers, 0.13), Bias(0.0, 0.6, 0.0)
+    table = tables.corner("mos_ss")
+    one = table.per_finger("nmos", 0.15, 0.13, -40.0, bias)
+    shunt = table.shunt["nmos"]
+    assert 0.6 * shunt > 0.05 * fingers * one["id"]
+
+    searched = devices.at(size, devices.points[0], bias)
+    arrays = comparator.Arrays(devices).scaled(size, lambda point: bias)
+    devices.logging = True
+    logged = devices.at(size, devices.points[0], bias, "off")
+    for values in (searched, logged, {name: value[0] for name, value in arrays.items()}):
+        assert values["id"] == pytest.approx(fingers * one["id"] + 0.6 * shunt, rel=1e-9, abs=0)
+        assert values["gds"] == pytest.approx(fingers * one["gds"] + shunt, rel=1e-9, abs=0)
+        assert values["gm"] == pytest.approx(fingers * one["gm"], rel=1e-9, abs=0)
+        assert values["vth"] == pytest.approx(one["vth"], rel=1e-9, abs=0)
 
 
 # SWITCHES

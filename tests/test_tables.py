@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -67,7 +68,7 @@ def test_sweep_remakes_the_committed_small_table(tmp_path):
     assert not (tmp_path / "runs/mos_ss/sweep.raw").exists()
     with np.load(SMALL_TABLE) as committed:
         shunt = json.loads(str(committed["meta"]))["shunt_s"]
-    assert meta["shunt_s"] == pytest.approx(shunt, rel=1e-6)
+    assert meta["shunt_s"] == pytest.approx(shunt, rel=1e-6, abs=0)
 
 
 def test_supply_window_off_the_vgs_step_sweeps(tmp_path):
@@ -149,7 +150,7 @@ def test_shunt_deck_holds_one_and_four_fingers_of_each_device_off(tmp_path):
 def test_shunt_is_the_terminal_current_less_ide_over_vds():
     # 0.6 fA over 0.6 V in both finger counts
     shunt = tables.shunt_of(shunt_output(), GRID_06, "shunt.log")
-    assert shunt["nmos"] == pytest.approx(1e-15, rel=1e-9) and shunt["pmos"] == pytest.approx(1e-15, rel=1e-9)
+    assert shunt["nmos"] == pytest.approx(1e-15, rel=1e-9, abs=0) and shunt["pmos"] == pytest.approx(1e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("four, fails", [
@@ -176,11 +177,18 @@ def test_missing_or_garbled_shunt_run_fails(edit, words):
         tables.shunt_of(edit(shunt_output()), GRID_06, "shunt.log")
 
 
-def test_committed_table_holds_the_model_shunt():
-    # GMIN of the kit's PSP 103 code is 1e-15 S
+# Second method: the explicit GMIN of the PSP 103 Verilog-A source that the kit ships with its OSDI
+# model. A shunt taken per finger, or the terminal current without ide, would be off by far more.
+def test_shunt_agrees_with_the_gmin_of_the_kit_model_source(tmp_path):
+    source = ngspice.kit_path() / "libs.tech/verilog-a/psp103/PSP103_macrodefs.include"
+    gmin = re.search(r"^`define\s+GMIN\s+(\S+)\s*$", source.read_text(), re.MULTILINE)
+    assert gmin, f"{source}: no GMIN"
+    gmin = float(gmin[1])
     with np.load(SMALL_TABLE) as committed:
         shunt = json.loads(str(committed["meta"]))["shunt_s"]
-    assert shunt == {"nmos": pytest.approx(1e-15, rel=1e-6), "pmos": pytest.approx(1e-15, rel=1e-6)}
+    measured = tables.measure_shunt(tables.grid_of(small_spec(tmp_path)), "mos_ss", tmp_path / "runs")
+    for found in (shunt, measured):
+        assert found == {"nmos": pytest.approx(gmin, rel=0.01, abs=0), "pmos": pytest.approx(gmin, rel=0.01, abs=0)}
 
 
 # RAW FILE

@@ -155,6 +155,13 @@ def test_report_counts_a_point_just_past_each_limit(tmp_path, error, failed, abo
     assert f"worst error: {100 * abs(error):.2f} % (switch.top_off, id," in report
 
 
+@pytest.mark.parametrize("errors", [(0.02, -0.07, 0.051), (0.051, -0.07, 0.02)])
+def test_label_keeps_its_worst_point_in_either_order(errors):
+    groups = verify.by_label([row("switch.top_off", error) for error in errors] + [row("comparator.input", 0.001)])
+    assert groups["switch.top_off"] == {"points": 3, "failed": 0, "above_margin": 2, "worst": pytest.approx(0.07)}
+    assert groups["comparator.input"]["worst"] == pytest.approx(0.001)
+
+
 def test_short_report_holds_the_ten_worst_and_the_table_every_point(tmp_path):
     rows = [row(f"r{number}", 0.001 * number) for number in range(1, 13)]
     report, table = written(tmp_path, rows)
@@ -257,7 +264,9 @@ def test_command_fails_when_a_point_is_off(tmp_path, capsys, scale, status):
     data["lookups"][0]["predicted"]["gm"] *= scale
     path.write_text(json.dumps(data))
     code = cli.main(["verify", "--log", str(path), "--report", str(tmp_path / "accuracy.md"),
-                     "--runs", str(tmp_path / "runs")])
+                     "--table", str(tmp_path / "build/points.md"), "--runs", str(tmp_path / "runs")])
     assert code == status
     assert f"1 points, {status} failed" in capsys.readouterr().out
-    assert f"failed: {status}" in (tmp_path / "accuracy.md").read_text()
+    report = (tmp_path / "accuracy.md").read_text()
+    assert f"failed: {status}" in report and f"failed: {status}" in (tmp_path / "build/points.md").read_text()
+    assert f"--table {tmp_path / 'build/points.md'} --runs" in report

@@ -10,6 +10,7 @@ import numpy as np
 
 from .. import comparator as circuit
 from .. import ngspice
+from ..lookup import whole
 from ..spec import COMPARATOR_ROLES
 from .devices import Bias
 from .worst import SizingError, pick, requirement
@@ -354,9 +355,16 @@ class Arrays:
     def values(self, size, bias_of):
         key = (size.type, size.finger_um, size.length_um, bias_of)
         if key not in self.cache:
-            one = [self.devices.at(size.__class__(size.type, size.finger_um, 1, size.length_um), point,
-                                   bias_of(point)) for point in self.devices.points]
+            one = [self.devices.per_finger(size, point, bias_of(point)) for point in self.devices.points]
             self.cache[key] = {name: np.array([row[name] for row in one]) for name in one[0]}
+        return self.cache[key]
+
+    def shunt(self, size, bias_of):
+        """The model's drain-source shunt and VDS over the points."""
+        key = ("shunt", size.type, bias_of)
+        if key not in self.cache:
+            self.cache[key] = (np.array([self.devices.shunt(size, point) for point in self.devices.points]),
+                               np.array([bias_of(point).vds for point in self.devices.points]))
         return self.cache[key]
 
     def slope(self, size, bias_of):
@@ -367,8 +375,7 @@ class Arrays:
         return self.cache[key]
 
     def scaled(self, size, bias_of, count=None):
-        count = size.fingers if count is None else count
-        return {name: value * count if name != "vth" else value for name, value in self.values(size, bias_of).items()}
+        return whole(self.values(size, bias_of), size.fingers if count is None else count, *self.shunt(size, bias_of))
 
 
 def at_vcm(point):

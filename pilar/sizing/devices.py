@@ -3,7 +3,6 @@ import math
 
 from ..lookup import Bias
 from ..spec import MosSize
-from ..tables import QUANTITIES
 
 RELATIVE_STEP_L = 0.02  # for the slope of the current with length
 
@@ -18,14 +17,19 @@ class Devices:
         """Every quantity of the whole device at one bias and point."""
         if self.logging:
             return self.tables.at(size, point.corner, point.temperature, bias, label)
+        table = self.tables.corner(point.corner)
+        return table.whole(size.type, size.fingers, self.per_finger(size, point, bias), bias.vds)
+
+    def per_finger(self, size, point, bias):
         key = (size.type, size.finger_um, size.length_um, point.corner, point.temperature,
                round(bias.vgs, 9), round(bias.vds, 9), round(bias.vsb, 9))
         if key not in self.cache:
             table = self.tables.corner(point.corner)
             self.cache[key] = table.per_finger(size.type, size.finger_um, size.length_um, point.temperature, bias)
-        per_finger = self.cache[key]
-        return {name: value * size.fingers if QUANTITIES[name][0] != "V" else value
-                for name, value in per_finger.items()}
+        return self.cache[key]
+
+    def shunt(self, size, point):
+        return self.tables.corner(point.corner).shunt[size.type]
 
     def length_slope(self, size, point, bias, label=""):
         """d ln ID / dL in 1/um: a central difference of the lookup, one-sided at the grid's ends."""
