@@ -172,7 +172,7 @@ Sizes
 Checks
 ------
 
-- ``pilar verify`` simulates every lookup of the final evaluation. In the run of ``reports/accuracy.md`` none of the 4275 points failed. The worst error, 9.7 %, is the 5 fA off current of the top-plate switch at ss, -40 C, where the tables' sweep tolerance shows even at grid points. At 125 C, where that current sets the hold drift, the error is below 0.01 %.
+- ``pilar verify`` simulates every lookup of the final evaluation. In the run of ``reports/accuracy.md`` none of the 4275 points failed and none was above 5 %. The worst error is 0.59 %, in the gm of the comparator's input pair at ss, -40 C. The 5 fA off current of the top-plate switch at ss, -40 C was 9.7 % low until the lookup added the model's drain-source shunt (gm/ID table notes, section Drain-source shunt), and is now within 0.05 %. At 125 C, where that current sets the hold drift, the shunt is below 0.01 % of it.
 - ``python -m pilar.switch_check`` runs the on-resistance benches of the switch cells at the worst point that the record names (``reports/switch_ron.md``). The bottom-plate cells agree with the prediction within 0.1 %, and the top-plate switch, through its own bootstrap, within 2 %.
 - ``python -m pilar.offset_check`` holds the offset model against a 40-run fixed-seed Monte Carlo of the comparator with the pair at L = 0.13 and 0.68 um (DR-8), with every other device from the record, at tt and ff_hot_high (``reports/offset_model.md``).
 - ``tests/test_sizing_narrow.py`` sizes the converter for 1.14 to 1.26 V at 27 C (``tests/cases/narrow.toml``) and checks the direction of each change against the shipped specification's record.

@@ -36,7 +36,7 @@ The stored quantities are per finger. PMOS voltages and currents are magnitudes,
    * - Quantity
      - Model variables
    * - ``id``
-     - ``ide``, the drain terminal current
+     - ``ide``, the drain current of the model without its drain-source shunt
    * - ``gm``, ``gds``, ``gmb``
      - ``gm``, ``gds``, ``gmb``
    * - ``cgg``
@@ -55,7 +55,18 @@ Lookup
 
 A query names the device type, finger width, finger count, length, corner, temperature and bias. The finger width, corner and temperature must be swept values; anything else is an error, because current density depends on the finger width (DR-2) and nothing is scaled by width. L, VSB, VDS and VGS are interpolated inside the grid, and a query outside it is an error rather than an extrapolation.
 
-Along each of the four axes the value is a cubic through the four nearest grid points (fewer where the axis is shorter), and the axes are reduced one after another, VGS first. ``id``, ``gm``, ``gmb`` and ``gds`` are interpolated in their logarithm along VGS, VSB and L, because they grow exponentially in weak inversion, and L is taken on a logarithmic axis. Along VDS only ``gds`` is, because the drain current passes through zero at VDS = 0. Where a point of the stencil is not positive the cubic is taken on the values themselves. Currents, conductances and capacitances are then multiplied by the finger count.
+Along each of the four axes the value is a cubic through the four nearest grid points (fewer where the axis is shorter), and the axes are reduced one after another, VGS first. ``id``, ``gm``, ``gmb`` and ``gds`` are interpolated in their logarithm along VGS, VSB and L, because they grow exponentially in weak inversion, and L is taken on a logarithmic axis. Along VDS only ``gds`` is, because the drain current passes through zero at VDS = 0. Where a point of the stencil is not positive the cubic is taken on the values themselves. Currents, conductances and capacitances are then multiplied by the finger count, and the drain-source shunt below is added once.
+
+Drain-source shunt
+~~~~~~~~~~~~~~~~~~
+
+The kit's PSP 103 model places a fixed conductance of 1e-15 S (``GMIN`` in its Verilog-A source) between the inner drain and source of every instance. It is not scaled by the instance's finger count or multiplier, and the operating-point variable ``ide`` leaves it out, so the tables do not hold it. At the drain terminal it adds 1 fA for each volt of VDS. That is nothing against an on current, but the off current of the top-plate switch at ss, -40 C is about 5 fA, of which the shunt is a tenth.
+
+The lookup therefore adds the shunt times VDS to ``id`` and the shunt to ``gds``, once for each instance, after the per-finger values have been multiplied by the finger count. A device of several instances (the comparator's input pair) gets it once an instance, because the sizing step multiplies the whole instance. The sizing search, the comparator's arrays over the points and the logged lookups all take this path, so a size found in the search is the size that the logged lookups check.
+
+``pilar tables`` measures the shunt of each corner before the sweep, in a short run of its own (``build/runs/tables/CORNER/shunt.log``, about 0.1 s). It holds one and four fingers of each device off (VGS = 0) at the top of the VDS axis, the lowest temperature and the narrowest finger at the longest length, and takes the drain current less ``ide`` over VDS. The two finger counts must agree within 1 %, or the sweep fails, because the lookup relies on the shunt being one per instance. A missing or unreadable print line of that run fails the sweep as well. The value goes into the file's metadata (``shunt_s``, table format 2), and the lookup refuses a file without it or of format 1.
+
+``tests/test_tables.py`` holds the measured shunt, of the committed small table and of a fresh run, against the ``GMIN`` of the Verilog-A source that the kit ships with its OSDI model. The tolerance is 1 %, so a shunt counted per finger or twice would fail. In the five corners of the sweep of 2026-12-25 the shunt read 1.000e-15 S for both devices.
 
 The cubic replaced a multilinear blend of the two nearest points after the benchmark's random points showed errors of up to 4.4 % in ID and 5.3 % in gm, all in NMOS near threshold with L or VDS between grid points. On the same 400 points, with tables swept in VGS steps of 0.02 V, the cubic gave at most 0.48 % and 0.82 % (benchmark runs with ``--skip-sweep`` on 2026-12-25, commit d28a37c with the new lookup uncommitted). A one-off probe on tables cut from that sweep to every second VGS point gave 0.48 % and 0.81 %, and to every third 1.74 % and 2.53 % (the script that cut them was not kept). The sweep therefore steps VGS by 0.04 V, which halves its time, and the benchmark below measures that table directly.
 
@@ -64,11 +75,17 @@ The lookup offers three queries: all quantities at a bias point, the bias and cu
 Accuracy check
 --------------
 
-``pilar verify`` reads the log and simulates every point as its own device, with its fingers (``w = fingers x finger``, ``ng = fingers``) and its own sources, at the logged corner, temperature and bias. gm is the central difference of the drain current over plus and minus 1 mV of VGS. A point fails when ID or gm differs from the prediction by more than 10 %, when the simulated value is zero, or when either value is NaN or missing. The command writes ``reports/accuracy.md`` and exits 1 if any point fails.
+``pilar verify`` reads the log and simulates every point as its own device, with its fingers (``w = fingers x finger``, ``ng = fingers``) and its own sources, at the logged corner, temperature and bias. gm is the central difference of the drain current over plus and minus 1 mV of VGS. A point fails when ID or gm differs from the prediction by more than 10 %, when the simulated value is zero, or when either value is NaN or missing. The command exits 1 if any point fails.
+
+It writes two files. The short report (``reports/accuracy.md``, committed) gives the counts, the number of points above 5 %, which is half the limit and the margin we aim for, the worst error of each label and the ten worst points. The row of every point goes into a full table under ``build/`` (``--table``, ``build/reports/accuracy_points.md`` in ``make check``), which is about 680 kB for the sizing step's points and is not committed.
 
 A run whose operating point was found only by ngspice's transient fallback fails as well. With ``abstol = 1e-15`` in a deck of 400 devices, gmin and source stepping failed, the transient fallback reported success, and one PMOS read -7.0 nA where it carries +0.86 nA. The verify deck now uses ``reltol = 1e-5`` and ``abstol = 1e-14``, which gave the same currents to seven digits as the defaults, and every ngspice run of the tool fails on a stepping failure or a transient fallback.
 
 The points logged by ``pilar size`` are every lookup of its final evaluation (the sizing notes list the bias of each requirement), 4275 in the run of the sizing benchmark on 2026-12-25. None of them failed, and ``reports/accuracy.md`` names the run that made it.
+
+Before the shunt was added, the worst of these points was the off current of the top-plate switch (``switch.top_off``, 0.5 um x 1, L = 0.13 um) at ss, -40 C, VDS = 0.54 V: 5.062 fA predicted against 5.605 fA simulated, -9.69 %. The difference, 0.54 fA, is the shunt at that VDS. Two more points of that label at ss, -40 C were above 5 % (8.33 % and 7.17 % at VDS = 0.6 and 0.66 V). That run was made on the tree of commit 6380bca, with the tables, mismatch, sizing and verify steps held to cores 6 and 7 (``taskset -c 6,7``) on 2026-12-25.
+
+With the shunt, in the run ``pilar verify --log build/sizing/lookups.json --report reports/accuracy.md --table build/reports/accuracy_points.md --runs build/runs/verify`` on commit 3a99f01, held to cores 6 and 7 on 2026-12-25 after ``make all`` on the same tree, no point is above 5 %. The off current of the top-plate switch is within 0.05 %, and the worst point is the gm of the comparator's input pair at ss, -40 C (2 um x 4, L = 1.4 um, VGS = 0.29 V), 0.59 % low. The sizing record kept every size and choice, and none of its figures moved by more than 1e-6 of its value.
 
 The first accuracy run, on the hand-sized comparator's nine device roles at every corner, temperature and supply and on both halves of a 0.15 um switch at ss, -40 C, 1.08 V (VDS = 50 mV), checked 362 points and gave a worst error of 0.34 % (gm of the buffer PMOS at ss, -40 C, 1.08 V, whose VGS of 0.54 V lies between grid points), in the run of 2026-12-25 on commit b546027.
 
@@ -98,7 +115,7 @@ Benchmark
      - 0.48 %, 0.81 %
      - 3 %
    * - worst ID and gm error of the logged points
-     - 0.34 % (``reports/accuracy.md``)
+     - 0.34 % (first accuracy run, above)
      - 3 %
 
 Five corners on two cores run in three rounds, and the last round leaves one core idle. The CI stage ``tables`` includes the writing of the files and is a little longer than the benchmark's figure.
