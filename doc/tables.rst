@@ -6,7 +6,7 @@ PILAR sizes from tables of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` swept in ngspic
 Sweep
 -----
 
-Each process corner is one ngspice run. It loads ``cornerMOSlv.lib`` once and holds one finger (``ng = 1``) of every swept width and length of both devices, all on the same gate, drain and bulk sources, with the PMOS terminals driven at the negated NMOS voltages. A ``.control`` loop sets the temperature (``option temp``), VSB and VDS and runs a DC sweep of VGS, and every sweep is appended to one binary raw file, which is read back into arrays and removed. The five corners run in parallel up to the number of cores given to the process, one thread and one run folder each (``build/runs/tables/CORNER``).
+Each process corner and temperature is one ngspice run. It loads ``cornerMOSlv.lib`` once and holds one finger (``ng = 1``) of every swept width and length of both devices, all on the same gate, drain and bulk sources, with the PMOS terminals driven at the negated NMOS voltages. A ``.control`` loop sets the temperature (``option temp``), VSB and VDS and runs a DC sweep of VGS, and every sweep is appended to one binary raw file, which is read back into arrays and removed. The fifteen runs go in parallel up to the number of cores given to the process, one thread each, and the runs of a corner share its folder (``build/runs/tables/CORNER``). When the last temperature of a corner is read, its parts are joined in the order of the temperature axis and the corner's file is written.
 
 The grid is part of the specification input (``[tables]`` in ``specs/sar_adc.toml``). VGS and VDS run from 0 to the top of the supply window, so a change of ``vdd_max`` moves both.
 
@@ -118,4 +118,4 @@ Benchmark
      - 0.34 % (first accuracy run, above)
      - 3 %
 
-Five corners on two cores run in three rounds, and the last round leaves one core idle. The CI stage ``tables`` includes the writing of the files and is a little longer than the benchmark's figure.
+The benchmark's sweep ran one ngspice run a corner, so five corners on two cores took three rounds and the last round left one core idle. The sweep now runs each temperature on its own, which keeps both cores busy to the end. The CI stage ``tables`` includes the writing of the files and is a little longer than the benchmark's figure.

@@ -84,7 +84,7 @@ def model_vector(kind, width_index, length_index, variable):
     return f"@n.{instance(kind, width_index, length_index)}.n{device}[{variable}]"
 
 
-def deck(grid, corner):
+def deck(grid, corner, raw="sweep.raw"):
     """One corner: every finger width and length of both devices, swept over VGS in each
     temperature, VSB and VDS. PMOS terminals are driven at the negated NMOS voltages."""
     lines = [
@@ -119,7 +119,7 @@ def deck(grid, corner):
         "      alter vdn dc=$vds",
         # The stop lies half a step past the top, so that rounding cannot drop the last point.
         f"      dc vgn 0 {vgs[-1] + step / 2:.12g} {step:.12g}",
-        "      write sweep.raw",
+        f"      write {raw}",
         "      destroy all",
         "    end",
         "  end",
@@ -289,8 +289,9 @@ def grid_of(spec):
 
 # SWEEP
 def sweep(spec, out, runs, workers=None, command="pilar tables"):
-    """Sweeps every process corner of the specification and writes out/CORNER.npz.
-    The first run that fails stops the others and is raised with the path of its log."""
+    """Sweeps every process corner of the specification and writes out/CORNER.npz, one ngspice
+    run a corner and temperature. The first run that fails stops the others and is raised with
+    the path of its log."""
     out, runs = Path(out), Path(runs)
     known = corner_names(spec.kit)
     unknown = [corner for corner in spec.corners if corner not in known]
@@ -312,10 +313,12 @@ def sweep(spec, out, runs, workers=None, command="pilar tables"):
     }
     if workers is None:
         workers = len(os.sched_getaffinity(0))
-    workers = max(1, min(workers, len(spec.corners)))
+    workers = max(1, min(workers, len(spec.corners) * len(grid["temperature"])))
 
     lock = threading.Lock()
     running, failures = {}, []
+    shunts, parts = {}, {corner: {} for corner in spec.corners}
+    temperatures = grid["temperature"]
 
     def fail(error):
         with lock:
@@ -325,45 +328,64 @@ def sweep(spec, out, runs, workers=None, command="pilar tables"):
                     if process.poll() is None:
                         process.terminate()
 
-    def one(corner):
+    # Each temperature is a run of its own, so that two cores stay busy to the end instead of
+    # leaving one idle while the last of five corners sweeps alone.
+    def one(job):
+        corner, temperature = job
         folder = runs / corner
+        name = f"sweep_{temperature:g}C"
+        raw = folder / f"{name}.raw"
         with lock:
             if failures:
                 return None
-        try:
-            shunt = measure_shunt(grid, corner, folder)
-        except (ngspice.NgspiceError, TableError) as error:
-            fail(error)
-            return None
+        if temperature == temperatures[0]:
+            try:
+                shunt = measure_shunt(grid, corner, folder)
+            except (ngspice.NgspiceError, TableError) as error:
+                fail(error)
+                return None
+            with lock:
+                shunts[corner] = shunt
 
+        part_grid = dict(grid, temperature=[temperature])
         with lock:
             if failures:
                 return None
-            (folder / "sweep.raw").unlink(missing_ok=True)
+            raw.unlink(missing_ok=True)
             begin = time.monotonic()
-            process = ngspice.start(deck(grid, corner), folder, "sweep")
-            running[corner] = process
+            process = ngspice.start(deck(part_grid, corner, raw.name), folder, name)
+            running[job] = process
         try:
             ngspice.finish(process)
             seconds = time.monotonic() - begin
-            tables = collect(read_raw(folder / "sweep.raw"), grid, folder / "sweep.raw")
+            part = collect(read_raw(raw), part_grid, raw)
         except (ngspice.NgspiceError, TableError) as error:
             fail(error)
             return None
         finally:
             with lock:
-                running.pop(corner, None)
+                running.pop(job, None)
+        raw.unlink()
+
+        with lock:
+            parts[corner][temperature] = part, seconds
+            if len(parts[corner]) < len(temperatures) or failures:
+                return None
+            done = parts.pop(corner)
+        tables = {name: np.concatenate([done[t][0][name] for t in temperatures], axis=3) for name in QUANTITIES}
+        seconds = sum(run_seconds for _, run_seconds in done.values())
         made = datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")
         path = write(out / f"{corner}.npz", tables,
-                     dict(meta, corner=corner, shunt_s=shunt, sweep_seconds=round(seconds, 1), made=made))
-        (folder / "sweep.raw").unlink()
+                     dict(meta, corner=corner, shunt_s=shunts[corner], sweep_seconds=round(seconds, 1), made=made))
         return path, seconds
 
+    jobs = [(corner, temperature) for corner in spec.corners for temperature in temperatures]
     with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(one, spec.corners))
+        results = [result for result in pool.map(one, jobs) if result is not None]
     if failures:
         raise failures[0]
-    return results
+    order = {str(out / f"{corner}.npz"): index for index, corner in enumerate(spec.corners)}
+    return sorted(results, key=lambda result: order[str(result[0])])
 
 
 def write(path, tables, meta):

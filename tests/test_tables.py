@@ -1,5 +1,6 @@
 import json
 import re
+import time
 from pathlib import Path
 
 import numpy as np
@@ -65,10 +66,36 @@ def test_sweep_remakes_the_committed_small_table(tmp_path):
     assert meta["ngspice"] == ngspice.version()
     assert [Path(f["path"]).name for f in meta["model_files"]][:2] == ["cornerMOSlv.lib", "sg13g2_moslv_mod.lib"]
     assert all(len(f["sha256"]) == 64 for f in meta["model_files"])
-    assert not (tmp_path / "runs/mos_ss/sweep.raw").exists()
+    assert not list((tmp_path / "runs/mos_ss").glob("*.raw"))
     with np.load(SMALL_TABLE) as committed:
         shunt = json.loads(str(committed["meta"]))["shunt_s"]
     assert meta["shunt_s"] == pytest.approx(shunt, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("late", ["sweep_-40C", "sweep_27C"])
+def test_temperatures_swept_apart_join_in_grid_order(tmp_path, monkeypatch, late):
+    # either run is held back, so the other finishes first
+    loaded = small_spec(tmp_path, "celsius = [-40]", "celsius = [-40, 27]")
+    finish = ngspice.finish
+
+    def held(process):
+        if process.log_path.stem == late:
+            time.sleep(1.0)
+        return finish(process)
+
+    monkeypatch.setattr(ngspice, "finish", held)
+    [(path, seconds)] = tables.sweep(loaded, tmp_path / "tables", tmp_path / "runs", workers=2)
+    with np.load(path) as made, np.load(SMALL_TABLE) as committed:
+        assert list(made["axis_temperature"]) == [-40.0, 27.0]
+        for name in tables.QUANTITIES:
+            assert made[name].shape[3] == 2
+            assert np.allclose(made[name][:, :, :, :1], committed[name], rtol=1e-5, atol=1e-18), name
+        assert not np.allclose(made["id"][:, :, :, 1:], committed["id"], rtol=1e-2, atol=0)
+        meta = json.loads(str(made["meta"]))
+    assert sorted(run.name for run in (tmp_path / "runs/mos_ss").glob("*.log")) == [
+        "shunt.log", "sweep_-40C.log", "sweep_27C.log"]
+    assert not list((tmp_path / "runs/mos_ss").glob("*.raw"))
+    assert meta["sweep_seconds"] == pytest.approx(seconds, abs=0.05) and seconds > 1.0
 
 
 def test_supply_window_off_the_vgs_step_sweeps(tmp_path):
@@ -84,12 +111,12 @@ def test_failed_ngspice_run_stops_the_sweep_with_its_log(tmp_path, monkeypatch):
     loaded = small_spec(tmp_path, 'corners = ["mos_ss"]', 'corners = ["mos_ss", "mos_tt", "mos_ff"]')
     good = tables.deck
 
-    def broken(grid, corner):
-        deck = good(grid, corner)
+    def broken(grid, corner, raw):
+        deck = good(grid, corner, raw)
         return deck.replace("sg13_lv_nmos w=", "sg13_nokit_nmos w=") if corner == "mos_tt" else deck
 
     monkeypatch.setattr(tables, "deck", broken)
-    with pytest.raises(ngspice.NgspiceError, match=r"runs/mos_tt/sweep\.log"):
+    with pytest.raises(ngspice.NgspiceError, match=r"runs/mos_tt/sweep_-40C\.log"):
         tables.sweep(loaded, tmp_path / "tables", tmp_path / "runs", workers=1)
     assert not (tmp_path / "tables/mos_tt.npz").exists()
     assert not (tmp_path / "runs/mos_ff").exists()

@@ -16,7 +16,7 @@ The steps of `make` can be run alone from the project's root:
 
 | Command | Writes |
 |---|---|
-| `pilar tables specs/sar_adc.toml` | `build/tables/CORNER.npz`, one ngspice run a process corner |
+| `pilar tables specs/sar_adc.toml` | `build/tables/CORNER.npz`, one ngspice run a process corner and temperature |
 | `pilar mismatch` | `build/sizing/mismatch.json`, the kit's mismatch coefficients from the draws of one fixed-seed ngspice run |
 | `pilar size specs/sar_adc.toml` | `build/sizing/sar_adc.json`, every device, capacitor and timing figure with the point that set it, and `build/sizing/lookups.json`, every lookup of the final evaluation |
 | `pilar verify` | `reports/accuracy.md`, the counts and worst points of every logged lookup against ngspice, and `build/reports/accuracy_points.md`, the row of every point; exits 1 if a point is more than 10 % off |
