@@ -119,3 +119,5 @@ Benchmark
      - 3 %
 
 The benchmark's sweep ran one ngspice run a corner, so five corners on two cores took three rounds and the last round left one core idle. The sweep now runs each temperature on its own, which keeps both cores busy to the end. The CI stage ``tables`` includes the writing of the files and is a little longer than the benchmark's figure.
+
+The stage's budget is 90 s on two cores. From an empty ``build/tables``, held to CPUs 6 and 7 of a machine that other runs shared (2026-12-25), ``make tables`` took 79.0, 79.8 and 84.2 s on the tree of commit abeb310, which sweeps each temperature on its own and measures the shunt. The sweep of commit 6380bca, one run a corner and no shunt, took 86.8, 86.1, 85.0 and 87.1 s in the same conditions, and with the shunt added to it 86.1, 91.6, 91.4 and 92.2 s, as the load of the machine rose. The tables of both sweeps are identical to the bit.

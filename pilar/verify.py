@@ -222,12 +222,17 @@ def _summary(rows):
 
 
 # REPORTS
+def _source(log_path):
+    cpus = ", ".join(str(cpu) for cpu in sorted(os.sched_getaffinity(0)))
+    return f"from the lookups in `{log_path}`, with ngspice {ngspice.version()} on CPUs {cpus}"
+
+
 def write_table(path, rows, log_path, command):
     """Every point with both quantities and its verdict."""
     lines = [
         "# Accuracy of the table lookups, every point",
         "",
-        generated(command, f"from the lookups in `{log_path}` and ngspice {ngspice.version()}"),
+        generated(command, _source(log_path)),
         "",
         *_summary(rows),
         "",
@@ -259,7 +264,7 @@ def write_report(path, rows, log_path, command, table_path):
     lines = [
         "# Accuracy of the table lookups",
         "",
-        generated(command, f"from the lookups in `{log_path}` and ngspice {ngspice.version()}"),
+        generated(command, _source(log_path)),
         "",
         f"Every logged point was simulated as its own device with its fingers and its own sources. "
         f"gm is the central difference of the drain current over plus and minus {1e3 * STEP_V:g} mV of VGS. "

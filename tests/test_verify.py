@@ -1,5 +1,6 @@
 import json
 import math
+import os
 from pathlib import Path
 
 import pytest
@@ -270,3 +271,5 @@ def test_command_fails_when_a_point_is_off(tmp_path, capsys, scale, status):
     report = (tmp_path / "accuracy.md").read_text()
     assert f"failed: {status}" in report and f"failed: {status}" in (tmp_path / "build/points.md").read_text()
     assert f"--table {tmp_path / 'build/points.md'} --runs" in report
+    cpus = ", ".join(str(cpu) for cpu in sorted(os.sched_getaffinity(0)))
+    assert f"on CPUs {cpus}." in report
