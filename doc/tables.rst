@@ -85,7 +85,7 @@ The points logged by ``pilar size`` are every lookup of its final evaluation (th
 
 Before the shunt was added, the worst of these points was the off current of the top-plate switch (``switch.top_off``, 0.5 um x 1, L = 0.13 um) at ss, -40 C, VDS = 0.54 V: 5.062 fA predicted against 5.605 fA simulated, -9.69 %. The difference, 0.54 fA, is the shunt at that VDS. Two more points of that label at ss, -40 C were above 5 % (8.33 % and 7.17 % at VDS = 0.6 and 0.66 V). That run was made on the tree of commit 6380bca, with the tables, mismatch, sizing and verify steps held to cores 6 and 7 (``taskset -c 6,7``) on 2026-12-25.
 
-With the shunt, in the run ``pilar verify --log build/sizing/lookups.json --report reports/accuracy.md --table build/reports/accuracy_points.md --runs build/runs/verify`` on commit 3a99f01, held to cores 6 and 7 on 2026-12-25 after ``make all`` on the same tree, no point is above 5 %. The off current of the top-plate switch is within 0.05 %, and the worst point is the gm of the comparator's input pair at ss, -40 C (2 um x 4, L = 1.4 um, VGS = 0.29 V), 0.59 % low. The sizing record kept every size and choice, and none of its figures moved by more than 1e-6 of its value.
+With the shunt, in the run ``pilar verify --log build/sizing/lookups.json --report reports/accuracy.md --table build/reports/accuracy_points.md --runs build/runs/verify`` of ``taskset -c 6,7 make check`` on commit e2ef2a6 (2026-12-25, CPUs 6 and 7), no point is above 5 %. The off current of the top-plate switch is within 0.05 %, and the worst point is the gm of the comparator's input pair at ss, -40 C (2 um x 4, L = 1.4 um, VGS = 0.29 V), 0.59 % low. The sizing record kept every size and choice, and none of its figures moved by more than 1e-6 of its value.
 
 The first accuracy run, on the hand-sized comparator's nine device roles at every corner, temperature and supply and on both halves of a 0.15 um switch at ss, -40 C, 1.08 V (VDS = 50 mV), checked 362 points and gave a worst error of 0.34 % (gm of the buffer PMOS at ss, -40 C, 1.08 V, whose VGS of 0.54 V lies between grid points), in the run of 2026-12-25 on commit b546027.
 
