@@ -2,6 +2,7 @@
 import datetime
 import hashlib
 import json
+import math
 import os
 import re
 import threading
@@ -12,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
+from .spec import KIT_DEVICES
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 QUANTITIES = {
@@ -39,7 +41,10 @@ MODEL_FILES = (
     "libs.tech/ngspice/osdi/psp103.osdi",
     "libs.tech/ngspice/.spiceinit",
 )
-FORMAT = 1
+FORMAT = 2
+SHUNT_FINGERS = (1, 4)
+SHUNT_AGREEMENT = 0.01
+SHUNT_FLOOR_S = 1e-20   # for a model without the shunt, where both read near zero
 
 
 class TableError(RuntimeError):
@@ -79,7 +84,7 @@ def model_vector(kind, width_index, length_index, variable):
     return f"@n.{instance(kind, width_index, length_index)}.n{device}[{variable}]"
 
 
-def deck(grid, corner):
+def deck(grid, corner, raw="sweep.raw"):
     """One corner: every finger width and length of both devices, swept over VGS in each
     temperature, VSB and VDS. PMOS terminals are driven at the negated NMOS voltages."""
     lines = [
@@ -114,7 +119,7 @@ def deck(grid, corner):
         "      alter vdn dc=$vds",
         # The stop lies half a step past the top, so that rounding cannot drop the last point.
         f"      dc vgn 0 {vgs[-1] + step / 2:.12g} {step:.12g}",
-        "      write sweep.raw",
+        f"      write {raw}",
         "      destroy all",
         "    end",
         "  end",
@@ -124,6 +129,71 @@ def deck(grid, corner):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+# DRAIN-SOURCE SHUNT
+# PSP puts a fixed conductance (GMIN in its code) between the inner drain and source, once per
+# instance and outside its current ide. The run below measures it for the lookup to add, because
+# at ss, -40 C it is several percent of an off current.
+def shunt_deck(grid, corner):
+    """One and four fingers of each device, off, with the top of the VDS axis across them."""
+    width, length = min(grid["finger_um"]), max(grid["length_um"])
+    vds = grid["vds"][-1]
+    lines = [
+        f"* drain-source shunt of {' and '.join(DEVICES)} at {corner}",
+        f".lib cornerMOSlv.lib {corner}",
+        f".temp {min(grid['temperature']):.12g}",
+        ".options reltol=1e-5 abstol=1e-14",
+    ]
+    prints = []
+    for kind, device in KIT_DEVICES.items():
+        sign = 1 if kind == "nmos" else -1
+        for fingers in SHUNT_FINGERS:
+            name = f"{kind}{fingers}"
+            lines += [f"vd_{name} d_{name} 0 {sign * vds:.12g}",
+                      f"x{name} d_{name} 0 0 0 {device} w={width * fingers:g}u l={length:g}u ng={fingers}"]
+            prints += [f"i(vd_{name})", f"@n.x{name}.n{device}[ide]"]
+    lines += [".control", "set num_threads=1", "set numdgt=12", "op"]
+    lines += [f"print {name}" for name in prints]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def shunt_of(output, grid, log_path):
+    """Shunt conductance by device type: the drain terminal current less ide, over VDS.
+    The finger counts must agree, because the lookup adds the shunt once a device."""
+    printed = {}
+    for line in output.splitlines():
+        match = re.fullmatch(r"\s*(i\(vd_\w+\)|@n\.x\w+\.n\w+\[ide\])\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                printed[match[1]] = float(match[2])
+            except ValueError:
+                raise TableError(f"{log_path}: unparsed line {line.strip()!r}") from None
+
+    vds = grid["vds"][-1]
+    shunt = {}
+    for kind, device in KIT_DEVICES.items():
+        values = []
+        for fingers in SHUNT_FINGERS:
+            terminal, model = f"i(vd_{kind}{fingers})", f"@n.x{kind}{fingers}.n{device}[ide]"
+            if terminal not in printed or model not in printed:
+                raise TableError(f"{log_path}: {terminal} or {model} missing from the run")
+            # i(vd) is positive into the source's positive node, so an NMOS drain current reads negative.
+            current = -printed[terminal] if kind == "nmos" else printed[terminal]
+            values.append((current - printed[model]) / vds)
+        if not all(math.isfinite(value) for value in values):
+            raise TableError(f"{log_path}: {kind} shunt is not a number ({values})")
+        if max(values) - min(values) > SHUNT_AGREEMENT * max(abs(value) for value in values) + SHUNT_FLOOR_S:
+            raise TableError(f"{log_path}: {kind} shunt differs with the finger count "
+                             f"({', '.join(f'{value:.4g} S' for value in values)})")
+        shunt[kind] = values[0]
+    return shunt
+
+
+def measure_shunt(grid, corner, folder):
+    output = ngspice.run(shunt_deck(grid, corner), folder, "shunt")
+    return shunt_of(output, grid, Path(folder) / "shunt.log")
 
 
 # RAW FILE
@@ -219,8 +289,9 @@ def grid_of(spec):
 
 # SWEEP
 def sweep(spec, out, runs, workers=None, command="pilar tables"):
-    """Sweeps every process corner of the specification and writes out/CORNER.npz.
-    The first run that fails stops the others and is raised with the path of its log."""
+    """Sweeps every process corner of the specification and writes out/CORNER.npz, one ngspice
+    run a corner and temperature. The first run that fails stops the others and is raised with
+    the path of its log."""
     out, runs = Path(out), Path(runs)
     known = corner_names(spec.kit)
     unknown = [corner for corner in spec.corners if corner not in known]
@@ -242,10 +313,12 @@ def sweep(spec, out, runs, workers=None, command="pilar tables"):
     }
     if workers is None:
         workers = len(os.sched_getaffinity(0))
-    workers = max(1, min(workers, len(spec.corners)))
+    workers = max(1, min(workers, len(spec.corners) * len(grid["temperature"])))
 
     lock = threading.Lock()
     running, failures = {}, []
+    shunts, parts = {}, {corner: {} for corner in spec.corners}
+    temperatures = grid["temperature"]
 
     def fail(error):
         with lock:
@@ -255,35 +328,64 @@ def sweep(spec, out, runs, workers=None, command="pilar tables"):
                     if process.poll() is None:
                         process.terminate()
 
-    def one(corner):
+    # Each temperature is a run of its own, so that two cores stay busy to the end instead of
+    # leaving one idle while the last of five corners sweeps alone.
+    def one(job):
+        corner, temperature = job
+        folder = runs / corner
+        name = f"sweep_{temperature:g}C"
+        raw = folder / f"{name}.raw"
         with lock:
             if failures:
                 return None
-            folder = runs / corner
-            (folder / "sweep.raw").unlink(missing_ok=True)
+        if temperature == temperatures[0]:
+            try:
+                shunt = measure_shunt(grid, corner, folder)
+            except (ngspice.NgspiceError, TableError) as error:
+                fail(error)
+                return None
+            with lock:
+                shunts[corner] = shunt
+
+        part_grid = dict(grid, temperature=[temperature])
+        with lock:
+            if failures:
+                return None
+            raw.unlink(missing_ok=True)
             begin = time.monotonic()
-            process = ngspice.start(deck(grid, corner), folder, "sweep")
-            running[corner] = process
+            process = ngspice.start(deck(part_grid, corner, raw.name), folder, name)
+            running[job] = process
         try:
             ngspice.finish(process)
             seconds = time.monotonic() - begin
-            tables = collect(read_raw(folder / "sweep.raw"), grid, folder / "sweep.raw")
+            part = collect(read_raw(raw), part_grid, raw)
         except (ngspice.NgspiceError, TableError) as error:
             fail(error)
             return None
         finally:
             with lock:
-                running.pop(corner, None)
+                running.pop(job, None)
+        raw.unlink()
+
+        with lock:
+            parts[corner][temperature] = part, seconds
+            if len(parts[corner]) < len(temperatures) or failures:
+                return None
+            done = parts.pop(corner)
+        tables = {name: np.concatenate([done[t][0][name] for t in temperatures], axis=3) for name in QUANTITIES}
+        seconds = sum(run_seconds for _, run_seconds in done.values())
         made = datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")
-        path = write(out / f"{corner}.npz", tables, dict(meta, corner=corner, sweep_seconds=round(seconds, 1), made=made))
-        (folder / "sweep.raw").unlink()
+        path = write(out / f"{corner}.npz", tables,
+                     dict(meta, corner=corner, shunt_s=shunts[corner], sweep_seconds=round(seconds, 1), made=made))
         return path, seconds
 
+    jobs = [(corner, temperature) for corner in spec.corners for temperature in temperatures]
     with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(one, spec.corners))
+        results = [result for result in pool.map(one, jobs) if result is not None]
     if failures:
         raise failures[0]
-    return results
+    order = {str(out / f"{corner}.npz"): index for index, corner in enumerate(spec.corners)}
+    return sorted(results, key=lambda result: order[str(result[0])])
 
 
 def write(path, tables, meta):
