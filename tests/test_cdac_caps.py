@@ -38,20 +38,20 @@ def test_netlist_is_read_with_its_units_and_wiring(tmp_path):
     ports, units, wiring = cdac_caps.read_netlist(write(tmp_path, SMALL), "cdac")
     assert ports == ["VX", "B1", "B0", "VSS"]
     assert len(units) == 4 and units[0] == ("VX", "B1", pytest.approx(2.0), pytest.approx(2.0))
-    assert wiring[1] == ("VSS", "VX", pytest.approx(0.5e-15))
+    assert wiring[1] == ("VSS", "VX", pytest.approx(0.5e-15, rel=1e-9, abs=0))
 
 
 def test_hand_sum_of_a_unit_is_its_area_and_edge():
     # 2 um x 2 um: 4 um2 x 1.5 fF/um2 + 8 um x 0.04 fF/um = 6.32 fF
     hand = cdac_caps.hand_sum("VX", [("VX", "B0", 2.0, 2.0)], [], KIT)
-    assert hand == {"B0": pytest.approx(6.32e-15)}
+    assert hand == {"B0": pytest.approx(6.32e-15, rel=1e-9, abs=0)}
 
 
 def test_hand_sum_adds_wiring_and_leaves_out_shorted_dummies_and_other_pairs(tmp_path):
     _, units, wiring = cdac_caps.read_netlist(write(tmp_path, SMALL), "cdac")
     hand = cdac_caps.hand_sum("VX", units, wiring, KIT)
-    assert hand == {"B1": pytest.approx(2 * 6.32e-15 + 1.5e-15), "B0": pytest.approx(6.32e-15),
-                    "VSS": pytest.approx(0.5e-15)}
+    assert hand == {"B1": pytest.approx(2 * 6.32e-15 + 1.5e-15, rel=1e-9, abs=0), "B0": pytest.approx(6.32e-15, rel=1e-9, abs=0),
+                    "VSS": pytest.approx(0.5e-15, rel=1e-9, abs=0)}
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -78,9 +78,9 @@ def test_other_subcircuit_or_unended_netlist_fails(tmp_path):
 
 
 def test_numbers_take_spice_suffixes():
-    assert cdac_caps.number("0.5f", "x") == pytest.approx(0.5e-15)
+    assert cdac_caps.number("0.5f", "x") == pytest.approx(0.5e-15, rel=1e-9, abs=0)
     assert cdac_caps.number("2meg", "x") == pytest.approx(2e6)
-    assert cdac_caps.number("1.7e-12", "x") == pytest.approx(1.7e-12)
+    assert cdac_caps.number("1.7e-12", "x") == pytest.approx(1.7e-12, rel=1e-9, abs=0)
 
 
 # JUDGEMENT
