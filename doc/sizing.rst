@@ -223,6 +223,6 @@ The narrower specification (1.14 to 1.26 V at 27 C, ``tests/test_sizing_narrow.p
 Performance
 -----------
 
-``pilar size`` took 54 s on two cores (run of 2026-12-25 on this tree, other runs on the other cores of the machine), against 263 s for the three rounds of 4feeff2 in a clean clone. 50 s of it are 34 latch-gain runs of about 2.4 s each, two at a time: two each for the two smaller designs that failed, and 30 for the chosen one at the top and bottom temperatures. A run holds 10 transients of 6 ns with both copies. The deck of 4feeff2 ran one process corner's nine conditions in one run, reset the circuit before each transient and ran one transient at each end of the span as well. On one core the 45 points of the chosen design took 162 s with it, 117 s with one run a point and no resets, and 104 s without the end transients, whose gains were the same to the last digit. ``pilar mismatch`` takes about 7 s.
+``pilar size`` took 49.4 s on two cores in the sizing benchmark (``reports/sizing_benchmark.md``, with other runs on the machine's other cores), against 263 s for the three rounds of 4feeff2 in a clean clone and a target of 30 s. 39 s of it are 34 latch-gain runs of 2.0 to 2.4 s each, two at a time: two each for the two smaller designs that failed, and 30 for the chosen one at the top and bottom temperatures. A run holds 10 transients of 6 ns with both copies. The deck of 4feeff2 ran one process corner's nine conditions in one run, reset the circuit before each transient and ran one transient at each end of the span as well. On one core the 45 points of the chosen design took 162 s with it, 117 s with one run a point and no resets, and 104 s without the end transients, whose gains were the same to the last digit. ``pilar mismatch`` takes about 7 s.
 
 The new deck was held against the one of 4feeff2 on the chosen design at all 45 points, one core each. The latch NMOS gains agree within 0.95 % (largest at mos_sf, -40 C, 1.2 V) and the latch PMOS gains are equal at every point. Against the same bisection with 16 steps instead of 10, both decks are within 0.5 % for the NMOS and 3.7 % for the PMOS, whose offset at mos_fs, -40 C, 1.08 V is only 0.24 mV, so 10 steps resolve it to plus or minus 5 %. The top temperature's gain is then 2.5 times too low there, which the bound tolerates. A larger maximum step was tried and set aside, because 50 and 100 ps moved the gains by up to 37 and 46 %.
