@@ -23,8 +23,9 @@ POINTS = {"tt": Point("mos_tt", 27.0, 1.2), "ff_hot_high": Point("mos_ff", 125.0
 LENGTHS_UM = (0.13, 0.68)
 SEEDS = range(1, 41)
 LIMIT = 0.15
-STEPS = 12
-SPAN = 1 / 16            # of VDD, either side of zero
+FIRST_SPAN = 1 / 128     # of VDD, either side of zero
+SPAN = 1 / 16            # of VDD, either side of zero, when the first span does not flip
+RESOLUTION = 1 / 16384   # of VDD, the last bracket
 LOAD_FF = 5
 PARTS = ("input", "latch_n", "latch_p")
 
@@ -42,25 +43,33 @@ class OffsetCheckError(RuntimeError):
 
 
 # MONTE CARLO DECK
-def mc_deck(sizes, point, wiring, seed, steps=STEPS, load_ff=LOAD_FF):
+def bisection_steps(span):
+    """Halvings from plus and minus span down to RESOLUTION."""
+    return math.ceil(math.log2(2 * span / RESOLUTION) - 1e-9)
+
+
+# Transients of a run that found the offset within FIRST_SPAN, and of one that fell back to SPAN
+TRIALS = (2 + bisection_steps(FIRST_SPAN), 4 + bisection_steps(SPAN))
+
+
+def mc_deck(sizes, point, wiring, seed, load_ff=LOAD_FF):
     shared = {"VDD": "vdd", "VSS": "0", "CLK": "clk"}
 
     def net(name):
         return shared.get(name, name.lower())
 
-    span = SPAN * point.vdd
     lines = [
         f"* comparator offset, seed {seed}, {point.corner}, {point.temperature:g} C, {point.vdd:g} V",
         f".lib cornerMOSlv.lib {point.corner}_mismatch",
         f".option seed={seed}",
         f".temp {point.temperature:g}",
-        f".param vdd={point.vdd:.9g} vmid={{vdd/2}} trial=0 preset=0",
+        f".param vdd={point.vdd:.9g} vmid={{vdd/2}} preset=1",
         "",
         "* SUPPLY, CLOCK AND INPUTS",
         "vdd vdd 0 {vdd}",
-        "vclk clk 0 pulse(0 {vdd} 1n 100p 100p 1 2)",
-        "vinp inp 0 {vmid+trial/2}",
-        "vinn inn 0 {vmid-trial/2}",
+        "vclk clk 0 pulse(0 {vdd} 200p 100p 100p 1 2)",
+        "vinp inp 0 dc {vmid}",
+        "vinn inn 0 dc {vmid}",
         "",
         "* COMPARATOR",
     ]
@@ -73,39 +82,50 @@ def mc_deck(sizes, point, wiring, seed, steps=STEPS, load_ff=LOAD_FF):
     lines += [f"cloadp outp 0 {load_ff:g}f", f"cloadn outn 0 {load_ff:g}f",
               ".ic v(outp)={vdd*preset} v(outn)={vdd-vdd*preset}"]
 
-    # reset reloads the deck, and with the seed option in it every reload draws the same
-    # mismatch again, so one sample holds over all trials of the run
-    def trial():
-        return ["reset", "tran 20p 6n", "let last = length(time) - 1"]
+    def trial(difference):
+        return [f"let input = mid + {difference}/2", "alter vinp dc = $&input",
+                f"let input = mid - {difference}/2", "alter vinn dc = $&input",
+                "tran 20p 3.2n", "let last = length(time) - 1"]
 
+    # Only a new preset needs reset, which reloads the deck. With the seed option in it every
+    # reload draws the same mismatch again, so one sample holds over all trials of the run.
+    def ends(span):
+        return [
+            f"let low = {-span:.9g}",
+            f"let high = {span:.9g}",
+            *trial("low"),
+            "let const.low_end = v(outn)[last] gt v(outp)[last]",
+            "destroy all",
+            "alterparam preset = 0",
+            "reset",
+            *trial("high"),
+            "let const.high_end = v(outp)[last] gt v(outn)[last]",
+            "destroy all",
+        ]
+
+    far = SPAN * point.vdd
     lines += [
         "",
         ".control",
         "set num_threads=1",
         "set numdgt=10",
-        f"let low = {-span:.9g}",
-        f"let high = {span:.9g}",
+        f"let mid = {point.vdd / 2:.9g}",
         "let low_end = 0",
         "let high_end = 0",
         "",
         "* END CHECKS",
-        "alterparam trial = $&low",
-        "alterparam preset = 1",
-        *trial(),
-        "let const.low_end = v(outn)[last] gt v(outp)[last]",
-        "destroy all",
-        "alterparam trial = $&high",
-        "alterparam preset = 0",
-        *trial(),
-        "let const.high_end = v(outp)[last] gt v(outn)[last]",
-        "destroy all",
+        *ends(FIRST_SPAN * point.vdd),
+        "if not (low_end and high_end)",
+        "  alterparam preset = 1",
+        "  reset",
+        *("  " + line for line in ends(far)),
+        "end",
         "",
         "* BISECTION",
         "if low_end and high_end",
-        f"  repeat {steps}",
+        f"  while high - low gt {1.5 * RESOLUTION * point.vdd:.9g}",
         "    let middle = (low + high)/2",
-        "    alterparam trial = $&middle",
-        *("    " + line for line in trial()),
+        *("    " + line for line in trial("middle")),
         "    if v(outp)[last] gt v(outn)[last]",
         "      let const.high = middle",
         "    else",
@@ -116,7 +136,7 @@ def mc_deck(sizes, point, wiring, seed, steps=STEPS, load_ff=LOAD_FF):
         "  let offset_mv = 500*(low + high)",
         "  print offset_mv",
         "else",
-        f"  echo offset search failed: no flip between -{span * 1e3:.4g} and +{span * 1e3:.4g} mV",
+        f"  echo offset search failed: no flip between -{far * 1e3:.4g} and +{far * 1e3:.4g} mV",
         "end",
         "quit",
         ".endc",
@@ -125,7 +145,7 @@ def mc_deck(sizes, point, wiring, seed, steps=STEPS, load_ff=LOAD_FF):
     return "\n".join(lines) + "\n"
 
 
-def read_offset(output, point, where, steps=STEPS):
+def read_offset(output, point, where, trials=TRIALS):
     """The offset in mV, after checking that every transient ran at the point's temperature."""
     found, temperatures = [], []
     for line in output.splitlines():
@@ -145,8 +165,9 @@ def read_offset(output, point, where, steps=STEPS):
         raise OffsetCheckError(f"{where}: the offset search found no flip within plus and minus VDD / 16")
     if len(found) != 1:
         raise OffsetCheckError(f"{where}: expected one offset_mv line, found {len(found)}")
-    if len(temperatures) != steps + 2:
-        raise OffsetCheckError(f"{where}: {len(temperatures)} transients ran, expected {steps + 2}")
+    if len(temperatures) not in trials:
+        expected = " or ".join(str(count) for count in trials)
+        raise OffsetCheckError(f"{where}: {len(temperatures)} transients ran, expected {expected}")
     wrong = [value for value in temperatures if not math.isclose(float(value), point.temperature, abs_tol=1e-6)]
     if wrong:
         raise OffsetCheckError(f"{where}: a transient ran at {wrong[0]} C instead of {point.temperature:g} C")
@@ -281,8 +302,9 @@ def write_report(rows, path, inputs=None, seconds=None):
         f"- Monte Carlo: seeds {SEEDS.start} to {SEEDS.stop - 1}, one ngspice run a seed, with the mismatch section "
         "of the point's corner, so every instance draws its own values. The netlist is flat, with the spec's "
         f"wiring capacitors on dip, din and the latch, buffer and output nodes, and {LOAD_FF} fF on each "
-        "output. Each run checks that an input difference of minus and plus VDD / 16 gives opposite decisions "
-        f"from the opposite output state, then bisects the offset over that span in {STEPS} steps.",
+        f"output. Each run checks that an input difference of minus and plus VDD / {round(1 / FIRST_SPAN)} gives "
+        f"opposite decisions from the opposite output state, and plus and minus VDD / {round(1 / SPAN)} where it "
+        f"does not, then bisects the offset over that span to a bracket of VDD / {round(1 / RESOLUTION)}.",
         "- Prediction: the sizing step's offset_sigma, with the latch gains measured on the same comparator at "
         "the same point.",
         f"- Sigma is the sample standard deviation (n - 1). A case fails when the prediction is more than "

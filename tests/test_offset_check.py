@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from pilar import lookup, ngspice, offset_check, sizing
-from pilar.offset_check import POINTS, STEPS, OffsetCheckError
+from pilar.offset_check import POINTS, TRIALS, OffsetCheckError
 from pilar.sizing.devices import Devices
 from pilar.sizing.worst import Point, SizingError
 from pilar.spec import MosSize
@@ -33,7 +33,7 @@ def record_sizes():
     return record, sizing.comparator_sizes(record, str(RECORD))
 
 
-def run_output(lines, temperature=27, transients=STEPS + 2):
+def run_output(lines, temperature=27, transients=TRIALS[0]):
     analyses = [f"Doing analysis at TEMP = {temperature:.6f} and TNOM = 27.000000"] * transients
     return "\n".join(analyses + lines) + "\n"
 
@@ -68,15 +68,19 @@ def test_deck_draws_the_corner_mismatch_with_its_seed():
     assert ".lib cornerMOSlv.lib mos_ff_mismatch" in lines
     assert ".option seed=17" in lines
     assert ".temp 125" in lines
-    assert f"repeat {STEPS}" in [line.strip() for line in lines] and STEPS == 12
-    assert "let low = -0.0825" in lines and "let high = 0.0825" in lines
+    assert "let low = -0.0103125" in lines and "let high = 0.0103125" in lines
+    assert "  let low = -0.0825" in lines and "  let high = 0.0825" in lines
+    assert "  while high - low gt 0.000120849609" in lines
+    assert TRIALS == (10, 15)
     assert sum(line.startswith("xminp") for line in lines) == 4
     assert "cw_dip dip 0 7f" in lines and "cw_outn outn 0 4f" in lines
 
 
 # RUN OUTPUT
-def test_offset_is_read_from_a_complete_run():
-    assert offset_check.read_offset(run_output(["offset_mv = -1.25e+00"]), POINTS["tt"], "run") == -1.25
+@pytest.mark.parametrize("transients", TRIALS)
+def test_offset_is_read_from_a_complete_run(transients):
+    output = run_output(["offset_mv = -1.25e+00"], transients=transients)
+    assert offset_check.read_offset(output, POINTS["tt"], "run") == -1.25
 
 
 @pytest.mark.parametrize("output, words", [
@@ -86,9 +90,12 @@ def test_offset_is_read_from_a_complete_run():
     (run_output([]), "expected one offset_mv line"),
     (run_output(["offset_mv = 1", "offset_mv = 2"]), "expected one offset_mv line"),
     (run_output(["offset search failed: no flip between -75 and +75 mV"]), "no flip"),
-    (run_output(["offset_mv = 1"], transients=STEPS + 1), "transients ran"),
+    (run_output(["offset_mv = 1"], transients=TRIALS[0] - 1), "transients ran"),
+    (run_output(["offset_mv = 1"], transients=TRIALS[0] + 1), "transients ran"),
+    (run_output(["offset_mv = 1"], transients=TRIALS[1] + 1), "transients ran"),
     (run_output(["offset_mv = 1"], temperature=125), "instead of 27 C"),
-], ids=["garbled", "nan", "empty", "missing", "twice", "no flip", "short", "wrong temperature"])
+], ids=["garbled", "nan", "empty", "missing", "twice", "no flip", "short", "long", "long fall-back",
+        "wrong temperature"])
 def test_bad_run_output_fails(output, words):
     with pytest.raises(OffsetCheckError, match=words):
         offset_check.read_offset(output, POINTS["tt"], "run")
@@ -160,17 +167,25 @@ def test_series_source_moves_the_offset_of_one_sample(tmp_path):
     record, sizes = record_sizes()
     point = POINTS["tt"]
     deck = offset_check.mc_deck(sizes, point, offset_check.wiring_of(record, RECORD), 1)
-    decks = {0.0: deck, 5e-3: with_series_source(deck, 5e-3), -5e-3: with_series_source(deck, -5e-3)}
+    shifts = [0.0, 5e-3, -5e-3, 20e-3, -20e-3]
+    transients = {}
 
     def one(volts):
         folder = tmp_path / f"series_{1e3 * volts:+g}mv"
-        return offset_check.read_offset(ngspice.run(decks[volts], folder, "offset"), point, folder)
+        output = ngspice.run(with_series_source(deck, volts) if volts else deck, folder, "offset")
+        transients[volts] = output.count("Doing analysis")
+        return offset_check.read_offset(output, point, folder)
 
     with ThreadPoolExecutor(3) as pool:
-        plain, plus, minus = pool.map(one, decks)
+        plain, plus, minus, far_plus, far_minus = pool.map(one, shifts)
     assert plus > 0 > minus
     assert plus == pytest.approx(plain + 5, abs=RESOLUTION_MV)
     assert minus == pytest.approx(plain - 5, abs=RESOLUTION_MV)
+
+    # 20 mV lies beyond the first span of 9.4 mV, so these two runs fall back to VDD / 16.
+    assert far_plus == pytest.approx(plain + 20, abs=RESOLUTION_MV)
+    assert far_minus == pytest.approx(plain - 20, abs=RESOLUTION_MV)
+    assert transients == {0.0: TRIALS[0], 5e-3: TRIALS[0], -5e-3: TRIALS[0], 20e-3: TRIALS[1], -20e-3: TRIALS[1]}
 
 
 def test_prediction_at_the_record_worst_point_is_the_record_figure(tmp_path):
