@@ -6,6 +6,9 @@ DECK = ROOT / "benches/decision.sp"
 CASES = [f"decision_{sign}_{level}_ns" for level in ["mid", "high", "low"] for sign in ["pos", "neg"]]
 
 
+DUT = "xdut vdd vss clk inp inn outp outn comparator"
+
+
 def timing_only(replacements):
     deck = DECK.read_text()
 
@@ -47,3 +50,30 @@ def test_no_decision_fails(tmp_path):
     output = (tmp_path / "run.log").read_text()
     assert figure(output, "decision_ns") == []
     assert "decision missing" in output
+
+
+def offset_only(volts):
+    deck = DECK.read_text()
+
+    # The timed cycles are cut, and a source in series with INP lowers the comparator's input
+    # by volts, so the search must read back +volts.
+    start, end = deck.find("* DECISION TIMES"), deck.find("* OFFSET END CHECKS")
+    if start < 0 or end < start or deck.count(DUT) != 1:
+        raise BenchError(f"{DECK}: decision section or {DUT!r} not found")
+    deck = deck[:start] + deck[end:]
+    return deck.replace(DUT, f"vseries inp inp_dut dc {volts}\n" + DUT.replace(" inp ", " inp_dut "))
+
+
+# A search that stays in the first bracket takes two end checks and 9 steps, one that falls
+# back two more end checks and 14 steps.
+@pytest.mark.parametrize("volts, transients", [(5e-3, 11), (-5e-3, 11), (40e-3, 18), (-40e-3, 18)])
+def test_offset_trials_read_back_a_series_source(tmp_path, volts, transients):
+    output = run(offset_only(volts), tmp_path)
+    assert figure(output, "offset_nominal_mv") == pytest.approx([1e3 * volts], abs=0.1)
+    assert output.count("Doing analysis") == transients
+
+
+def test_offset_search_without_flip_gives_no_figure(tmp_path):
+    output = run(offset_only(0.31), tmp_path)
+    assert figure(output, "offset_nominal_mv") == []
+    assert "offset search failed" in output
