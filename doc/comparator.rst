@@ -287,6 +287,117 @@ The hand estimate below is for ss, -40 C, 1.08 V, VCM = VDD / 2 and 5 fF loads, 
 
 The sum is 0.62 ns. The decision bench gave 0.659 ns on the same netlist (the bench run by ngspice on the schematic at ss, -40 C, 1.08 V, case ``decision_pos_mid_ns``, on commit c2675d3), so the estimate is 6 % low, and the study's own transient gave 0.694 ns. The regeneration in the transient takes 0.30 ns from the peak of gm until the nodes are VDD / 2 apart, an effective tau of 75 ps rather than 56 ps. The gap was not split into its causes by a run; the likely ones are the input pair in triode, which degenerates the sources of the latch NMOS, and the drain capacitance of the long input devices on ``dip`` and ``din``, which the estimate leaves out. An earlier estimate on the pair at L = 0.5 um gave 0.54 ns against 0.553 ns from the bench.
 
+Benches
+-------
+
+Both benches run the comparator on its own, with 5 fF on each output, and keep ngspice's maximum time step at 20 ps.
+
+The offset bench finds the input difference INP - INN at which the decision changes. Each trial is one transient with a single rising CLK edge at 0.2 ns, read 3 ns after it. The SR latch starts every trial from a fixed state set through ``.ic``, and the inputs are DC sources that ``alter`` sets, so the deck is loaded once and loaded again only when that state changes. The search runs as follows:
+
+- End checks at minus and plus VDD / 128 (9.4 mV at 1.2 V), each from the opposite output state, so that the output must really move.
+- When either end does not flip, both ends are checked again at minus and plus VDD / 4, and the search goes on from there.
+- Bisection from OUTP low until the bracket is VDD / 16384 wide (0.073 mV at 1.2 V), which takes 8 steps from the first bracket and 13 from the second. The bench prints the middle of the last bracket as ``offset_mv``.
+- When the VDD / 4 bracket does not flip either, the bench prints no figure but ``offset search failed``, and the row fails.
+
+The search is safe for the following reasons:
+
+- The largest offset of 120 samples (seeds 1 to 40 at tt, ss_cold_low and ff_hot_high, on the extracted cell of the runs below) was 2.94 mV, about a third of the first bracket. A cell beyond it costs seven more trials but is still measured, as the half-width fault shows.
+- In a copy of the bench that also timed each trial, the slowest trial of those 120 samples, one near its trip point, decided 1.44 ns after the clock edge (ss, -40 C, 1.08 V), so the read at 3 ns leaves 1.5 ns. A trial that has not resolved by the read reads low, which only happens very close to the trip point.
+- A maximum step of 100 ps moved the offsets of seeds 1 to 6 at tt by up to 0.15 mV, so the step stays at 20 ps.
+
+Each change was measured on seeds 1 to 6 at tt before it was kept, three samples at a time on cores 2 to 4, each change on top of the ones above it.
+
+.. list-table:: Time of one offset sample while the bench was changed
+   :header-rows: 1
+
+   * - Change
+     - s a sample
+     - Offsets
+     - Kept
+   * - none (16 trials of 11 ns, a load each)
+     - 12.2
+     -
+     -
+   * - read at 4 ns
+     - 7.3
+     - unchanged
+     - yes
+   * - one load, inputs set by ``alter``
+     - 4.8
+     - unchanged
+     - yes
+   * - first bracket VDD / 128, 8 steps
+     - 3.2
+     - within 0.02 mV
+     - yes
+   * - clock edge at 0.2 ns, read at 3.2 ns
+     - 2.8
+     - unchanged
+     - yes
+   * - read at 2.2 ns
+     - 2.4
+     - unchanged
+     - no, 0.5 ns left at ss_cold_low
+   * - maximum step 100 ps, on the first bench
+     - 5.8
+     - up to 0.15 mV away
+     - no
+
+We did not try a secant step on the latch's differential voltage. It would need ``sa_n`` and ``sa_p`` of the extracted cell, and a sample already takes only 10 trials, 8 of them bisection steps.
+
+The decision bench times the six cases on one comparator in a 720 ns transient. The parameter ``timed`` then turns the same sources into those of an offset trial (one clock edge, a steady input difference), and the offset bench's search gives ``offset_nominal_mv`` with one more step, to VDD / 32768. The bench used to carry a second comparator for the offset trials. It sat idle through the timed transient and still took more than half of that transient's 74 s. The timed cycles now start from OUTN high by ``.ic``, the state that the first, untimed decision sets anyway. A maximum step of 100 ps would have cut the timed transient to 16 s, but it moved the mid and high cases by -1.8 and -4 %, and at 40 ps ngspice stopped with a time step too small at 150 ns.
+
+The figures below compare the benches with those of commit 6380bca. We ran them on a copy of commit 8ed6bc6 whose sizing record had the pair at 8 fingers and the tail at 6, the sizes of the results below. The record of 6380bca has a 4-finger pair, and signoff's extraction of that layout finds INP and INN shorted, so its cell could not be extracted. Every run was made on 2026-12-25 on cores 2 to 4, with ``signoff sim signoff/sar_adc.toml BENCH`` on the extracted cell, or with ngspice on the decks that it wrote, the bench swapped. The per-sample times are from ``taskset -c 2 ngspice -b run.sp``, the mean of seeds 1 to 3, or seed 1 under the fault.
+
+.. list-table:: Offset bench, old and new search on the same extracted cell
+   :header-rows: 1
+
+   * - Figure
+     - 6380bca
+     - New
+   * - transients a sample
+     - 16 of 11 ns
+     - 10 of 3.2 ns, 17 after a fall-back
+   * - one sample on one core, tt (s)
+     - 12.3
+     - 2.8
+   * - one sample on one core, ff_hot_high (s)
+     - 12.4
+     - 2.8
+   * - one sample with the half-width fault, tt (s)
+     - 12.1
+     - 4.6
+   * - 40 samples at tt on three cores (s)
+     - 171
+     - 39
+   * - 40 samples at ff_hot_high on three cores (s)
+     - 169
+     - 40
+   * - sigma at tt (mV)
+     - 1.024
+     - 1.024
+   * - mean minus and plus 3 sigma at tt (mV)
+     - -2.808 and +3.339
+     - -2.811 and +3.335
+   * - sigma at ff_hot_high (mV)
+     - 1.280
+     - 1.286
+   * - largest difference of one seed, tt and ff_hot_high (mV)
+     -
+     - 0.055 and 0.060
+   * - half-width fault, mean minus and plus 3 sigma at tt (mV)
+     - 25.29 and 32.39
+     - 25.28 and 32.39
+   * - half-width fault, 40 samples on three cores (s)
+     - 199
+     - 65
+
+No seed at either corner, nor under the fault, moved by more than 0.1 mV. The differences come from the bracket, since the old one ended at VDD / 32768.
+
+The decision bench gave the same six decision times, ``decision_ns`` and ``offset_nominal_mv`` as before to the five printed digits at tt, ss_cold_low and ff_hot_high, except ``decision_pos_mid_ns`` at ss_cold_low (0.81809 against 0.81812 ns). Its run at tt took 38.6 s on one core instead of 97.1 s, and the three corners took 41.6 s on three cores instead of 102.7 s.
+
+The offset-model check (DR-8) uses the same search in its own decks, with a first span of VDD / 128 and a fall-back to VDD / 16. On the record of 6380bca, ``python -m pilar.offset_check`` took 130 s on cores 2 to 4 with the old search (tree of commit e1fd95c, whose check is that of 6380bca) and 55 s with the new one (commit 8ed6bc6). Its four Monte Carlo sigmas moved by 0.002 mV at most, and no seed of the 160 by more than 0.060 mV.
+
 Results
 -------
 
