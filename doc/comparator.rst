@@ -301,11 +301,11 @@ The offset bench finds the input difference INP - INN at which the decision chan
 
 The search is safe for the following reasons:
 
-- The largest offset of 120 samples (seeds 1 to 40 at tt, ss_cold_low and ff_hot_high, on the extracted cell of the runs below) was 2.94 mV, about a third of the first bracket. A cell beyond it costs seven more trials but is still measured, as the half-width fault shows.
-- In a copy of the bench that also timed each trial, the slowest trial of those 120 samples, one near its trip point, decided 1.44 ns after the clock edge (ss, -40 C, 1.08 V), so the read at 3 ns leaves 1.5 ns. A trial that has not resolved by the read reads low, which only happens very close to the trip point.
+- The largest offset of 120 samples (seeds 1 to 40 at tt, ss_cold_low and ff_hot_high, on the extracted cell of the runs below) was 3.34 mV, well inside the first bracket. A cell beyond it costs seven more trials but is still measured, as the half-width fault shows.
+- In a copy of the bench that also timed each trial, the slowest trial of those 120 samples, one near its trip point, decided 1.43 ns after the clock edge (ss, -40 C, 1.08 V), so the read at 3 ns leaves 1.5 ns. A trial that has not resolved by the read reads low, which only happens very close to the trip point.
 - A maximum step of 100 ps moved the offsets of seeds 1 to 6 at tt by up to 0.15 mV, so the step stays at 20 ps.
 
-Each change was measured on seeds 1 to 6 at tt before it was kept, three samples at a time on cores 2 to 4, each change on top of the ones above it.
+Each change was measured on seeds 1 to 6 at tt before it was kept, three samples at a time on cores 2 to 4, each change on top of the ones above it. These runs used the cell with the 8-finger pair described below.
 
 .. list-table:: Time of one offset sample while the bench was changed
    :header-rows: 1
@@ -345,58 +345,61 @@ Each change was measured on seeds 1 to 6 at tt before it was kept, three samples
 
 We did not try a secant step on the latch's differential voltage. It would need ``sa_n`` and ``sa_p`` of the extracted cell, and a sample already takes only 10 trials, 8 of them bisection steps.
 
-The decision bench times the six cases on one comparator in a 720 ns transient. The parameter ``timed`` then turns the same sources into those of an offset trial (one clock edge, a steady input difference), and the offset bench's search gives ``offset_nominal_mv`` with one more step, to VDD / 32768. The bench used to carry a second comparator for the offset trials. It sat idle through the timed transient and still took more than half of that transient's 74 s. The timed cycles now start from OUTN high by ``.ic``, the state that the first, untimed decision sets anyway. A maximum step of 100 ps would have cut the timed transient to 16 s, but it moved the mid and high cases by -1.8 and -4 %, and at 40 ps ngspice stopped with a time step too small at 150 ns.
+The decision bench times the six cases on one comparator in a 720 ns transient. The parameter ``timed`` then turns the same sources into those of an offset trial (one clock edge, a steady input difference), and the offset bench's search gives ``offset_nominal_mv`` with one more step, to VDD / 32768. The bench used to carry a second comparator for the offset trials. It sat idle through the timed transient and still took more than half of that transient's 74 s (8-finger pair). The timed cycles now start from OUTN high by ``.ic``, the state that the first, untimed decision sets anyway. A maximum step of 100 ps would have cut that transient to 16 s, but it moved the mid and high cases by -1.8 and -4 %, and at 40 ps ngspice stopped with a time step too small at 150 ns.
 
-The figures below compare the benches with those of commit 6380bca. We ran them on a copy of commit 8ed6bc6 whose sizing record had the pair at 8 fingers and the tail at 6, the sizes of the results below. The record of 6380bca has a 4-finger pair, and signoff's extraction of that layout finds INP and INN shorted, so its cell could not be extracted. Every run was made on 2026-12-25 on cores 2 to 4, with ``signoff sim signoff/sar_adc.toml BENCH`` on the extracted cell, or with ngspice on the decks that it wrote, the bench swapped. The per-sample times are from ``taskset -c 2 ngspice -b run.sp``, the mean of seeds 1 to 3, or seed 1 under the fault.
+The figures below compare the benches with the earlier ones, those of commit a2452c9, on the same extracted cell (the pair at 4 fingers of 2 um, L = 1.4 um). We ran ``signoff run signoff/sar_adc.toml`` on the tree of commit 0a2ffea and on a copy of it with the earlier benches, both on 2026-12-25 on cores 2 to 4. The per-sample times are from ``taskset -c 2 ngspice -b run.sp`` on the decks that those runs wrote, the mean of seeds 1 to 3, or seed 1 under the fault.
 
-.. list-table:: Offset bench, old and new search on the same extracted cell
+.. list-table:: Earlier and new benches on the same extracted cell
    :header-rows: 1
 
    * - Figure
-     - 6380bca
+     - Earlier
      - New
-   * - transients a sample
+   * - offset transients a sample
      - 16 of 11 ns
      - 10 of 3.2 ns, 17 after a fall-back
-   * - one sample on one core, tt (s)
-     - 12.3
-     - 2.8
-   * - one sample on one core, ff_hot_high (s)
-     - 12.4
-     - 2.8
-   * - one sample with the half-width fault, tt (s)
-     - 12.1
-     - 4.6
-   * - 40 samples at tt on three cores (s)
-     - 171
-     - 39
-   * - 40 samples at ff_hot_high on three cores (s)
-     - 169
-     - 40
-   * - sigma at tt (mV)
-     - 1.024
-     - 1.024
+   * - one offset sample on one core, tt and ff_hot_high (s)
+     - 9.3 and 9.3
+     - 2.3 and 2.2
+   * - one offset sample with the half-width fault, tt (s)
+     - 9.7
+     - 3.8
+   * - decision bench at tt on one core (s)
+     - 68.1
+     - 27.8
+   * - sign-off stage spec, both benches at every corner (s)
+     - 330
+     - 86
+   * - sign-off stage faults, the half-width fault and the sizing-test fault (s)
+     - 378
+     - 145
+   * - whole sign-off run (s)
+     - 709
+     - 231
+   * - offset sigma at tt and ff_hot_high (mV)
+     - 1.255 and 1.547
+     - 1.256 and 1.547
    * - mean minus and plus 3 sigma at tt (mV)
-     - -2.808 and +3.339
-     - -2.811 and +3.335
-   * - sigma at ff_hot_high (mV)
-     - 1.280
-     - 1.286
-   * - largest difference of one seed, tt and ff_hot_high (mV)
+     - -3.894 and +3.637
+     - -3.894 and +3.642
+   * - largest difference of one seed at tt and ff_hot_high (mV)
      -
-     - 0.055 and 0.060
+     - 0.018 and 0.020
    * - half-width fault, mean minus and plus 3 sigma at tt (mV)
-     - 25.29 and 32.39
-     - 25.28 and 32.39
-   * - half-width fault, 40 samples on three cores (s)
-     - 199
-     - 65
+     - 33.83 and 42.53
+     - 33.83 and 42.51
+   * - half-width fault, largest difference of one seed (mV)
+     -
+     - 0.055
+   * - decision_ns at tt, ss_cold_low and ff_hot_high (ns)
+     - 0.97745, 9.6461 and 0.60366
+     - the same
 
-No seed at either corner, nor under the fault, moved by more than 0.1 mV. The differences come from the bracket, since the old one ended at VDD / 32768.
+No seed at either corner, nor under the fault, moved by more than 0.1 mV. The differences come from the last bracket, which used to be half as wide. Every sample of the fault fell back to VDD / 4. The six decision times and ``offset_nominal_mv`` agree to four digits at the three corners. The largest change is in ``decision_pos_mid_ns`` at ss_cold_low, 0.84533 against 0.84531 ns, the case that follows the first decision.
 
-The decision bench gave the same six decision times, ``decision_ns`` and ``offset_nominal_mv`` as before to the five printed digits at tt, ss_cold_low and ff_hot_high, except ``decision_pos_mid_ns`` at ss_cold_low (0.81809 against 0.81812 ns). Its run at tt took 38.6 s on one core instead of 97.1 s, and the three corners took 41.6 s on three cores instead of 102.7 s.
+We first compared the benches on a copy whose record had the pair at 8 fingers and the tail at 6, the sizes of the results below, with ``signoff sim signoff/sar_adc.toml BENCH``. There the seeds differed by 0.055 mV at most at tt and 0.060 mV at ff_hot_high, the half-width fault read 25.29 to 32.39 mV with the earlier bench and 25.28 to 32.39 mV with the new one, and the decision figures were unchanged. A sample took 12.3 s on one core before and 2.8 s after.
 
-The offset-model check (DR-8) uses the same search in its own decks, with a first span of VDD / 128 and a fall-back to VDD / 16. On the record of 6380bca, ``python -m pilar.offset_check`` took 130 s on cores 2 to 4 with the old search (tree of commit e1fd95c, whose check is that of 6380bca) and 55 s with the new one (commit 8ed6bc6). Its four Monte Carlo sigmas moved by 0.002 mV at most, and no seed of the 160 by more than 0.060 mV.
+The offset-model check (DR-8) uses the same search in its own decks, with a first span of VDD / 128 and a fall-back to VDD / 16. With the record of the present sizes, ``python -m pilar.offset_check`` took 130 s on cores 2 to 4 with the earlier search (tree of commit e1fd95c, whose check is still that of a2452c9) and 55 s with the new one (commit 8ed6bc6), both on 2026-12-25. Its four Monte Carlo sigmas moved by 0.002 mV at most, and no seed of the 160 by more than 0.060 mV.
 
 Results
 -------
