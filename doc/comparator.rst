@@ -287,6 +287,120 @@ The hand estimate below is for ss, -40 C, 1.08 V, VCM = VDD / 2 and 5 fF loads, 
 
 The sum is 0.62 ns. The decision bench gave 0.659 ns on the same netlist (the bench run by ngspice on the schematic at ss, -40 C, 1.08 V, case ``decision_pos_mid_ns``, on commit c2675d3), so the estimate is 6 % low, and the study's own transient gave 0.694 ns. The regeneration in the transient takes 0.30 ns from the peak of gm until the nodes are VDD / 2 apart, an effective tau of 75 ps rather than 56 ps. The gap was not split into its causes by a run; the likely ones are the input pair in triode, which degenerates the sources of the latch NMOS, and the drain capacitance of the long input devices on ``dip`` and ``din``, which the estimate leaves out. An earlier estimate on the pair at L = 0.5 um gave 0.54 ns against 0.553 ns from the bench.
 
+Benches
+-------
+
+Both benches run the comparator on its own, with 5 fF on each output, and keep ngspice's maximum time step at 20 ps.
+
+The offset bench finds the input difference INP - INN at which the decision changes. Each trial is one transient with a single rising CLK edge at 0.2 ns, read 3 ns after it. The SR latch starts every trial from a fixed state set through ``.ic``, and the inputs are DC sources that ``alter`` sets, so the deck is loaded once and loaded again only when that state changes. The search runs as follows:
+
+- End checks at minus and plus VDD / 128 (9.4 mV at 1.2 V), each from the opposite output state, so that the output must really move.
+- When either end does not flip, both ends are checked again at minus and plus VDD / 4, and the search goes on from there.
+- Bisection from OUTP low until the bracket is VDD / 16384 wide (0.073 mV at 1.2 V), which takes 8 steps from the first bracket and 13 from the second. The bench prints the middle of the last bracket as ``offset_mv``.
+- When the VDD / 4 bracket does not flip either, the bench prints no figure but ``offset search failed``, and the row fails.
+
+The search is safe for the following reasons:
+
+- The largest offset of 120 samples (seeds 1 to 40 at tt, ss_cold_low and ff_hot_high, on the extracted cell of the runs below) was 3.34 mV, well inside the first bracket. A cell beyond it costs seven more trials but is still measured, as the half-width fault shows.
+- In a copy of the bench that also timed each trial, the slowest trial of those 120 samples, one near its trip point, decided 1.43 ns after the clock edge (ss, -40 C, 1.08 V), so the read at 3 ns leaves 1.5 ns. A trial that has not resolved by the read reads low, which only happens very close to the trip point.
+- A maximum step of 100 ps moved the offsets of seeds 1 to 6 at tt by up to 0.15 mV, so the step stays at 20 ps.
+
+Each change was measured on seeds 1 to 6 at tt before it was kept, three samples at a time on cores 2 to 4, each change on top of the ones above it. These runs used the cell with the 8-finger pair described below.
+
+.. list-table:: Time of one offset sample while the bench was changed
+   :header-rows: 1
+
+   * - Change
+     - s a sample
+     - Offsets
+     - Kept
+   * - none (16 trials of 11 ns, a load each)
+     - 12.2
+     -
+     -
+   * - read at 4 ns
+     - 7.3
+     - unchanged
+     - yes
+   * - one load, inputs set by ``alter``
+     - 4.8
+     - unchanged
+     - yes
+   * - first bracket VDD / 128, 8 steps
+     - 3.2
+     - within 0.02 mV
+     - yes
+   * - clock edge at 0.2 ns, read at 3.2 ns
+     - 2.8
+     - unchanged
+     - yes
+   * - read at 2.2 ns
+     - 2.4
+     - unchanged
+     - no, 0.5 ns left at ss_cold_low
+   * - maximum step 100 ps, on the first bench
+     - 5.8
+     - up to 0.15 mV away
+     - no
+
+We did not try a secant step on the latch's differential voltage. It would need ``sa_n`` and ``sa_p`` of the extracted cell, and a sample already takes only 10 trials, 8 of them bisection steps.
+
+The decision bench times the six cases on one comparator in a 720 ns transient. The parameter ``timed`` then turns the same sources into those of an offset trial (one clock edge, a steady input difference), and the offset bench's search gives ``offset_nominal_mv`` with one more step, to VDD / 32768. The bench used to carry a second comparator for the offset trials. It sat idle through the timed transient and still took more than half of that transient's 74 s (8-finger pair). The timed cycles now start from OUTN high by ``.ic``, the state that the first, untimed decision sets anyway. A maximum step of 100 ps would have cut that transient to 16 s, but it moved the mid and high cases by -1.8 and -4 %, and at 40 ps ngspice stopped with a time step too small at 150 ns.
+
+The figures below compare the benches with the earlier ones, those of commit a2452c9, on the same extracted cell (the pair at 4 fingers of 2 um, L = 1.4 um). We ran ``signoff run signoff/sar_adc.toml`` on the tree of commit 0a2ffea and on a copy of it with the earlier benches, both on 2026-12-25 on cores 2 to 4. The per-sample times are from ``taskset -c 2 ngspice -b run.sp`` on the decks that those runs wrote, the mean of seeds 1 to 3, or seed 1 under the fault.
+
+.. list-table:: Earlier and new benches on the same extracted cell
+   :header-rows: 1
+
+   * - Figure
+     - Earlier
+     - New
+   * - offset transients a sample
+     - 16 of 11 ns
+     - 10 of 3.2 ns, 17 after a fall-back
+   * - one offset sample on one core, tt and ff_hot_high (s)
+     - 9.3 and 9.3
+     - 2.3 and 2.2
+   * - one offset sample with the half-width fault, tt (s)
+     - 9.7
+     - 3.8
+   * - decision bench at tt on one core (s)
+     - 68.1
+     - 27.8
+   * - sign-off stage spec, both benches at every corner (s)
+     - 330
+     - 86
+   * - sign-off stage faults, the half-width fault and the sizing-test fault (s)
+     - 378
+     - 145
+   * - whole sign-off run (s)
+     - 709
+     - 231
+   * - offset sigma at tt and ff_hot_high (mV)
+     - 1.255 and 1.547
+     - 1.256 and 1.547
+   * - mean minus and plus 3 sigma at tt (mV)
+     - -3.894 and +3.637
+     - -3.894 and +3.642
+   * - largest difference of one seed at tt and ff_hot_high (mV)
+     -
+     - 0.018 and 0.020
+   * - half-width fault, mean minus and plus 3 sigma at tt (mV)
+     - 33.83 and 42.53
+     - 33.83 and 42.51
+   * - half-width fault, largest difference of one seed (mV)
+     -
+     - 0.055
+   * - decision_ns at tt, ss_cold_low and ff_hot_high (ns)
+     - 0.97745, 9.6461 and 0.60366
+     - the same
+
+No seed at either corner, nor under the fault, moved by more than 0.1 mV. The differences come from the last bracket, which used to be half as wide. Every sample of the fault fell back to VDD / 4. The six decision times and ``offset_nominal_mv`` agree to four digits at the three corners. The largest change is in ``decision_pos_mid_ns`` at ss_cold_low, 0.84533 against 0.84531 ns, the case that follows the first decision.
+
+We first compared the benches on a copy whose record had the pair at 8 fingers and the tail at 6, the sizes of the results below, with ``signoff sim signoff/sar_adc.toml BENCH``. There the seeds differed by 0.055 mV at most at tt and 0.060 mV at ff_hot_high, the half-width fault read 25.29 to 32.39 mV with the earlier bench and 25.28 to 32.39 mV with the new one, and the decision figures were unchanged. A sample took 12.3 s on one core before and 2.8 s after.
+
+The offset-model check (DR-8) uses the same search in its own decks, with a first span of VDD / 128 and a fall-back to VDD / 16. With the record of the present sizes, ``python -m pilar.offset_check`` took 130 s on cores 2 to 4 with the earlier search (tree of commit e1fd95c, whose check is still that of a2452c9) and 55 s with the new one (commit 8ed6bc6), both on 2026-12-25. Its four Monte Carlo sigmas moved by 0.002 mV at most, and no seed of the 160 by more than 0.060 mV.
+
 Results
 -------
 
