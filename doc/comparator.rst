@@ -39,12 +39,12 @@ The sizes are PILAR's (``pilar size``, described in the sizing notes), read from
      - Instances
    * - input
      - nmos
-     - 2 um x 8, 1.4
+     - 2 um x 4, 1.4
      - 2 um x 6, 1.0
      - 4 a side
    * - tail
      - nmos
-     - 2 um x 6, 0.13
+     - 2 um x 4, 0.13
      - 2 um x 4, 0.13
      - 1
    * - latch_n
@@ -73,7 +73,7 @@ The sizes are PILAR's (``pilar size``, described in the sizing notes), read from
      - the same
      - 2 a gate
 
-PILAR's offset model, with latch gains measured on each design, gives the hand sizes 1.68 mV at ff_hot_high, above the 1.5 mV target, which is what the sign-off run measured (1.66 mV). The sizing step therefore lengthens the latch PMOS to 0.26 um, whose length mismatch at 0.13 um is the largest latch share at that corner, and widens and lengthens the pair. Its model gives 1.27 mV at ff_hot_high for its own sizes.
+PILAR's offset model, with latch gains measured on each design, gives the hand sizes 1.68 mV at ff_hot_high, above the 1.5 mV target, which is what the sign-off run measured (1.66 mV). The sizing step therefore lengthens the latch PMOS to 0.26 um, whose length mismatch at 0.13 um is the largest latch share at that corner, and lengthens the pair. Its model gives 1.42 mV at ff_hot_high for its own sizes, with the pair at 2 um x 4 and L = 1.4 um, the least gate area that meets the target at every point.
 
 Input type
 ----------
@@ -220,7 +220,7 @@ against a target of 1.5 mV and a limit of 2 mV. Note that 16 samples scatter sig
 Layout
 ------
 
-The cell is 754.8 um2 in the sign-off run's LVS with PILAR's sizes (494.6 um2 with the hand sizes, whose pair was 6 fingers at 1 um), drawn by ``pilar/layout/comparator.py`` from the same device list as the schematic. It is mirror-symmetric about the pair's axis, with the INP half on the left.
+The cell is 467.2 um2 in the sign-off run's LVS with PILAR's sizes (754.8 um2 with the earlier 8-finger pair, 494.6 um2 with the hand sizes, whose pair was 6 fingers at 1 um), drawn by ``pilar/layout/comparator.py`` from the same device list as the schematic. It is mirror-symmetric about the pair's axis, with the INP half on the left.
 
 - The input pair is four rows of two instances. INP sits at the lower left and upper right and INN in the other two places, so the two halves share a centroid. Each row has a dummy at both ends, with every terminal on VSS, so LVS drops it.
 - The tail, latch, reset and buffer devices sit directly above the pair, which keeps ``dip``, ``din``, ``sa_n`` and ``sa_p`` short. The PMOS devices share one N-well with a closed ring of ``ntap1`` ties on VDD.
@@ -228,7 +228,7 @@ The cell is 754.8 um2 in the sign-off run's LVS with PILAR's sizes (494.6 um2 wi
 - Every contact and via comes from ``via_stack``. Its Metal1 landing is smaller than M1.d allows, so each gate contact gets a small drawn Metal1 patch, and one Metal2 patch meets M2.d at the foot of the ``din`` spine.
 - Every port is labelled on metal in the top cell, VDD and VSS on Metal1 and the others on Metal2.
 
-The extracted wiring of PILAR's sizes is 81.7 fF in all (60.0 fF with the hand sizes). The mirrored nets match within 1.5 %.
+The extracted wiring of PILAR's sizes is 53.9 fF in all (60.0 fF with the hand sizes), in the run of the results below. The mirrored nets match within 1.5 %.
 
 .. list-table:: Extracted wiring capacitance, sign-off run with PILAR's sizes (hand sizes in brackets)
    :header-rows: 1
@@ -236,17 +236,17 @@ The extracted wiring of PILAR's sizes is 81.7 fF in all (60.0 fF with the hand s
    * - Net
      - fF
    * - ``dip``, ``din``
-     - 8.61, 8.66 (6.67, 6.71)
+     - 5.17, 5.19 (6.67, 6.71)
    * - ``sa_n``, ``sa_p``
-     - 5.05, 5.05 (4.83, 4.83)
+     - 4.91, 4.91 (4.83, 4.83)
    * - ``tail``
-     - 15.49 (11.73)
+     - 8.80 (11.73)
    * - OUTP, OUTN
-     - 4.04, 3.98 (3.92, 3.87)
+     - 3.92, 3.87 (3.92, 3.87)
    * - INP, INN
-     - 25.91, 25.94 (14.98, 14.99)
+     - 12.37, 12.35 (14.98, 14.99)
    * - CLK
-     - 2.08 (1.84)
+     - 1.84 (1.84)
 
 Most of the capacitance on ``tail`` is the coupling of the input devices' source strips to their own gates and drains inside the PCells. CLK couples 0.163 fF to ``sa_n`` and 0.166 fF to ``sa_p``. The largest mirrored difference is the coupling of ``tail`` to ``dip`` and ``din``, 2.53 and 2.63 fF.
 
@@ -397,14 +397,14 @@ The figures below compare the benches with the earlier ones, those of commit a24
 
 No seed at either corner, nor under the fault, moved by more than 0.1 mV. The differences come from the last bracket, which used to be half as wide. Every sample of the fault fell back to VDD / 4. The six decision times and ``offset_nominal_mv`` agree to four digits at the three corners. The largest change is in ``decision_pos_mid_ns`` at ss_cold_low, 0.84533 against 0.84531 ns, the case that follows the first decision.
 
-We first compared the benches on a copy whose record had the pair at 8 fingers and the tail at 6, the sizes of the results below, with ``signoff sim signoff/sar_adc.toml BENCH``. There the seeds differed by 0.055 mV at most at tt and 0.060 mV at ff_hot_high, the half-width fault read 25.29 to 32.39 mV with the earlier bench and 25.28 to 32.39 mV with the new one, and the decision figures were unchanged. A sample took 12.3 s on one core before and 2.8 s after.
+We first compared the benches on a copy whose record had the pair at 8 fingers and the tail at 6, the earlier cell in brackets in the results below, with ``signoff sim signoff/sar_adc.toml BENCH``. There the seeds differed by 0.055 mV at most at tt and 0.060 mV at ff_hot_high, the half-width fault read 25.29 to 32.39 mV with the earlier bench and 25.28 to 32.39 mV with the new one, and the decision figures were unchanged. A sample took 12.3 s on one core before and 2.8 s after.
 
 The offset-model check (DR-8) uses the same search in its own decks, with a first span of VDD / 128 and a fall-back to VDD / 16. With the record of the present sizes, ``python -m pilar.offset_check`` took 130 s on cores 2 to 4 with the earlier search (tree of commit e1fd95c, whose check is still that of a2452c9) and 55 s with the new one (commit 8ed6bc6), both on 2026-12-25. Its four Monte Carlo sigmas moved by 0.002 mV at most, and no seed of the 160 by more than 0.060 mV.
 
 Results
 -------
 
-The figures below are from ``signoff run signoff/sar_adc.toml`` on the extracted layout of PILAR's sizes (clean-clone CI run of commit 16d27be on 2026-12-25, verdict SIGNOFF OPEN because the converter's other blocks are not built yet). The hand-sized comparator's figures, from the sign-off run on commit c27128f and, for the offset at ff_hot_high, on commit 53deba8, are given in brackets.
+The figures below are from ``signoff run signoff/sar_adc.toml`` on the extracted layout of PILAR's sizes, a pair of 2 um x 4 at L = 1.4 um and a tail of four fingers (``make check`` on the tree of commit 34607ec on 2026-12-25, two cores, verdict SIGNOFF OPEN because the converter's other blocks are not built yet). The figures of the earlier PILAR cell, a pair of 2 um x 8 with a tail of six fingers, from the clean-clone CI run of commit 16d27be, are given in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -415,45 +415,45 @@ The figures below are from ``signoff run signoff/sar_adc.toml`` on the extracted
      - ff, 125 C, 1.32 V
      - Limit or target
    * - decision_ns, worst of six cases
-     - 0.86 (0.74)
-     - 6.95 (8.61)
-     - 0.57 (0.45)
+     - 0.98 (0.86)
+     - 9.65 (6.95)
+     - 0.60 (0.57)
      - at most 20 ns
    * - decision at VCM = VDD / 2 (ns)
-     - 0.56 (0.46)
-     - 0.82 (0.72)
-     - 0.50 (0.39)
+     - 0.56 (0.56)
+     - 0.85 (0.82)
+     - 0.49 (0.50)
      - target 2 ns at ss_cold_low
    * - decision at VDD / 2 + 0.25 V (ns)
-     - 0.60 (0.49)
-     - 0.89 (0.78)
-     - 0.52 (0.41)
+     - 0.57 (0.60)
+     - 0.85 (0.89)
+     - 0.50 (0.52)
      -
    * - decision at VDD / 2 - 0.25 V (ns)
-     - 0.86 (0.74)
-     - 6.95 (8.61)
-     - 0.57 (0.45)
+     - 0.98 (0.86)
+     - 9.65 (6.95)
+     - 0.60 (0.57)
      -
    * - offset_nominal_mv
-     - 0.018 (0.018)
-     - 0.016 (0.016)
-     - 0.020 (0.020)
-     - 0.02 LSB share of the error budget (0.08 mV at 1.08 V)
+     - 0.092 (0.018)
+     - 0.049 (0.016)
+     - 0.101 (0.020)
+     - 0.02 LSB share of the error budget (0.094, 0.084 and 0.103 mV)
    * - offset sigma, 40 samples (mV)
-     - 1.02 (1.09)
+     - 1.26 (1.02)
      -
-     - 1.28 (1.66)
+     - 1.55 (1.28)
      - at most 2 mV, target 1.5 mV
    * - mean plus and minus 3 sigma, 40 samples at tt (mV)
-     - -2.81 and +3.34 (-3.06 and +3.50)
+     - -3.89 and +3.64 (-2.81 and +3.34)
      -
      -
      - within 6 mV
 
-The nominal offsets are one half-step of the bisection (VDD / 2 over 2^14), so they show only that the nominal offset is below about 0.02 mV. A first layout of PILAR's sizes with five tail fingers read 0.15 to 0.22 mV here, because the odd tail is not mirror-symmetric, and the tail's finger count is now even.
+The smaller pair trades offset and decision time at the bottom of the common-mode range for gate area: it has half the pair's gate area and a smaller tail, so it integrates less current at VCM - 0.25 V. PILAR predicted 1.33 mV at tt and 1.42 mV at ff_hot_high (its worst point, 1.44 mV, is mos_ff, 125 C, 1.08 V), 6 % above and 8 % below the Monte Carlo of the extracted cell, and 12.7 ns at ss_cold_low against 9.65 ns. The offset model takes the schematic with the expected wiring lumped on each node, and the decision model leaves the drain junctions out, so it errs on the slow side. The sigma at ff_hot_high is above the 1.5 mV target of the sizing step and within the 2 mV limit.
 
-PILAR predicted 1.27 mV at ff_hot_high and 8.06 ns at ss_cold_low for its sizes, against 1.28 mV and 6.95 ns from this run. The offset model takes the schematic with the expected wiring lumped on each node, and the decision model leaves the drain junctions out. The hand figure of 1.18 mV at tt for the hand sizes was 8 % above their measured 1.09 mV. The larger pair costs decision time at VCM (0.82 against 0.72 ns at ss_cold_low) and saves it at the bottom of the common-mode range (6.95 against 8.61 ns), where the pair's current sets the integration.
+The nominal offset grew from about 0.02 mV to 0.05 to 0.10 mV, which is within the 0.02 LSB share at each corner's own supply but with only 2 % to spare at tt and ff_hot_high. The bisection ends at VDD / 32768, so the figures are good to about 0.02 mV. The 4-finger pair has only two drain columns, so its lower gate contacts take the inner one, under the ``din`` spine, and the upper ones the outer one. With the two swapped, the nominal offset read 0.27, 0.21 and 0.34 mV, and Metal1 stubs that mirror the two inputs' climbs on the ``dip`` side left it unchanged (both on a copy of this tree, ``signoff sim signoff/sar_adc.toml decision``). The extracted ``din`` carries 0.07 fF more to ``tail`` and 0.05 fF more to VSS than ``dip``, and the cause has not been pinned down by a run. A first layout of PILAR's sizes with five tail fingers read 0.15 to 0.22 mV here, because the odd tail is not mirror-symmetric, and the tail's finger count is now even.
 
-With the planted half-width INP device the offset_3sigma statistic reads 25.3 to 32.4 mV in the same run, which the row catches.
+With the planted half-width INP device the offset_3sigma statistic reads 33.8 to 42.5 mV in the same run, which the row catches (25.3 to 32.4 mV on the earlier cell).
 
 Note that with four instances a side, one instance at half width moves the offset by only about 3.5 mV (schematic, pair at L = 0.5 um). The planted fault therefore halves every instance of the INP device, which is the drawn error that the plan's figure of 25 to 60 mV describes.

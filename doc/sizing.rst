@@ -108,7 +108,7 @@ The pair's four instances a side average their draws, and the two sides add. The
 
 The search sorts the designs that meet the decision, reset and tail requirements by gate area and walks them from the least up. A design whose pair alone exceeds the offset target fails without a gain run. Otherwise its gains are measured at the top temperature of every corner and supply, two runs at a time, worst estimate first, and the design fails at the first point past the target. The gain rises as the temperature falls (at every corner and supply, by 1.35 to 1.65 times for the latch NMOS and 2.5 to 3.8 times for the latch PMOS from 125 C to -40 C, and by at least 1.22 and 1.81 times at 27 C, in a run of all 45 points on the shipped design on 2026-12-25), so a colder point takes the top temperature's gain as a lower bound and is run only when that bound could fail the target or be the worst point. A design that meets is also run at the bottom temperature, and at every point if a bottom gain falls below its top gain. The record's ``comparator.search`` lists every design walked with its outcome, and a descent check: the pair one finger step smaller and one length step shorter, each run with its own gains or given the reason it was not tried. A descent step that meets goes into the record's ``open`` list and the command's output.
 
-The decision time is modelled as the integration of the pair's current on ``dip`` and the latch nodes until the latch thresholds are crossed, the regeneration with tau = C / gm of the latch, and the three gate delays. The model leaves the drain junctions out. For the hand-sized comparator it gives 11.9 ns at ss_cold_low with VCM 0.25 V low, against 8.6 ns from the decision bench on the extracted cell, and 8.06 ns for its own sizes against 6.95 ns, so it errs on the slow side.
+The decision time is modelled as the integration of the pair's current on ``dip`` and the latch nodes until the latch thresholds are crossed, the regeneration with tau = C / gm of the latch, and the three gate delays. The model leaves the drain junctions out. For the hand-sized comparator it gives 11.9 ns at ss_cold_low with VCM 0.25 V low, against 8.6 ns from the decision bench on the extracted cell, and 12.7 ns for its own sizes against 9.65 ns, so it errs on the slow side.
 
 The latch devices are two fingers each because the layout shares their middle drain strip, and their lengths are fixed at 0.26 um: at 0.13 um the PMOS length mismatch alone gives it an input-referred share of 1.1 mV at ff_hot_high. The pair's and the tail's finger counts are even. An odd pair leaves a drain at the inner end of each input device, whose spine then collides with the clock line on the axis, and an odd tail is not mirror-symmetric: a first layout with five tail fingers extracted 0.23 fF more from ``din`` to ``tail`` than from ``dip`` and showed a nominal offset of 0.15 to 0.22 mV at the three CI corners, against 0.02 mV before.
 
@@ -183,7 +183,7 @@ Checks
 Results of the checks
 ---------------------
 
-The offset model against the Monte Carlo, in the run of ``reports/offset_model.md`` on the record of this commit (seeds 1 to 40):
+The offset model against the Monte Carlo, in the run of ``reports/offset_model.md`` (``make check`` on 2026-12-25, the record of this commit's sizes with the pair at 2 um x 4, seeds 1 to 40):
 
 .. list-table::
    :header-rows: 1
@@ -195,26 +195,26 @@ The offset model against the Monte Carlo, in the run of ``reports/offset_model.m
      - Error
    * - 0.13
      - tt
-     - 2.55
-     - 2.82
-     - -9.6 %
+     - 3.17
+     - 3.52
+     - -9.8 %
    * - 0.13
      - ff_hot_high
-     - 2.40
-     - 3.07
-     - -21.8 %, a listed miss
+     - 3.06
+     - 3.69
+     - -17.2 %, a listed miss
    * - 0.68
      - tt
-     - 1.25
-     - 1.16
-     - +7.2 %
+     - 1.51
+     - 1.44
+     - +5.1 %
    * - 0.68
      - ff_hot_high
-     - 1.71
-     - 1.73
-     - -0.8 %
+     - 1.90
+     - 1.94
+     - -2.0 %
 
-The case at L = 0.13 um and ff_hot_high misses the 15 % and stays in the check as a listed miss, which the check reports without failing. Runs outside CI with the mismatch switched off outside one device group (``mm_ok = 0``) split it up: the pair alone gave 2.48 mV in 120 seeds against the model's 2.10 mV, the tail, reset, buffer and NAND devices with the latch PMOS gave 0.58 mV in 40 seeds where the model counts 0.16 mV for the latch PMOS alone, and the latch NMOS matched (1.07 against 1.14 mV). Seeds 41 to 120 added to the full run give 2.79 mV, 14 % above the prediction. The model does not yet explain the pair's shortfall at this length and corner. The table's length slope there is 18 % above ngspice's, so the length term is overestimated rather than missed.
+The case at L = 0.13 um and ff_hot_high misses the 15 % and stays in the check as a listed miss, which the check reports without failing. On the earlier 8-finger pair it read -21.8 %, and runs outside CI with the mismatch switched off outside one device group (``mm_ok = 0``) split it up: the pair alone gave 2.48 mV in 120 seeds against the model's 2.10 mV, the tail, reset, buffer and NAND devices with the latch PMOS gave 0.58 mV in 40 seeds where the model counts 0.16 mV for the latch PMOS alone, and the latch NMOS matched (1.07 against 1.14 mV). That split was not run again on the 4-finger pair. The model does not yet explain the pair's shortfall at this length and corner. The table's length slope there is 18 % above ngspice's, so the length term is overestimated rather than missed.
 
 The narrower specification (1.14 to 1.26 V at 27 C, ``tests/test_sizing_narrow.py``) sizes a pair of 2 um x 4 at L = 1.0 um with a tail of four fingers, no larger than the shipped pair, and shrinks the switches and the VCM network. Its search turned down four shorter pairs on the pair alone, failed 4 x 0.5, 4 x 0.7 and 6 x 0.5 um with their own gains in 21 gain runs, and took the next design (run of the test on 2026-12-25). The case that the tail should not grow stays as a listed miss, because the tail carries the pair's current at VCM and a shorter pair carries more.
 

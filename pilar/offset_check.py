@@ -31,10 +31,9 @@ PARTS = ("input", "latch_n", "latch_p")
 
 # A case that failed stays in the check and is reported, but does not fail the command.
 LISTED_MISSES = {
-    (0.13, "ff_hot_high"): "the model gives the pair 2.10 mV where a pair-only Monte Carlo of 120 seeds gives "
-                           "2.48 mV, and it leaves out the tail, reset, buffer and NAND devices (0.58 mV with "
-                           "the latch PMOS in 40 seeds); seeds 1 to 40 also read high against 120 seeds (3.07 "
-                           "against 2.79 mV)",
+    (0.13, "ff_hot_high"): "the model leaves out the tail, reset, buffer and NAND devices and, on the earlier "
+                           "8-finger pair, gave the pair alone 2.10 mV where a pair-only Monte Carlo of 120 "
+                           "seeds gave 2.48 mV; that split was not run again on the 4-finger pair",
 }
 
 
