@@ -399,7 +399,7 @@ No seed at either corner, nor under the fault, moved by more than 0.1 mV. The di
 
 We first compared the benches on a copy whose record had the pair at 8 fingers and the tail at 6, the earlier cell in brackets in the results below, with ``signoff sim signoff/sar_adc.toml BENCH``. There the seeds differed by 0.055 mV at most at tt and 0.060 mV at ff_hot_high, the half-width fault read 25.29 to 32.39 mV with the earlier bench and 25.28 to 32.39 mV with the new one, and the decision figures were unchanged. A sample took 12.3 s on one core before and 2.8 s after.
 
-The offset-model check (DR-8) uses the same search in its own decks, with a first span of VDD / 128 and a fall-back to VDD / 16. With the record of the present sizes, ``python -m pilar.offset_check`` took 130 s on cores 2 to 4 with the earlier search (tree of commit e1fd95c, whose check is still that of a2452c9) and 55 s with the new one (commit 8ed6bc6), both on 2026-12-25. Its four Monte Carlo sigmas moved by 0.002 mV at most, and no seed of the 160 by more than 0.060 mV.
+The offset-model check (DR-8) uses the same search in its own decks, with a first span of VDD / 128 and a fall-back to VDD / 16. With the record of the present sizes, ``python -m pilar.offset_check`` took 130 s on cores 2 to 4 with the earlier search (tree of commit e1fd95c, whose check is still that of a2452c9) and 55 s with the new one (commit 8ed6bc6), both on 2026-12-25. Its four Monte Carlo sigmas moved by 0.002 mV at most, and no seed of the 160 by more than 0.060 mV. The check's decks then dropped the two transients at the first span's ends: every trial starts from OUTP low, so a trial that reads high has moved, and a span without a flip leaves one end of the bracket where it started, which sends the search to the wider span and, failing that, fails the sample. A sample takes 8 transients instead of 10, and on two cores (5 and 6, 2026-12-25, tree of 4ad5814 with this change) the check took 61 s against 76 s before it, with all 160 seeds the same to the last printed digit.
 
 Results
 -------

@@ -54,7 +54,7 @@ Findings of the plan review
      - high
      - An area-only mismatch model predicts 1.5 mV for a short pair that the kit simulates at 4.1 mV.
      - Every mismatch term of the kit in the offset model, four instances a side at L of 0.5 um or more, target sigma 1.5 mV.
-     - PILAR's offset model against a 40-run fixed-seed Monte Carlo of the comparator at L = 0.13 and 0.68 um, at tt and ff_hot_high, within 15 % (``python -m pilar.offset_check`` in every CI run, ``reports/offset_model.md``). The 40-sample Monte Carlo of the sign-off run measures the extracted cell. Both use the offset bench's search, described under Benches in the comparator notes. With the record of the present sizes the check took 130 s with the earlier search (tree of e1fd95c) and 55 s with this one (tree of 8ed6bc6), on cores 2 to 4 on 2026-12-25, and no seed moved by more than 0.060 mV. In ``signoff run signoff/sar_adc.toml`` on the tree of 0a2ffea and on a copy with the earlier benches (same date and cores), every seed at tt and ff_hot_high lay within 0.020 mV of the earlier bench, and every seed of the half-width fault within 0.055 mV.
+     - PILAR's offset model against a 40-run fixed-seed Monte Carlo of the comparator at L = 0.13 and 0.68 um, at tt and ff_hot_high, within 15 % (``python -m pilar.offset_check`` in every CI run, ``reports/offset_model.md``). The 40-sample Monte Carlo of the sign-off run measures the extracted cell. Both use the offset bench's search, described under Benches in the comparator notes. With the record of the present sizes the check took 130 s with the earlier search (tree of e1fd95c) and 55 s with this one (tree of 8ed6bc6), on cores 2 to 4 on 2026-12-25, and no seed moved by more than 0.060 mV. Without the end transients it took 61 s on two cores, every seed unchanged. In ``signoff run signoff/sar_adc.toml`` on the tree of 0a2ffea and on a copy with the earlier benches (same date and cores), every seed at tt and ff_hot_high lay within 0.020 mV of the earlier bench, and every seed of the half-width fault within 0.055 mV.
    * - DR-9
      - medium
      - 0.852 VREF is only 0.112 LSB above the 218 transition, so a 0.5 mV nominal offset passes every comparator row and gives 217.

@@ -48,7 +48,7 @@ def bisection_steps(span):
 
 
 # Transients of a run that found the offset within FIRST_SPAN, and of one that fell back to SPAN
-TRIALS = (2 + bisection_steps(FIRST_SPAN), 4 + bisection_steps(SPAN))
+TRIALS = (bisection_steps(FIRST_SPAN), bisection_steps(FIRST_SPAN) + bisection_steps(SPAN))
 
 
 def mc_deck(sizes, point, wiring, seed, load_ff=LOAD_FF):
@@ -62,7 +62,7 @@ def mc_deck(sizes, point, wiring, seed, load_ff=LOAD_FF):
         f".lib cornerMOSlv.lib {point.corner}_mismatch",
         f".option seed={seed}",
         f".temp {point.temperature:g}",
-        f".param vdd={point.vdd:.9g} vmid={{vdd/2}} preset=1",
+        f".param vdd={point.vdd:.9g} vmid={{vdd/2}}",
         "",
         "* SUPPLY, CLOCK AND INPUTS",
         "vdd vdd 0 {vdd}",
@@ -79,27 +79,31 @@ def mc_deck(sizes, point, wiring, seed, load_ff=LOAD_FF):
     lines += ["", "* WIRING AND LOADS"]
     lines += [f"cw_{node.lower()} {net(node)} 0 {wiring[kind]:g}f" for node, kind in WIRED_NODES.items()]
     lines += [f"cloadp outp 0 {load_ff:g}f", f"cloadn outn 0 {load_ff:g}f",
-              ".ic v(outp)={vdd*preset} v(outn)={vdd-vdd*preset}"]
+              ".ic v(outp)=0 v(outn)={vdd}"]
 
     def trial(difference):
         return [f"let input = mid + {difference}/2", "alter vinp dc = $&input",
                 f"let input = mid - {difference}/2", "alter vinn dc = $&input",
                 "tran 20p 3.2n", "let last = length(time) - 1"]
 
-    # Only a new preset needs reset, which reloads the deck. With the seed option in it every
-    # reload draws the same mismatch again, so one sample holds over all trials of the run.
-    def ends(span):
+    # No transient is run at the span's ends. Every trial starts from OUTP low, so one that
+    # reads high has moved, and a span with no flip leaves one end of the bracket untouched.
+    def bisect(span):
+        untouched = RESOLUTION * point.vdd / 4
         return [
             f"let low = {-span:.9g}",
             f"let high = {span:.9g}",
-            *trial("low"),
-            "let const.low_end = v(outn)[last] gt v(outp)[last]",
-            "destroy all",
-            "alterparam preset = 0",
-            "reset",
-            *trial("high"),
-            "let const.high_end = v(outp)[last] gt v(outn)[last]",
-            "destroy all",
+            f"while high - low gt {1.5 * RESOLUTION * point.vdd:.9g}",
+            "  let middle = (low + high)/2",
+            *("  " + line for line in trial("middle")),
+            "  if v(outp)[last] gt v(outn)[last]",
+            "    let const.high = middle",
+            "  else",
+            "    let const.low = middle",
+            "  end",
+            "  destroy all",
+            "end",
+            f"let const.found = (low gt {-span + untouched:.9g}) and (high lt {span - untouched:.9g})",
         ]
 
     far = SPAN * point.vdd
@@ -109,29 +113,14 @@ def mc_deck(sizes, point, wiring, seed, load_ff=LOAD_FF):
         "set num_threads=1",
         "set numdgt=10",
         f"let mid = {point.vdd / 2:.9g}",
-        "let low_end = 0",
-        "let high_end = 0",
-        "",
-        "* END CHECKS",
-        *ends(FIRST_SPAN * point.vdd),
-        "if not (low_end and high_end)",
-        "  alterparam preset = 1",
-        "  reset",
-        *("  " + line for line in ends(far)),
-        "end",
+        "let found = 0",
         "",
         "* BISECTION",
-        "if low_end and high_end",
-        f"  while high - low gt {1.5 * RESOLUTION * point.vdd:.9g}",
-        "    let middle = (low + high)/2",
-        *("    " + line for line in trial("middle")),
-        "    if v(outp)[last] gt v(outn)[last]",
-        "      let const.high = middle",
-        "    else",
-        "      let const.low = middle",
-        "    end",
-        "    destroy all",
-        "  end",
+        *bisect(FIRST_SPAN * point.vdd),
+        "if not found",
+        *("  " + line for line in bisect(far)),
+        "end",
+        "if found",
         "  let offset_mv = 500*(low + high)",
         "  print offset_mv",
         "else",

@@ -71,7 +71,7 @@ def test_deck_draws_the_corner_mismatch_with_its_seed():
     assert "let low = -0.0103125" in lines and "let high = 0.0103125" in lines
     assert "  let low = -0.0825" in lines and "  let high = 0.0825" in lines
     assert "  while high - low gt 0.000120849609" in lines
-    assert TRIALS == (10, 15)
+    assert TRIALS == (8, 19)
     assert sum(line.startswith("xminp") for line in lines) == 4
     assert "cw_dip dip 0 7f" in lines and "cw_outn outn 0 4f" in lines
 
@@ -186,6 +186,18 @@ def test_series_source_moves_the_offset_of_one_sample(tmp_path):
     assert far_plus == pytest.approx(plain + 20, abs=RESOLUTION_MV)
     assert far_minus == pytest.approx(plain - 20, abs=RESOLUTION_MV)
     assert transients == {0.0: TRIALS[0], 5e-3: TRIALS[0], -5e-3: TRIALS[0], 20e-3: TRIALS[1], -20e-3: TRIALS[1]}
+
+
+@pytest.mark.parametrize("volts", [0.1, -0.1])
+def test_sample_beyond_both_spans_fails(tmp_path, volts):
+    # 100 mV in series with INP lies outside plus and minus VDD / 16 at 1.2 V
+    record, sizes = record_sizes()
+    point = POINTS["tt"]
+    deck = offset_check.mc_deck(sizes, point, offset_check.wiring_of(record, RECORD), 1)
+    output = ngspice.run(with_series_source(deck, volts), tmp_path, "offset")
+    assert output.count("Doing analysis") == TRIALS[1]
+    with pytest.raises(OffsetCheckError, match="no flip within plus and minus VDD / 16"):
+        offset_check.read_offset(output, point, tmp_path)
 
 
 def test_prediction_at_the_record_worst_point_is_the_record_figure(tmp_path):
