@@ -93,30 +93,19 @@ class Search:
             gains = self.measured.get(candidate.key, {}).get(point) or self.reference.get(point)
             return offset_at(candidate, self.index[point], gains)
 
-        failures = []
-        pending = sorted(self.hot, key=lambda point: (-estimate(point), self.index[point]))
-        while pending:
-            batch, pending = pending[:self.workers], pending[self.workers:]
-            own = self.gains_of(candidate, batch)
-            failures += [(offset_at(candidate, self.index[point], own[point]), point) for point in batch
-                         if offset_at(candidate, self.index[point], own[point]) > self.limit]
-            if failures and stop_at_failure:
-                value, point = max(failures, key=lambda item: (item[0], -self.index[item[1]]))
-                return False, value, point, "fails with its own gains"
+        failed = self.run_batches(candidate, sorted(self.hot, key=lambda point: (-estimate(point), self.index[point])),
+                                  stop_at_failure)
+        if failed:
+            return failed
 
         # colder points that could fail or be the worst are measured as well
         own = self.measured[candidate.key]
         worst = max(offset_at(candidate, self.index[point], gains) for point, gains in own.items())
         unsure = [point for point in self.points if point not in own
                   and offset_at(candidate, self.index[point], self.bound(candidate, point)[0]) > min(worst, self.limit)]
-        while unsure:
-            batch, unsure = unsure[:self.workers], unsure[self.workers:]
-            own = self.gains_of(candidate, batch)
-            failures += [(offset_at(candidate, self.index[point], own[point]), point) for point in batch
-                         if offset_at(candidate, self.index[point], own[point]) > self.limit]
-            if failures and stop_at_failure:
-                value, point = max(failures, key=lambda item: (item[0], -self.index[item[1]]))
-                return False, value, point, "fails with its own gains"
+        failed = self.run_batches(candidate, unsure, stop_at_failure)
+        if failed:
+            return failed
 
         offsets = [(offset_at(candidate, self.index[point], self.bound(candidate, point)[0]), point)
                    for point in self.points]
@@ -124,6 +113,20 @@ class Search:
         if value > self.limit:
             return False, value, point, "fails with its own gains"
         return True, value, point, "meets with its own gains"
+
+    def run_batches(self, candidate, points, stop_at_failure):
+        """Measures points a batch at a time; the failure at the worst point of the first batch
+        with one, or None."""
+        failures = []
+        for start in range(0, len(points), self.workers):
+            batch = points[start:start + self.workers]
+            own = self.gains_of(candidate, batch)
+            offsets = [(offset_at(candidate, self.index[point], own[point]), point) for point in batch]
+            failures += [(value, point) for value, point in offsets if value > self.limit]
+            if failures and stop_at_failure:
+                value, point = max(failures, key=lambda item: (item[0], -self.index[item[1]]))
+                return False, value, point, "fails with its own gains"
+        return None
 
     def run(self, candidates):
         """The chosen candidate, whether it meets, and the log of every candidate looked at."""
