@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .spec import KIT, KIT_DEVICES
+from .spec import KIT, KIT_DEVICES, is_number
 from .tables import AXES, FORMAT, QUANTITIES
 
 # Quantities that grow exponentially with VGS and VSB in weak inversion are interpolated
@@ -95,7 +95,7 @@ class CornerTable:
             if len(axis) < (2 if name in INTERPOLATED else 1) or np.any(np.diff(axis) <= 0):
                 raise QueryError(f"{path}: axis {name} does not rise strictly over enough points")
         shunt = meta.get("shunt_s")
-        if not isinstance(shunt, dict) or not all(_number(shunt.get(kind)) for kind in KIT_DEVICES):
+        if not isinstance(shunt, dict) or not all(is_number(shunt.get(kind)) for kind in KIT_DEVICES):
             raise QueryError(f"{path}: no drain-source shunt of {' and '.join(KIT_DEVICES)} ({shunt!r})")
         self.path, self.meta, self.axes, self.shunt = path, meta, axes, shunt
         self.corner = meta.get("corner")
@@ -143,10 +143,6 @@ def whole(per_finger, fingers, shunt, vds):
     values["id"] = values["id"] + shunt * vds
     values["gds"] = values["gds"] + shunt
     return values
-
-
-def _number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 class Tables:

@@ -1,9 +1,15 @@
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
 KIT_DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+def is_number(value):
+    """A finite int or float, not a bool."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 LENGTH_RANGE_UM = (0.13, 2.0)
 
 COMPARATOR_ROLES = (

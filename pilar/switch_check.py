@@ -11,6 +11,7 @@ from pathlib import Path
 from . import ngspice
 from .netlist import spice, switches
 from .provenance import generated
+from .spec import is_number
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = {"bottom": ROOT / "benches/bottom_switch_ron.sp", "top": ROOT / "benches/top_switch_ron.sp"}
@@ -41,10 +42,6 @@ def read_record(path):
     return record
 
 
-def _finite(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def _point(entry, where, path, bias):
     """The corner, temperature, supply and bias of one figure, checked before anything runs."""
     if not isinstance(entry, dict):
@@ -55,7 +52,7 @@ def _point(entry, where, path, bias):
     if not isinstance(entry["corner"], str) or not re.fullmatch(r"mos_\w+", entry["corner"]):
         raise SwitchCheckError(f"{path}: {where}.corner = {entry['corner']!r} is not a MOS corner")
     for key in ("temperature", "vdd", *bias):
-        if not _finite(entry[key]):
+        if not is_number(entry[key]):
             raise SwitchCheckError(f"{path}: {where}.{key} = {entry[key]!r} is not a number")
     if entry["vdd"] <= 0:
         raise SwitchCheckError(f"{path}: {where}.vdd = {entry['vdd']!r} is not a supply")
@@ -221,7 +218,7 @@ def check(record_path, netlist_dir, runs, workers=None):
 
 # REPORT
 def _ohm(value):
-    return f"{value:.4g}" if _finite(value) else "n/a"
+    return f"{value:.4g}" if is_number(value) else "n/a"
 
 
 def _bias(row):
@@ -269,7 +266,7 @@ def write_report(rows, path, record_path="build/sizing/sar_adc.json", command=CO
             f"| {row['cell']} | {row['figure']} | {point['corner']} | {point['temperature']:g} | {point['vdd']:g} "
             f"| {_bias(row)} | {_ohm(row['predicted_ohm'])} | {_ohm(row['simulated_ohm'])} | {error} | {verdict} |"
         )
-    drives = [row for row in rows if _finite(row.get("gate_drive"))]
+    drives = [row for row in rows if is_number(row.get("gate_drive"))]
     if drives:
         lines += ["", f"The mean gate drive of the top-plate switch in the same window was "
                       f"{drives[0]['gate_drive']:.3f} VDD."]

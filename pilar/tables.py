@@ -372,7 +372,8 @@ def sweep(spec, out, runs, workers=None, command="pilar tables"):
             if len(parts[corner]) < len(temperatures) or failures:
                 return None
             done = parts.pop(corner)
-        tables = {name: np.concatenate([done[t][0][name] for t in temperatures], axis=3) for name in QUANTITIES}
+        tables = {name: np.concatenate([done[t][0][name] for t in temperatures], axis=AXES.index("temperature"))
+                  for name in QUANTITIES}
         seconds = sum(run_seconds for _, run_seconds in done.values())
         made = datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")
         path = write(out / f"{corner}.npz", tables,

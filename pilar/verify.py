@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import ngspice
 from .provenance import generated
-from .spec import KIT_DEVICES
+from .spec import KIT_DEVICES, is_number
 
 LIMIT = 0.10
 MARGIN = LIMIT / 2      # the error we aim to stay under, counted but not a failure
@@ -44,22 +44,18 @@ def read_log(path):
         if not isinstance(point["fingers"], int) or isinstance(point["fingers"], bool) or point["fingers"] < 1:
             raise VerifyError(f"{path}: lookup {number} has {point['fingers']!r} fingers")
         for field in NUMBERS:
-            if not _number(point[field]):
+            if not is_number(point[field]):
                 raise VerifyError(f"{path}: lookup {number} has {field} = {point[field]!r}, not a number")
     return lookups
 
 
-def _number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def _shown(value, form):
-    return format(value, form) if _number(value) else "n/a"
+    return format(value, form) if is_number(value) else "n/a"
 
 
 def relative_error(predicted, simulated):
     """(predicted - simulated) / simulated; None where it cannot be formed."""
-    if not (_number(predicted) and _number(simulated)):
+    if not (is_number(predicted) and is_number(simulated)):
         return None
     if simulated == 0:
         return None

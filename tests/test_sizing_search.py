@@ -153,6 +153,16 @@ def test_bottom_gain_below_the_top_gain_measures_every_point(factor):
     assert measured == ({COLD, MID, HOT} if factor < 1 else {COLD, HOT})
 
 
+def test_fallback_that_failed_on_its_pair_alone_still_checks_the_bound():
+    # no gain run before the fallback, so its top gains are measured with the bottom ones
+    gains = Gains(cold_factor=0.99)
+    designs = [candidate(4, 1.0, 2.0, [0.5, 0.5, 1.6]), candidate(6, 1.0, 3.0, [0.5, 0.5, 1.7])]
+    search = Search(SPREAD, LIMIT, gains)
+    chosen, met, log = search.run(designs)
+    assert not met and chosen is designs[0]
+    assert all(values["measured"] for values in search.gains(chosen).values())
+
+
 def test_colder_point_below_its_bound_fails_the_design_when_it_is_measured_last():
     # a gain that falls towards the cold breaks the bound; the measurement at the bottom catches it
     gains = Gains(cold_factor=0.5)

@@ -212,7 +212,7 @@ WIRED_NODES = {"dip": "dip", "din": "dip", "sa_n": "sa", "sa_p": "sa", "sa_n_b":
                "sa_n_bb": "buffer", "sa_p_bb": "buffer", "OUTP": "output", "OUTN": "output"}
 
 
-def gain_deck(sizes, point, wiring, vos=LATCH_GAIN_VOS, steps=BISECTION_STEPS, max_step_ps=None):
+def gain_deck(sizes, point, wiring, vos=LATCH_GAIN_VOS, steps=BISECTION_STEPS):
     """Two copies of the comparator with the expected wiring, one with a source on a latch NMOS gate
     and one on a latch PMOS gate, bisecting their input offsets together at one point. The wiring
     lengthens the integration and so lowers the latch's share. The copies are symmetric, so their
@@ -242,14 +242,13 @@ def gain_deck(sizes, point, wiring, vos=LATCH_GAIN_VOS, steps=BISECTION_STEPS, m
     # The inputs are moved with alter, which needs no reset: every tran starts again from the
     # operating point with the .ic, and a reset would cost a quarter of each trial.
     span = GAIN_SPAN * vdd
-    tran = "tran 20p 6n" if max_step_ps is None else f"tran 20p 6n 0 {max_step_ps:g}p"
 
     def trial(indent, values):
         out = []
         for copy, value in zip(copies, values):
             out += [f"let inp_{copy} = {vdd / 2:.9g} + {value}/2", f"let inn_{copy} = {vdd / 2:.9g} - {value}/2",
                     f"alter vinp_{copy} dc = $&inp_{copy}", f"alter vinn_{copy} dc = $&inn_{copy}"]
-        out += [tran, "let last = length(time) - 1"]
+        out += ["tran 20p 6n", "let last = length(time) - 1"]
         return [indent + line for line in out]
 
     # Vectors made after a tran belong to its plot, which destroy removes, so every result is
@@ -302,10 +301,10 @@ def point_folder(point):
     return f"{point.corner}_{point.temperature:g}C_{point.vdd:g}V"
 
 
-def latch_gains(sizes, points, wiring, folder, workers=None, vos=LATCH_GAIN_VOS, max_step_ps=None):
+def latch_gains(sizes, points, wiring, folder, workers=None, vos=LATCH_GAIN_VOS):
     """Gain from each latch group's gate to the input at every point, one ngspice run a point."""
     def run(point):
-        deck = gain_deck(sizes, point, wiring, vos, max_step_ps=max_step_ps)
+        deck = gain_deck(sizes, point, wiring, vos)
         output = ngspice.run(deck, Path(folder) / point_folder(point), "latch_gain")
         try:
             return read_gain_run(output, GAIN_SPAN * point.vdd)

@@ -1,9 +1,8 @@
 """The comparator of least gate area that meets its offset with latch gains measured on itself."""
-import math
-
 import numpy as np
 
 from .comparator import combine_offset
+from ..spec import is_number
 from .worst import Point, SizingError
 
 ROLES = ("latch_n", "latch_p")
@@ -22,7 +21,7 @@ def checked(gains, candidate, point):
         raise SizingError(f"latch gain run of {label(candidate)} at {where(point)}: no gains")
     for role in ROLES:
         value = gains.get(role)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not is_number(value) or value <= 0:
             raise SizingError(f"latch gain run of {label(candidate)} at {where(point)}: {role} gain {value!r} is "
                               "not a positive number")
     return {role: float(gains[role]) for role in ROLES}
@@ -156,7 +155,7 @@ class Search:
         point where a bottom gain falls below the top one, since the bound then does not hold.
         The design is judged again on these gains."""
         bottom = min(point.temperature for point in self.points)
-        own = self.gains_of(candidate, [point for point in self.points if point.temperature == bottom])
+        own = self.gains_of(candidate, self.hot + [point for point in self.points if point.temperature == bottom])
         for point in self.points:
             if point.temperature != bottom:
                 continue
