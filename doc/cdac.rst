@@ -68,6 +68,7 @@ Checks
 - ``signoff run signoff/sar_adc.toml``: kit DRC, LVS with ports and sizes, and extraction of ``cdac`` and ``cdac_replica``; the rebuilt check of the placement map.
 - ``python -m pilar.cdac_caps`` (in ``make check``, after the sign-off run): the extracted netlists of both cells in ngspice, with 1 V of AC on the top plate and every other port held at 0 V, give the top plate's capacitance to each net. VXR's total must lie within 2 % of VX's. The same figures are summed by hand from every unit's drawn w and l with the kit's area and edge capacitance plus the extracted wiring, and the two must agree within 1 %. The report (``reports/cdac_caps.md``) also gives each bit's weight error without unit mismatch.
 - ``tests/test_cdac.py`` and ``tests/test_cdac_caps.py``: the placement check with a unit moved off its mirror position, the map view, the netlists, the layout's instances and ports, and the capacitance check's limits.
+- The dac bench and its SAR loop, the spread check and the ``msb_unit_removed`` fault, described under Linearity below.
 
 Results
 -------
@@ -95,7 +96,70 @@ From a local sign-off run of the drawn checks (``signoff run signoff/sar_adc.tom
 
 The clean-clone CI run of commit b474a3e, two cores, found the same areas, DRC, LVS and extraction clean, and 1729.55 fF on both top plates (its strap still ran over the substrate ring). Generating both layouts took 0.2 s and Magic's extraction of ``cdac`` 0.7 s on one core (local timing).
 
-The two cells together take 14,897 um2 against the target of 0.02 mm2 (each 82.3 um wide and 90.5 um high, the buses and the substrate ring below the array included). The cdac's extracted wiring is larger because its lanes and buses of different bits couple to each other, which loads the switches but does not move a weight. The weight errors without mismatch lie between -0.032 LSB (bit 6) and +0.018 LSB (bit 7). The linearity rows take these weights in a later step, with the units' mismatch.
+The two cells together take 14,897 um2 against the target of 0.02 mm2 (each 82.3 um wide and 90.5 um high, the buses and the substrate ring below the array included). The cdac's extracted wiring is larger because its lanes and buses of different bits couple to each other, which loads the switches but does not move a weight. The weight errors without mismatch lie between -0.032 LSB (bit 6) and +0.018 LSB (bit 7).
+
+Linearity
+---------
+
+The dnl and inl rows of the specification are taken from the extracted array's weights in a behavioural SAR loop.
+
+``benches/dac.sp`` drives one bottom-plate port of the extracted ``cdac`` at a time with 1 V of AC at 1 MHz, with every other port at VSS, and prints the top plate's response as that port's weight (``weight_b7`` to ``weight_b0`` and ``weight_bt``). An AC run is used because the top plate's bias path (1 Gohm to VCM) is then over 9,000 times the array's reactance and lowers every weight alike by less than 1e-8. The kit's ``cap_cmim`` has no voltage coefficient, so the DC levels of the plates do not matter.
+
+``python -m pilar.sar_loop`` is the bench's post script. It reads the nine weights from the run's log and converts an input ramp of 16 points per LSB from 0 to VREF with an ideal comparator, trying bits MSB first and keeping a bit when the input reaches the sum of the kept bits' weights over the sum of all nine. Each code transition found on the ramp is refined by bisection to 1e-12 VREF, which the ramp's monotonic codes allow. It prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``dnl_lsb``, twice
+     - the least and the greatest DNL of codes 1 to 254, against the endpoint LSB of transitions 1 and 255
+   * - ``inl_lsb``, twice
+     - the least and the greatest INL of transitions 1 to 255, endpoint fit
+   * - ``error_code66_lsb``, ``error_code153_lsb``, ``error_code218_lsb``
+     - the transition into the code less the code, in LSB of VREF / 256, the static error that the code rows see
+   * - ``weight_error_b7_lsb`` to ``weight_error_bt_lsb``
+     - each port's share of the whole response times 256, less its unit count
+
+A missing port, a second line for a port, a value that is not a positive finite number or an unreadable weight line stops the script with an error, which voids the run. The sign-off judges both printed values of each row at every CI corner, and the two mismatch rows over 40 fixed-seed samples at tt, where the kit's ``cap_typ_mismatch`` library draws every ``cap_cmim`` instance.
+
+``python -m pilar.dac_spread`` (in ``make check``, after the sign-off run) shows that those samples do vary the capacitors. It reads the LSB's share of the array from the weights of each of the 40 samples and compares its relative spread with the unit's sigma from the kit's mismatch model of ``cap_cmim``, which draws 1 % at 1 um2 divided by the square root of the area. The two must agree within 30 % (``reports/dac_spread.md``).
+
+The planted fault ``tests/faults/msb_unit_removed.patch`` leaves one MSB unit out of both the netlist and the layout of ``cdac``, so LVS still matches. The layout keeps that unit's Metal5 plate, which still couples to the top plate through the sheet.
+
+Tests (``tests/test_sar_loop.py``, ``tests/test_dac_spread.py``) cover ideal weights (no DNL, INL or static error), an MSB one unit short (DNL of exactly -1 LSB at code 127, by hand), the transitions into codes 66, 153 and 218 against the sum of the set bits' weights, weights that give a DNL just past and just inside 0.5 LSB of either sign, the least and greatest of unequal values in both orders, every kind of bad input, and the bench itself in ngspice on the schematic netlist (binary weights within 1e-6), on the schematic with one MSB unit removed (-1 LSB) and with the mismatch library.
+
+Results of ``make check`` on the tree of 04be44f with this bench (2026-12-25, two cores), the same at the three CI corners within 1e-4 LSB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Without mismatch (tt)
+     - 40 samples at tt
+     - Limit
+   * - DNL (LSB)
+     - -0.042 to +0.039
+     - -0.177 to +0.231
+     - -0.5 to +0.5
+   * - INL (LSB)
+     - -0.047 to +0.044
+     - -0.144 to +0.144
+     - -0.5 to +0.5
+   * - static error at 66, 153, 218 (LSB)
+     - -0.032, +0.038, +0.003
+     - -0.144 to +0.023, -0.034 to +0.122, -0.056 to +0.044
+     -
+   * - LSB share sigma against the kit's unit sigma
+     -
+     - 0.539 % against 0.519 % (ratio 1.04)
+     - ratio 0.7 to 1.3
+
+Every sample lies within the 0.25 LSB that the unit was sized for. The weights agree with the capacitance check by reciprocity: the MSB's 842.80 fF over the top plate's 1729.36 fF in ``reports/cdac_caps.md`` is 0.48734, and the bench prints 0.48735. The bench takes 0.18 s a sample and the loop 0.19 s on one core.
+
+The ``msb_unit_removed`` fault gives -0.828 LSB at code 127 at every corner, not -1 LSB, and fails the dnl row. The unit's plate that the fault leaves behind carries 0.17 of a unit to the top plate (about 1 fF: the 0.72 fF overlap with the sheet outside the MIM, and the Metal5 to TopMetal1 coupling over the missing MIM). By the hand formula of the tests, an MSB 0.83 units short gives a DNL of -0.83 LSB.
+
+Against the error budget of the code rows, the static error at the 218 transition without mismatch is +0.003 LSB. It is not one of the budget's entries and takes 0.003 LSB of the 0.007 LSB that the budget leaves. With mismatch it reaches +0.044 LSB in the 40 samples, more than that margin. The code rows are judged without mismatch, so this is a yield figure and not a failing row.
 
 Open points
 -----------

@@ -1,4 +1,7 @@
 import dataclasses
+import os
+import subprocess
+import sys
 from collections import Counter
 from pathlib import Path
 
@@ -11,7 +14,8 @@ from pilar.layout import comparator as drawing
 from pilar.layout import kit, layers, rules
 from pilar.rules import guard_ring
 
-RECORD = Path(__file__).resolve().parents[1] / "tests/cases/sizing_record.json"
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = ROOT / "tests/cases/sizing_record.json"
 
 # Both ends of the four input rows and of the two latch rows.
 DUMMIES = 12
@@ -217,3 +221,16 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(kit.KitError):
         kit.klayout_root()
+
+
+# KIT PCELL LIBRARY
+def test_pcell_library_keeps_out_of_the_shared_temporary_folder(tmp_path):
+    # A folder in place of a module that the library preprocesses into the temporary folder
+    # makes its write fail, as another build deleting the file under it would.
+    (tmp_path / "via_stack_code_pre.py").mkdir()
+    script = "from pilar.layout import kit; kit.library(); print('registered')"
+    done = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, TMPDIR=str(tmp_path)), timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    assert "registered" in done.stdout
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["via_stack_code_pre.py"]

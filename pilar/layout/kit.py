@@ -1,6 +1,7 @@
 import json
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -43,11 +44,17 @@ def library():
 
         # The library warns for each PCell module when psutil is missing. It uses
         # psutil only to pick #ifdef branches, and nmos and pmos have none.
-        verbosity = tl.Logger.verbosity
+        # It also writes each preprocessed module to a fixed name in the temporary folder and
+        # deletes it after the import, so two layout builds at once delete each other's files
+        # (two planted faults of the sign-off build in parallel). Each import gets its own folder.
+        verbosity, shared = tl.Logger.verbosity, tempfile.tempdir
         tl.Logger.set_verbosity(-1)
         try:
-            import sg13g2_pycell_lib  # noqa: F401
+            with tempfile.TemporaryDirectory(prefix="pilar-pycells-") as private:
+                tempfile.tempdir = private
+                import sg13g2_pycell_lib  # noqa: F401
         finally:
+            tempfile.tempdir = shared
             tl.Logger.set_verbosity(verbosity)
     library = db.Library.library_by_name(LIBRARY)
     if library is None:
