@@ -129,7 +129,7 @@ The planted fault ``tests/faults/msb_unit_removed.patch`` leaves one MSB unit ou
 
 Tests (``tests/test_sar_loop.py``, ``tests/test_dac_spread.py``) cover ideal weights (no DNL, INL or static error), an MSB one unit short (DNL of exactly -1 LSB at code 127, by hand), the transitions into codes 66, 153 and 218 against the sum of the set bits' weights, weights that give a DNL just past and just inside 0.5 LSB of either sign, the least and greatest of unequal values in both orders, every kind of bad input, and the bench itself in ngspice on the schematic netlist (binary weights within 1e-6), on the schematic with one MSB unit removed (-1 LSB) and with the mismatch library.
 
-Results of ``make check`` on the tree of 04be44f with this bench (2026-12-25, two cores), the same at the three CI corners within 1e-4 LSB:
+Results of the clean-clone CI run of commit 446aebf (2026-12-25, two cores), which a local ``make check`` of the same tree repeated to every printed digit. The figures without mismatch are the same at the three CI corners within 1e-4 LSB.
 
 .. list-table::
    :header-rows: 1

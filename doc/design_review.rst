@@ -59,7 +59,7 @@ Findings of the plan review
      - medium
      - 0.852 VREF is only 0.112 LSB above the 218 transition, so a 0.5 mV nominal offset passes every comparator row and gives 217.
      - A budget of 0.1 LSB at the bit-1 trial of code 218, nominal offset printed at every corner.
-     - The decision bench prints ``offset_nominal_mv`` at every CI corner (exists now). The dac bench's SAR loop prints the static error of the extracted weights at the transitions into codes 66, 153 and 218 at every CI corner and in the 40 mismatch samples. The ``make check`` run of 2026-12-25 described under Linearity in the array notes gave -0.032, +0.038 and +0.003 LSB without mismatch. The 218 placement run comes with the top.
+     - The decision bench prints ``offset_nominal_mv`` at every CI corner (exists now). The dac bench's SAR loop prints the static error of the extracted weights at the transitions into codes 66, 153 and 218 at every CI corner and in the 40 mismatch samples. The clean-clone CI run of commit 446aebf, described under Linearity in the array notes, gave -0.032, +0.038 and +0.003 LSB without mismatch. The 218 placement run comes with the top.
    * - DR-10
      - medium
      - A START recognised one CLK late overruns the frame at a 20 MHz clock.

@@ -62,14 +62,14 @@ The project needs these tools of the machine, none of which is copied into the t
 
 `.ci/run` installs missing Debian packages, then runs `make setup`, `make tables`, `make` and `make check`, and prints the time of each stage. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
-Stage times of `.ci/run` on a clean clone of commit 596ad7e with an empty HOME, held to two cores with `taskset` (run of 2026-12-25, with other jobs on the machine's other cores). The budgets are those of the plan's section Flow and CI.
+Stage times of `.ci/run` on a clean clone of commit 446aebf with an empty HOME, held to two cores with `taskset` (run of 2026-12-25, with other jobs on the machine's other cores). The budgets are those of the plan's section Flow and CI.
 
 | Stage | Time | Of which | Budget |
 |---|---|---|---|
-| setup | 28 s | the venv from PyPI | 60 s |
-| tables | 89 s | the gm/ID tables of five corners, one ngspice run a corner and temperature, two at a time | 90 s |
-| build | 58 s | `pilar mismatch` 8 s, `pilar size` 49 s (34 latch-gain runs of the comparator search, two at a time), the netlists and layouts 2 s | 90 s |
-| check | 462 s | unit tests 84 s; own checks 97 s (`pilar verify` on 4275 lookups 21 s, the switch check 2 s, the offset-model check 73 s, the guard-ring rule and the array's capacitance check about 1 s); the sign-off run 280 s, in which DRC took 13 s, LVS and extraction 5 s each, the specification benches 137 s (the 40-sample Monte Carlo at tt and at ff_hot_high among them) and the two planted faults 142 s | 100 s unit tests, 100 s own checks, 240 s cell sign-off, 360 s short form, 180 s faults |
-| total | 637 s | | |
+| setup | 27 s | the venv from PyPI | 60 s |
+| tables | 83 s | the gm/ID tables of five corners, one ngspice run a corner and temperature, two at a time | 90 s |
+| build | 58 s | `pilar mismatch`, `pilar size` (the comparator search's latch-gain runs, two at a time), the netlists and layouts | 90 s |
+| check | 456 s | unit tests 83 s; own checks about 85 s (the offset-model check 61 s, `pilar verify` on 4275 lookups, the switch check, the guard-ring rule, the array's capacitance and spread checks); the sign-off run about 310 s, in which DRC took 10 s, LVS and extraction 5 s each, the specification benches 140 s (the 40-sample Monte Carlo at tt and ff_hot_high and the dac bench's 43 runs among them) and the three planted faults 147 s | 100 s unit tests, 100 s own checks, 240 s cell sign-off, 360 s short form, 180 s faults |
+| total | 624 s | | |
 
 The same stages took 2104 s on commit b474a3e (337 s of build, 1633 s of check).
