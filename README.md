@@ -69,7 +69,7 @@ Stage times of `.ci/run` on a clean clone of commit 446aebf with an empty HOME, 
 | setup | 27 s | the venv from PyPI | 60 s |
 | tables | 83 s | the gm/ID tables of five corners, one ngspice run a corner and temperature, two at a time | 90 s |
 | build | 58 s | `pilar mismatch`, `pilar size` (the comparator search's latch-gain runs, two at a time), the netlists and layouts | 90 s |
-| check | 456 s | unit tests 83 s; own checks about 85 s (the offset-model check 61 s, `pilar verify` on 4275 lookups, the switch check, the guard-ring rule, the array's capacitance and spread checks); the sign-off run about 310 s, in which DRC took 10 s, LVS and extraction 5 s each, the specification benches 140 s (the 40-sample Monte Carlo at tt and ff_hot_high and the dac bench's 43 runs among them) and the three planted faults 147 s | 100 s unit tests, 100 s own checks, 240 s cell sign-off, 360 s short form, 180 s faults |
+| check | 456 s | unit tests 83 s, the offset-model check 61 s, and in the sign-off run DRC 10 s, LVS and extraction 5 s each, the specification benches 140 s (the 40-sample Monte Carlo at tt and ff_hot_high and the dac bench's 43 runs among them) and the three planted faults 147 s, by the sign-off's own timings; the rest is `pilar verify` on 4275 lookups, the switch check, the guard-ring rule and the array's capacitance and spread checks, which the log does not time one by one | 100 s unit tests, 100 s own checks, 240 s cell sign-off, 360 s short form, 180 s faults |
 | total | 624 s | | |
 
 The same stages took 2104 s on commit b474a3e (337 s of build, 1633 s of check).
