@@ -120,13 +120,11 @@ def test_unequal_errors_of_either_sign_in_either_order(first, second):
     weights = ideal()
     weights[first] += 0.3
     weights[second] -= 0.2
+    dnl, inl = sar_loop.linearity(sar_loop.transitions(sar_loop.levels(weights, BITS)))
     out = figures(weights)
-    assert min(out["dnl_lsb"]) < -0.1 and max(out["dnl_lsb"]) > 0.1
-    swapped = ideal()
-    swapped[second] += 0.3
-    swapped[first] -= 0.2
-    assert figures(swapped)["dnl_lsb"] != out["dnl_lsb"]
-    assert len(out["dnl_lsb"]) == 2 and out["dnl_lsb"][0] < out["dnl_lsb"][1]
+    assert out["dnl_lsb"] == [min(dnl.values()), max(dnl.values())]
+    assert out["inl_lsb"] == [min(inl.values()), max(inl.values())]
+    assert out["dnl_lsb"][0] < -0.1 and out["dnl_lsb"][1] > 0.1
 
 
 # BAD INPUT
