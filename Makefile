@@ -14,6 +14,9 @@ export PDK = ihp-sg13g2
 
 NETLISTS = build/netlist/comparator.spice build/netlist/cdac.spice build/netlist/cdac_replica.spice
 LAYOUTS = build/gds/comparator.gds build/gds/cdac.gds build/gds/cdac_replica.gds build/gds/cdac_placement.txt
+BOTTOM_SWITCHES = bottom_switch_1 bottom_switch_2 bottom_switch_3 bottom_switch_4 bottom_switch_5
+NETLISTS += $(BOTTOM_SWITCHES:%=build/netlist/%.spice)
+LAYOUTS += $(BOTTOM_SWITCHES:%=build/gds/%.gds)
 VIEWS = $(NETLISTS) $(LAYOUTS)
 
 all: build/tables/.done $(RECORD) $(VIEWS)

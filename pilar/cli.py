@@ -22,7 +22,7 @@ def netlist(args):
 
 def layout(args):
     from . import cdac as array, sizing
-    from .layout import cdac as array_drawing, comparator as drawing
+    from .layout import bottom_switch, cdac as array_drawing, comparator as drawing
 
     record = sizing.load(args.record)
     paths = [drawing.write(sizing.comparator_sizes(record, args.record), f"{args.out}/comparator.gds")]
@@ -33,6 +33,7 @@ def layout(args):
         raise array.PlacementError("; ".join(faults))
     paths.append(array.write_map(placement, f"{args.out}/cdac_placement.txt", args.record))
     paths += array_drawing.write(placement, side, bits, args.out)
+    paths += bottom_switch.write(record, args.out)
     for path in paths:
         print(f"wrote {path}")
 
@@ -137,9 +138,11 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     from .cdac import PlacementError
+    from .layout.bottom_switch import LayoutError as SwitchLayoutError
     from .layout.cdac import LayoutError
     from .lookup import QueryError
     from .mismatch import MismatchError
+    from .netlist.switches import SwitchRecordError
     from .ngspice import NgspiceError
     from .sizing.worst import SizingError
     from .tables import TableError
@@ -148,7 +151,7 @@ def main(argv=None):
     try:
         return args.run(args) or 0
     except (SpecError, PlacementError, LayoutError, QueryError, NgspiceError, TableError, VerifyError, MismatchError,
-            SizingError) as error:
+            SizingError, SwitchRecordError, SwitchLayoutError) as error:
         print(f"pilar: {error}", file=sys.stderr)
         return 2
 
