@@ -104,20 +104,25 @@ def arrange(parts, name, sizes):
     # straps and the N-well tie row
     first = p_top + STRAP_RISE
     straps = {net: first + index * TRACK_PITCH for index, net in enumerate(STRAPS)}
-    ntap_inset = parts.tie_inset("ntap1", NTAP)[0]
-    ntap_bottom = snap_up(max(straps.values()) + PAD_Y + nm(M1_e) - ntap_inset)
-    well_over = well_margin(parts)
-    height = ntap_bottom + NTAP + well_over
+    ntap = tie_row(parts, "ntap1", NTAP)
+    ntap_bottom = snap_up(max(straps.values()) + PAD_Y + nm(M1_e) - ntap.metal.bottom)
+    height = ntap_bottom + NTAP + ntap.well_over
     controls = {"mvin_p": x_sample_b, "mvin_n": x_sample, "mref_n": x_zero, "mref_p": x_ref_b}
     return Plan(name, placed, controls, n_top, p_bottom, p_top, straps, (switch_x, reference_right), ntap_bottom,
                 width, height)
 
 
-def well_margin(parts):
-    """How far the ntap1 PCell's own N-well reaches past its diffusion."""
-    cell = parts.cell("ntap1", w=f"{4 * NTAP / 1000:g}u", l=f"{NTAP / 1000:g}u")
+@dataclass
+class TieRow:
+    metal: db.Box  # Metal1 of a sample piece
+    well_over: int  # its own N-well past the diffusion
+
+
+def tie_row(parts, name, height):
+    """A horizontal tie piece of the kit. Its Metal1 inset differs from that of an upright piece."""
+    cell = parts.cell(name, w=f"{8 * height / 1000:g}u", l=f"{height / 1000:g}u")
     well = geometry.bbox(cell, parts.layout, layers.NWell)
-    return -well.bottom
+    return TieRow(geometry.bbox(cell, parts.layout, layers.Metal1), 0 if well.empty() else -well.bottom)
 
 
 def plan(cell):
@@ -174,7 +179,7 @@ def bottom_switch(cell):
     width, height = chosen.width, chosen.height
 
     # substrate tie row on VSS
-    rail = parts.tie_inset("ptap1", PTAP)[0]
+    rail = tie_row(parts, "ptap1", PTAP).metal.bottom
     canvas.tie("ptap1", EDGE // 2, PTAP_BOTTOM, width - EDGE // 2, PTAP_BOTTOM + PTAP)
     canvas.box(layers.pSD, 0, 0, width, PTAP + 2 * PTAP_BOTTOM)
     rail_box = (0, PTAP_BOTTOM + rail, width, PTAP_BOTTOM + PTAP - rail)
@@ -182,7 +187,7 @@ def bottom_switch(cell):
 
     # N-well and its tie row on VDD
     well_over = height - chosen.ntap_bottom - NTAP
-    ntap_inset = parts.tie_inset("ntap1", NTAP)[0]
+    ntap_inset = tie_row(parts, "ntap1", NTAP).metal.bottom
     canvas.box(layers.NWell, 0, chosen.p_bottom - nm(NW_c), width, height)
     canvas.tie("ntap1", well_over, chosen.ntap_bottom, width - well_over, chosen.ntap_bottom + NTAP)
     vdd_box = (0, chosen.ntap_bottom + ntap_inset, width, chosen.ntap_bottom + NTAP - ntap_inset)
