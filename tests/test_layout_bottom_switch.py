@@ -229,7 +229,7 @@ def test_a_length_that_differs_across_a_column_is_refused(roles):
         drawing.bottom_switch(cell)
 
 
-def test_a_missing_or_garbled_size_fails():
+def test_a_missing_or_garbled_size_fails(tmp_path):
     cell = copy.deepcopy(cells()[0])
     del cell["sizes"]["ref_p"]
     with pytest.raises(SwitchRecordError, match="ref_p"):
@@ -239,4 +239,5 @@ def test_a_missing_or_garbled_size_fails():
     with pytest.raises(SwitchRecordError, match="fingers"):
         drawing.bottom_switch(cell)
     with pytest.raises(SwitchRecordError, match="bottom_switch_cells"):
-        drawing.write({"format": "x"}, "unused")
+        drawing.write({"format": "x"}, tmp_path / "gds")
+    assert not (tmp_path / "gds").exists()

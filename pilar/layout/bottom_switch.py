@@ -25,11 +25,9 @@ GAP = 2 * (PAD_OFFSET + POLY_PAD) + nm(Gat_b)  # NMOS to PMOS diffusion, two gat
 STRAP_RISE = 200  # first strap over the top of the PMOS diffusion
 CONTROL_LABEL = 200  # half length of a control pin
 
-# Drain and source strips of each role, by strip parity. Even strips are the PCell's sources.
 ROWS = {"nmos": ("mvin_n", "mref_n"), "pmos": ("mvin_p", "mref_p")}
 STRAPS = ("VIN", "VREF", "PLATE")  # bottom to top above the PMOS row
 FULL_WIDTH = ("VIN", "VREF")  # straps that run edge to edge, to join in a row of cells
-CONTROLS = {"mvin_n": "SAMPLE", "mvin_p": "SAMPLE_B", "mref_n": "ZERO", "mref_p": "REF_B"}
 
 
 @dataclass
@@ -47,7 +45,7 @@ class Plan:
     height: int
 
     def strips(self):
-        """(x, net, placed) of every source and drain strip."""
+        """(x, net, placed) of every source and drain strip. Even strips are the PCell's sources."""
         out = []
         for placed in self.placed.values():
             for index in range(len(placed.footprint.strips)):
@@ -91,7 +89,8 @@ def arrange(parts, name, sizes):
     # rows
     # The NMOS row hangs from its top and the PMOS row stands on its bottom, so that the gate
     # bars between them are straight.
-    n_bottom = snap_up(PTAP_BOTTOM + PTAP + PTAP_BOTTOM + max(nm(pSD_d), ENDCAP + nm(pSD_d)))
+    # The NMOS poly end caps keep pSD.d from the tie row's implant too, a margin of our own.
+    n_bottom = snap_up(PTAP + 2 * PTAP_BOTTOM + ENDCAP + nm(pSD_d))
     n_top = n_bottom + max(prints[key].height for key in ROWS["nmos"])
     p_bottom = n_top + max(GAP, nm(NW_c) + nm(NW_d))
     p_top = p_bottom + max(prints[key].height for key in ROWS["pmos"])
@@ -225,10 +224,11 @@ def bottom_switch(cell):
 
 def write(record, out_dir):
     """One GDS a bottom-plate switch cell of the record; returns the paths written."""
+    cells = circuit.bottom_cells(record)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     paths = []
-    for cell in circuit.bottom_cells(record):
+    for cell in cells:
         layout = bottom_switch(cell)
         path = out_dir / f"{circuit.cell_name(cell)}.gds"
         layout.write(str(path))
