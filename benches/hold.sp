@@ -88,7 +88,7 @@ set wr_vecnames
 let end = done + settle
 tran 50p $&end 0 500p
 wrdata hold.txt v(vx) v(vxr) v(vcm)
-wrdata top_switch_nets.txt v(vdd) v(vss) v(phi_b) v(vcm) v(vx) v(xtop.gate) v(xtop.boot_top) v(xtop.boot_bottom)
+wrdata top_switch_nets.txt v(vdd) v(vss) v(phi_b) v(vcm) v(vx) v(xtop.gate) v(xtop.boot_top) v(xtop.boot_bottom) v(xtop.sample) v(xtop.hold) v(xtop.pull) v(xtop.lift)
 set numdgt=10
 print stop done settle supply code > hold_times.txt
 .endc
