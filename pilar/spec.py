@@ -21,6 +21,7 @@ COMPARATOR_ROLES = (
 SWITCH_ROLES = (
     "vin_n", "vin_p", "ref_p", "ref_n",
     "top", "boot_charge_p", "boot_charge_n", "boot_gate_p", "boot_gate_n", "boot_input_n",
+    "boot_cascode_n", "boot_lift_p", "boot_lift_n", "boot_sample_p", "boot_sample_n", "boot_hold_p", "boot_hold_n",
 )
 WIRING_NODES = ("dip", "sa", "buffer", "output")
 FRACTIONS = (("switches", "top_share"), ("switches.top", "gate_drive"), ("vcm", "replica_mismatch"))

@@ -8,7 +8,7 @@ from pilar import lookup, ngspice, spec
 from pilar.sizing import comparator, switches, vcm
 from pilar.sizing.devices import Bias, Devices
 from pilar.sizing.worst import Point, SizingError
-from pilar.spec import MosSize
+from pilar.spec import SWITCH_ROLES, MosSize
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "sar_adc.toml"
@@ -278,6 +278,23 @@ def test_top_switch_is_the_narrowest_that_meets_both_requirements():
     # at 1.5 um the drift is 0.375 LSB, so the narrowest fast switch is taken and the drift is left to report
     failing = switches.top(design, Stub(current), 1.5e-12, 0.25, tau_of(1.5))
     assert failing.finger_um * failing.fingers == pytest.approx(1.5)
+
+
+def test_bootstrap_gives_every_device_a_size_and_a_reason():
+    design = spec.load(SPEC)
+    kit = {"area_f_per_um2": 1.5e-15, "fringe_f_per_um": 0.04e-15}
+    side, fingers, limits, reasons = switches.bootstrap(design, Stub(lambda size, point, bias: 1e-4 * size.fingers),
+                                                        MosSize("nmos", 0.5, 1, 0.13), kit, 0.005, None)
+    roles = [role for role in SWITCH_ROLES if role.startswith("boot_")]
+    assert sorted(fingers) == sorted(reasons) == sorted(roles)
+    for role in switches.LEAST:
+        assert fingers[role] == design.switches[role].min_fingers
+        assert reasons[role].startswith("least size")
+
+    # the charging pair grows together from the larger of their least counts
+    assert fingers["boot_charge_p"] == fingers["boot_charge_n"] == design.switches["boot_charge_p"].min_fingers == 4
+    assert "71.1 ns" in reasons["boot_charge_n"] and "1.78 ns" in reasons["boot_gate_p"]
+    assert limits["gate_load_ff"] == pytest.approx(1.0)
 
 
 # VCM NETWORK

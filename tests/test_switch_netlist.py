@@ -66,14 +66,23 @@ def test_bottom_cell_devices_are_kit_transistors_with_total_width_and_ng(index):
 
 
 # TOP-PLATE SWITCH
-# PHI low: boot_charge_p and boot_charge_n charge the capacitor, boot_gate_n holds the gate at VSS.
-# PHI high: boot_gate_p drives the gate from boot_top, boot_input_n ties boot_bottom to VCM.
+# sample is PHI_B inverted and hold is sample inverted. While hold is high, boot_charge_p and
+# boot_charge_n charge the capacitor and boot_gate_n holds the gate at VSS through the cascode. While
+# sample is high, lift follows boot_bottom, boot_gate_p drives the gate from boot_top and
+# boot_input_n ties boot_bottom to VCM.
 TOP_NODES = {
     "mtop": ("top", ["VX", "gate", "VCM", "VSS"]),
+    "mboot_sample_p": ("boot_sample_p", ["sample", "PHI_B", "VDD", "VDD"]),
+    "mboot_sample_n": ("boot_sample_n", ["sample", "PHI_B", "VSS", "VSS"]),
+    "mboot_hold_p": ("boot_hold_p", ["hold", "sample", "VDD", "VDD"]),
+    "mboot_hold_n": ("boot_hold_n", ["hold", "sample", "VSS", "VSS"]),
     "mboot_charge_p": ("boot_charge_p", ["boot_top", "gate", "VDD", "boot_top"]),
-    "mboot_charge_n": ("boot_charge_n", ["boot_bottom", "PHI_B", "VSS", "VSS"]),
-    "mboot_gate_n": ("boot_gate_n", ["gate", "PHI_B", "VSS", "VSS"]),
-    "mboot_gate_p": ("boot_gate_p", ["gate", "PHI_B", "boot_top", "boot_top"]),
+    "mboot_charge_n": ("boot_charge_n", ["boot_bottom", "hold", "VSS", "VSS"]),
+    "mboot_cascode_n": ("boot_cascode_n", ["gate", "VDD", "pull", "VSS"]),
+    "mboot_gate_n": ("boot_gate_n", ["pull", "hold", "VSS", "VSS"]),
+    "mboot_lift_p": ("boot_lift_p", ["lift", "sample", "VDD", "VDD"]),
+    "mboot_lift_n": ("boot_lift_n", ["lift", "sample", "boot_bottom", "VSS"]),
+    "mboot_gate_p": ("boot_gate_p", ["gate", "lift", "boot_top", "boot_top"]),
     "mboot_input_n": ("boot_input_n", ["boot_bottom", "gate", "VCM", "VSS"]),
 }
 
@@ -141,6 +150,21 @@ def test_missing_role_is_named():
     entry = copy.deepcopy(record()["top_switch"])
     del entry["sizes"]["boot_gate_p"]
     with pytest.raises(SwitchRecordError, match="no size of boot_gate_p"):
+        switches.top_switch(entry["sizes"], entry["bootstrap_capacitor"])
+
+
+def test_record_of_the_switch_before_the_cascode_is_refused():
+    entry = copy.deepcopy(record()["top_switch"])
+    for role in ("boot_cascode_n", "boot_lift_p", "boot_lift_n"):
+        del entry["sizes"][role]
+    with pytest.raises(SwitchRecordError, match="no size of boot_cascode_n, boot_lift_p, boot_lift_n"):
+        switches.top_switch(entry["sizes"], entry["bootstrap_capacitor"])
+
+
+def test_wrong_type_of_a_bootstrap_inverter_device_is_refused():
+    entry = copy.deepcopy(record()["top_switch"])
+    entry["sizes"]["boot_hold_p"]["type"] = "nmos"
+    with pytest.raises(SwitchRecordError, match="top_switch: boot_hold_p is of type 'nmos', not pmos"):
         switches.top_switch(entry["sizes"], entry["bootstrap_capacitor"])
 
 

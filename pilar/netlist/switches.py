@@ -12,11 +12,15 @@ from ..spec import MosSize
 BOTTOM_PORTS = ("VDD", "VSS", "VIN", "VREF", "PLATE", "SAMPLE", "SAMPLE_B", "REF_B", "ZERO")
 BOTTOM_ROLES = ("vin_n", "vin_p", "ref_p", "ref_n")
 TOP_PORTS = ("VDD", "VSS", "PHI_B", "VCM", "VX")
-TOP_ROLES = ("top", "boot_charge_p", "boot_charge_n", "boot_gate_p", "boot_gate_n", "boot_input_n")
+TOP_ROLES = ("top", "boot_charge_p", "boot_charge_n", "boot_gate_p", "boot_gate_n", "boot_input_n",
+             "boot_cascode_n", "boot_lift_p", "boot_lift_n", "boot_sample_p", "boot_sample_n", "boot_hold_p",
+             "boot_hold_n")
+TOP_NETS = ("gate", "boot_top", "boot_bottom", "pull", "lift", "sample", "hold")
 CAPACITOR_MODEL = "cap_cmim"
 ROLE_TYPES = {"vin_n": "nmos", "vin_p": "pmos", "ref_p": "pmos", "ref_n": "nmos", "top": "nmos",
               "boot_charge_p": "pmos", "boot_charge_n": "nmos", "boot_gate_p": "pmos", "boot_gate_n": "nmos",
-              "boot_input_n": "nmos"}
+              "boot_input_n": "nmos", "boot_cascode_n": "nmos", "boot_lift_p": "pmos", "boot_lift_n": "nmos",
+              "boot_sample_p": "pmos", "boot_sample_n": "nmos", "boot_hold_p": "pmos", "boot_hold_n": "nmos"}
 
 
 class SwitchRecordError(ValueError):
@@ -101,18 +105,33 @@ def bottom_switch(cell):
 
 # TOP-PLATE SWITCH
 def top_devices(sizes):
-    """The switch and its bootstrap. boot_top and boot_bottom are the capacitor's plates."""
-    # PMOS bulks sit on boot_top because their drains rise above VDD while sampling.
+    """The switch and its bootstrap. boot_top and boot_bottom are the capacitor's plates; sample
+    is PHI_B inverted and hold is PHI_B after two inverters."""
     return [
         Device("mtop", sizes["top"], "VX", "gate", "VCM", "VSS"),
 
-        # charge while PHI is low
-        Device("mboot_charge_p", sizes["boot_charge_p"], "boot_top", "gate", "VDD", "boot_top"),
-        Device("mboot_charge_n", sizes["boot_charge_n"], "boot_bottom", "PHI_B", "VSS", "VSS"),
-        Device("mboot_gate_n", sizes["boot_gate_n"], "gate", "PHI_B", "VSS", "VSS"),
+        # phases
+        Device("mboot_sample_p", sizes["boot_sample_p"], "sample", "PHI_B", "VDD", "VDD"),
+        Device("mboot_sample_n", sizes["boot_sample_n"], "sample", "PHI_B", "VSS", "VSS"),
+        Device("mboot_hold_p", sizes["boot_hold_p"], "hold", "sample", "VDD", "VDD"),
+        Device("mboot_hold_n", sizes["boot_hold_n"], "hold", "sample", "VSS", "VSS"),
 
-        # lift the gate while PHI is high
-        Device("mboot_gate_p", sizes["boot_gate_p"], "gate", "PHI_B", "boot_top", "boot_top"),
+        # charge while hold is high
+        # hold releases boot_bottom and the gate only after lift has fallen at the start of sampling, so
+        # lift's charge goes to VSS rather than lifting the floating capacitor above VDD. PMOS bulks
+        # sit on boot_top because their drains rise above VDD while sampling.
+        Device("mboot_charge_p", sizes["boot_charge_p"], "boot_top", "gate", "VDD", "boot_top"),
+        Device("mboot_charge_n", sizes["boot_charge_n"], "boot_bottom", "hold", "VSS", "VSS"),
+
+        # The cascode keeps the gate's lift above VDD off the pull-down.
+        Device("mboot_cascode_n", sizes["boot_cascode_n"], "gate", "VDD", "pull", "VSS"),
+        Device("mboot_gate_n", sizes["boot_gate_n"], "pull", "hold", "VSS", "VSS"),
+
+        # lift the gate while sampling
+        # lift follows boot_bottom, so mboot_gate_p sees the capacitor's voltage and no more.
+        Device("mboot_lift_p", sizes["boot_lift_p"], "lift", "sample", "VDD", "VDD"),
+        Device("mboot_lift_n", sizes["boot_lift_n"], "lift", "sample", "boot_bottom", "VSS"),
+        Device("mboot_gate_p", sizes["boot_gate_p"], "gate", "lift", "boot_top", "boot_top"),
         Device("mboot_input_n", sizes["boot_input_n"], "boot_bottom", "gate", "VCM", "VSS"),
     ]
 
@@ -127,7 +146,7 @@ def capacitor_side(capacitor):
 def top_switch(sizes, capacitor):
     sizes = role_sizes(sizes, TOP_ROLES, "top_switch")
     side = capacitor_side(capacitor)
-    module = _module("top_switch", TOP_PORTS, top_devices(sizes), internal=("gate", "boot_top", "boot_bottom"))
+    module = _module("top_switch", TOP_PORTS, top_devices(sizes), internal=TOP_NETS)
     boot = h.PhysicalCapacitor(model=CAPACITOR_MODEL, w=side * µ, l=side * µ)
     module.add(boot(p=module.boot_top, n=module.boot_bottom), name="cboot")
     return module

@@ -91,7 +91,7 @@ def size(spec, tables_folder, mismatch_path, runs, command="pilar size", workers
     tau_top, tau_bottom = share * sampling_tau, (1 - share) * sampling_tau
     plates = switches.bottom(spec, devices, unit_f, tau_bottom, driver_tau)
     top_size = switches.top(spec, devices, array_f, design_shift, tau_top)
-    boot_side, boot_fingers, boot_limits = switches.bootstrap(spec, devices, top_size, kit, grid, runs)
+    boot_side, boot_fingers, boot_limits, boot_reasons = switches.bootstrap(spec, devices, top_size, kit, grid, runs)
 
     # FINAL EVALUATION, LOGGED
     devices.logging = True
@@ -184,6 +184,7 @@ def size(spec, tables_folder, mismatch_path, runs, command="pilar size", workers
             "bootstrap_capacitor": {"side_um": boot_side, "c_ff": capacitor.capacitance(boot_side, kit) * 1e15,
                                     "runs": boot_runs},
             "bootstrap_limits": boot_limits,
+            "reasons": boot_reasons,
             "on_resistance": top_resistance,
         },
         "vcm": {

@@ -7,6 +7,16 @@ from .devices import Bias, conductance
 from .worst import SizingError, requirement
 
 SWITCH_VDS = 0.05
+LEAST = {
+    "boot_gate_n": "least size: pulls the gate to VSS through the cascode",
+    "boot_cascode_n": "least size: in series with boot_gate_n on the gate's pull-down",
+    "boot_lift_p": "least size: moves only the gate of boot_gate_p",
+    "boot_lift_n": "least size: moves only the gate of boot_gate_p",
+    "boot_sample_p": "least size: the inverter from PHI_B to sample drives four gates",
+    "boot_sample_n": "least size: the inverter from PHI_B to sample drives four gates",
+    "boot_hold_p": "least size: the inverter from sample to hold drives two gates",
+    "boot_hold_n": "least size: the inverter from sample to hold drives two gates",
+}
 OPEN_DRIVE = 0.1
 BOTTOM_ROLES = ("vin_n", "vin_p", "ref_p", "ref_n")
 VIN_FRACTIONS = (0.0, 0.25, 0.5, 0.75, 1.0)
@@ -185,9 +195,15 @@ def bootstrap(spec, devices, size, kit, grid, runs):
             count += 1
         for name in names:
             chosen[name] = count
-    chosen["boot_gate_n"] = roles["boot_gate_n"].min_fingers
+    reasons = {name: f"fewest fingers that recharge the capacitor within {1e9 * charge_limit:.3g} ns"
+               for name in ("boot_charge_p", "boot_charge_n")}
+    reasons |= {name: f"fewest fingers that turn the switch on within {1e9 * turn_on_limit:.3g} ns"
+                for name in ("boot_gate_p", "boot_input_n")}
+    for name, reason in LEAST.items():
+        chosen[name] = roles[name].min_fingers
+        reasons[name] = reason
     return side, chosen, {"charge_ns": 1e9 * charge_limit, "turn_on_ns": 1e9 * turn_on_limit,
-                          "gate_load_ff": 1e15 * load, **where.as_dict()}
+                          "gate_load_ff": 1e15 * load, **where.as_dict()}, reasons
 
 
 def side_for(value, kit, grid):

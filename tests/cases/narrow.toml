@@ -165,10 +165,14 @@ max_fingers = 32
 hold_drift_lsb = 0.25    # at VIN = 0.998 VREF, half of the 0.49 LSB to the transition of code 255
 gate_drive = 0.9         # of VDD, set by the bootstrap capacitor against the gate load
 
+# Four fingers hold boot_top near VDD while the gate takes its first charge at the start of
+# sampling, which keeps every terminal voltage of the bootstrap within 50 mV of VDD at the fast,
+# hot, high-supply corner, against 110 mV with one finger.
 [switches.boot_charge_p]
 type = "pmos"
 finger_um = 0.5
 length_um = 0.13
+min_fingers = 4
 max_fingers = 8
 
 [switches.boot_charge_n]
@@ -190,6 +194,49 @@ length_um = 0.13
 max_fingers = 8
 
 [switches.boot_input_n]
+type = "nmos"
+finger_um = 0.5
+length_um = 0.13
+max_fingers = 8
+
+# The cascode, the lift pair and the two phase inverters of the bootstrap only move gate nodes.
+[switches.boot_cascode_n]
+type = "nmos"
+finger_um = 0.5
+length_um = 0.13
+max_fingers = 8
+
+[switches.boot_lift_p]
+type = "pmos"
+finger_um = 0.5
+length_um = 0.13
+max_fingers = 8
+
+[switches.boot_lift_n]
+type = "nmos"
+finger_um = 0.5
+length_um = 0.13
+max_fingers = 8
+
+[switches.boot_sample_p]
+type = "pmos"
+finger_um = 0.5
+length_um = 0.13
+max_fingers = 8
+
+[switches.boot_sample_n]
+type = "nmos"
+finger_um = 0.5
+length_um = 0.13
+max_fingers = 8
+
+[switches.boot_hold_p]
+type = "pmos"
+finger_um = 0.5
+length_um = 0.13
+max_fingers = 8
+
+[switches.boot_hold_n]
 type = "nmos"
 finger_um = 0.5
 length_um = 0.13

@@ -194,6 +194,49 @@ finger_um = 1.0
 length_um = 0.13
 max_fingers = 8
 
+# The cascode, the lift pair and the two phase inverters of the bootstrap only move gate nodes.
+[switches.boot_cascode_n]
+type = "nmos"
+finger_um = 1.0
+length_um = 0.13
+max_fingers = 8
+
+[switches.boot_lift_p]
+type = "pmos"
+finger_um = 1.0
+length_um = 0.13
+max_fingers = 8
+
+[switches.boot_lift_n]
+type = "nmos"
+finger_um = 1.0
+length_um = 0.13
+max_fingers = 8
+
+[switches.boot_sample_p]
+type = "pmos"
+finger_um = 1.0
+length_um = 0.13
+max_fingers = 8
+
+[switches.boot_sample_n]
+type = "nmos"
+finger_um = 1.0
+length_um = 0.13
+max_fingers = 8
+
+[switches.boot_hold_p]
+type = "pmos"
+finger_um = 1.0
+length_um = 0.13
+max_fingers = 8
+
+[switches.boot_hold_n]
+type = "nmos"
+finger_um = 1.0
+length_um = 0.13
+max_fingers = 8
+
 # VCM NETWORK
 # Divider of rhigh resistors across VREF with a cap_cmim decoupling capacitor.
 [vcm]
