@@ -17,6 +17,8 @@ LAYOUTS = build/gds/comparator.gds build/gds/cdac.gds build/gds/cdac_replica.gds
 BOTTOM_SWITCHES = bottom_switch_1 bottom_switch_2 bottom_switch_3 bottom_switch_4 bottom_switch_5
 NETLISTS += $(BOTTOM_SWITCHES:%=build/netlist/%.spice)
 LAYOUTS += $(BOTTOM_SWITCHES:%=build/gds/%.gds)
+NETLISTS += build/netlist/top_switch.spice
+LAYOUTS += build/gds/top_switch.gds
 VIEWS = $(NETLISTS) $(LAYOUTS)
 
 all: build/tables/.done $(RECORD) $(VIEWS)

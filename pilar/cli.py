@@ -22,7 +22,7 @@ def netlist(args):
 
 def layout(args):
     from . import cdac as array, sizing
-    from .layout import bottom_switch, cdac as array_drawing, comparator as drawing
+    from .layout import bottom_switch, cdac as array_drawing, comparator as drawing, top_switch
 
     record = sizing.load(args.record)
     paths = [drawing.write(sizing.comparator_sizes(record, args.record), f"{args.out}/comparator.gds")]
@@ -34,6 +34,7 @@ def layout(args):
     paths.append(array.write_map(placement, f"{args.out}/cdac_placement.txt", args.record))
     paths += array_drawing.write(placement, side, bits, args.out)
     paths += bottom_switch.write(record, args.out)
+    paths += top_switch.write(record, args.out)
     for path in paths:
         print(f"wrote {path}")
 
@@ -140,6 +141,7 @@ def main(argv=None):
     from .cdac import PlacementError
     from .layout.bottom_switch import LayoutError as SwitchLayoutError
     from .layout.cdac import LayoutError
+    from .layout.top_switch import LayoutError as TopLayoutError
     from .lookup import QueryError
     from .mismatch import MismatchError
     from .netlist.switches import SwitchRecordError
@@ -151,7 +153,7 @@ def main(argv=None):
     try:
         return args.run(args) or 0
     except (SpecError, PlacementError, LayoutError, QueryError, NgspiceError, TableError, VerifyError, MismatchError,
-            SizingError, SwitchRecordError, SwitchLayoutError) as error:
+            SizingError, SwitchRecordError, SwitchLayoutError, TopLayoutError) as error:
         print(f"pilar: {error}", file=sys.stderr)
         return 2
 
