@@ -38,8 +38,9 @@ LABEL_HALF = 2 * TRACK
 PATCH = (480, 320)  # metal around a lone via stack's landing, for Mn.d
 
 # NETS AND ORDERS
-# Tracks from the row outward in the lower channel, from the NMOS contacts upward in the middle
-# one and from the PMOS row upward in the upper one. VX takes the lowest track, next to VCM only.
+# Tracks from the row outward in the lower and upper channels and from the NMOS contacts upward in
+# the middle one. VX takes the track next to the NMOS row, between mtop and the port, where only VCM
+# runs beside it.
 NMOS_ORDER = ("mtop", "mboot_input_n", "mboot_lift_n", "mboot_charge_n", "mboot_cascode_n", "mboot_gate_n",
               "mboot_hold_n", "mboot_sample_n")
 VDD_WELL = ("mboot_sample_p", "mboot_hold_p", "mboot_lift_p")
@@ -140,9 +141,9 @@ def arrange(parts, sizes, side):
     # rows
     n_height = max(prints[name].height for name in NMOS_ORDER)
     p_height = max(prints[name].height for name in VDD_WELL + BOOT_WELL)
-    first = PTAP + RING_SPACE + PAD_Y
-    channels = {"lower": {net: Track(net, first + index * TRACK_PITCH) for index, net in enumerate(chosen["lower"])}}
-    n_bottom = first + (len(chosen["lower"]) - 1) * TRACK_PITCH + PAD_Y + CHANNEL_SPACE
+    n_bottom = PTAP + RING_SPACE + 2 * PAD_Y + (len(chosen["lower"]) - 1) * TRACK_PITCH + CHANNEL_SPACE
+    nearest = n_bottom - CHANNEL_SPACE - PAD_Y
+    channels = {"lower": {net: Track(net, nearest - index * TRACK_PITCH) for index, net in enumerate(chosen["lower"])}}
     n_top = n_bottom + n_height
     n_contact = n_top + PAD_OFFSET
     channels["middle"] = {net: Track(net, n_contact + (index + 1) * TRACK_PITCH)
@@ -161,7 +162,8 @@ def arrange(parts, sizes, side):
     placed = {}
     x = start
     for name in NMOS_ORDER:
-        placed[name] = Placed(devices[name], "nmos", prints[name], x, n_bottom, False)
+        # mtop's drain on VX faces the port
+        placed[name] = Placed(devices[name], "nmos", prints[name], x, n_bottom, name == "mtop")
         x += prints[name].width + DEVICE_GAP
     right = x - DEVICE_GAP
     wells = {}
