@@ -394,6 +394,11 @@ def draw_tracks(canvas, chosen, ports):
 
 
 def top_switch(entry):
+    return build(entry)[0]
+
+
+def build(entry):
+    """The layout and the plan it was drawn from, with every track's landings."""
     sizes, side = sizes_of(entry)
     layout, top = geometry.new_layout(TOP)
     parts = Parts(layout)
@@ -419,7 +424,7 @@ def top_switch(entry):
     canvas.label("VDD", "Metal1", vdd.left + LABEL_HALF, vdd.center().y, LABEL_HALF, vdd.height() // 2)
     inset = geometry.tie_inset(parts, "ptap1", PTAP)[0]
     canvas.label("VSS", "Metal1", PTAP // 2, chosen.height // 2, PTAP // 2 - inset, 5 * TRACK)
-    return layout
+    return layout, chosen
 
 
 def write(record, out_dir):
