@@ -24,6 +24,7 @@ SWITCH_ROLES = (
     "boot_cascode_n", "boot_lift_p", "boot_lift_n", "boot_sample_p", "boot_sample_n", "boot_hold_p", "boot_hold_n",
 )
 WIRING_NODES = ("dip", "sa", "buffer", "output")
+TOP_WIRING_NODES = ("gate", "boot_top")
 FRACTIONS = (("switches", "top_share"), ("switches.top", "gate_drive"), ("vcm", "replica_mismatch"))
 SIZING_KEYS = {
     "timing": ("phase_period_ns", "sampling_phases", "settle_ns", "settle_lsb", "hold_ns"),
@@ -248,6 +249,8 @@ def load(path):
             raise SpecError(f"{path}: [{where}] {key} = {sizing[where][key]} is not below 1")
     where = "comparator.wiring_ff"
     sizing[where] = _positive(_section(data, where, path), path, where, WIRING_NODES)
+    where = "switches.top_wiring_ff"
+    sizing[where] = _positive(_section(data, where, path), path, where, TOP_WIRING_NODES)
     vcm = _section(data, "vcm", path)
     sizing["vcm"]["currents_ua"] = _numbers(vcm, "currents_ua", path, "vcm")
     if sizing["vcm"]["currents_ua"][0] <= 0:

@@ -236,12 +236,18 @@ def test_other_finger_counts_are_drawn_exactly_and_stay_apart(tmp_path, fingers)
     assert shorts(net_ids(layout, found)) == ([], [])
 
 
-def test_a_larger_capacitor_is_drawn_at_its_side(tmp_path):
+@pytest.mark.parametrize("side", [6.5, 8.195])
+def test_a_larger_capacitor_is_drawn_at_its_side_on_the_grid(tmp_path, side):
     found = entry()
-    found["bootstrap_capacitor"]["side_um"] = 6.5
+    found["bootstrap_capacitor"]["side_um"] = side
     layout = read(drawn(found, tmp_path))
-    assert [params["w"] for _, params, _ in pcells(layout, "cmim")] == ["6.5u"]
+    assert [params["w"] for _, params, _ in pcells(layout, "cmim")] == [f"{side:g}u"]
     assert shorts(net_ids(layout, found)) == ([], [])
+    top = layout.cell(TOP)
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            box = shape.bbox()
+            assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top)), layout.get_info(index)
 
 
 # REFUSALS

@@ -124,7 +124,8 @@ def test_missing_role_fails(tmp_path):
         spec.load(path)
 
 
-@pytest.mark.parametrize("table", ["[vcm]", "[timing]", "[switches.top]", "[comparator.wiring_ff]"])
+@pytest.mark.parametrize("table", ["[vcm]", "[timing]", "[switches.top]", "[comparator.wiring_ff]",
+                                   "[switches.top_wiring_ff]"])
 def test_missing_sizing_table_fails(tmp_path, table):
     path = edited(tmp_path, table, table[:-1] + "_removed]")
     with pytest.raises(spec.SpecError, match=r"\[" + table[1:-1].replace(".", r"\.") + r"\] is missing"):

@@ -114,6 +114,22 @@ def test_bootstrap_capacitor_is_a_square_cap_cmim_of_the_record_side():
     assert f"w='{side:g}u'" in params and f"l='{side:g}u'" in params
 
 
+def test_wiring_of_the_sizing_runs_is_an_ideal_capacitor_to_vss_on_each_net():
+    entry = record()["top_switch"]
+    text = netlist.spice(switches.top_switch(entry["sizes"], entry["bootstrap_capacitor"],
+                                             {"gate": 2.5, "boot_top": 3.0}))
+    found = re.findall(r"\n(ccwire_\w+)\n\+ (\w+) (\w+) \n\+ ([\d.]+f)", text)
+    assert sorted(found) == [("ccwire_boot_top", "boot_top", "VSS", "3f"), ("ccwire_gate", "gate", "VSS", "2.5f")]
+    assert "cwire" not in top_text()
+
+
+@pytest.mark.parametrize("wiring", [{"nowhere": 1.0}, {"gate": 0.0}, {"gate": float("nan")}, {"boot_top": "3"}])
+def test_wiring_off_the_cell_or_not_a_capacitance_is_refused(wiring):
+    entry = record()["top_switch"]
+    with pytest.raises(SwitchRecordError, match="wiring"):
+        switches.top_switch(entry["sizes"], entry["bootstrap_capacitor"], wiring)
+
+
 # FILES
 def test_one_file_a_bottom_cell_and_one_for_the_top_switch(tmp_path):
     data = record()

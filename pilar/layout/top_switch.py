@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -8,7 +9,7 @@ from . import geometry, layers
 from .comparator import DEVICE_GAP, PAD_OFFSET, PAD_X, PAD_Y, POLY_PAD, TRACK, TRACK_PITCH
 from .comparator import Canvas, Parts, Placed, gate_contact
 from .geometry import nm, ring_size, snap, snap_up
-from .rules import Gat_b, M1_b, Mim_c, Mn_b, NBL_a, NBL_c, NBL_f, NW_b1, NW_e, TM1_a
+from .rules import Gat_b, M1_b, Mim_c, Mn_b, Mn_d, NBL_a, NBL_c, NBL_f, NW_b1, NW_e, TM1_a
 
 
 class LayoutError(ValueError):
@@ -22,6 +23,7 @@ PTAP = 360  # substrate ring pieces
 NTAP = nm(NBL_a)  # N-well tie rows, 1 um for NBL.a
 RING_SPACE = max(600, nm(NBL_f) + 100)  # ring to the wells' nBuLay and to every device
 PORT_REACH = 1200  # port area between the ring and the devices, free of Metal3
+PORT_GAP = 600  # devices to the ports at the right
 CHANNEL_SPACE = 400  # diffusion edge to the nearest track's via
 WELL_OVER = 310  # the PMOS PCells' own N-well past their diffusion
 TIE_WELL = nm(NW_e)  # the ntap PCell's N-well and nBuLay past its diffusion
@@ -35,14 +37,16 @@ TAB = 1200  # bottom-plate stack to the MIM
 TOP_CLEAR = nm(Mim_c) + 210 + 310 + 50  # MIM to the top-plate stack, past the plate's Metal5
 TM1_WIDTH = nm(TM1_a)
 LABEL_HALF = 2 * TRACK
+CARRY = 300  # Metal1 from the boot_top rail to the capacitor's stack
 PATCH = (480, 320)  # metal around a lone via stack's landing, for Mn.d
+SHORTEST = geometry.GRID * math.ceil(1e6 * Mn_d / TRACK / geometry.GRID) - 2 * PAD_X  # track between landings
 
 # NETS AND ORDERS
 # Tracks from the row outward in the lower and upper channels and from the NMOS contacts upward in
-# the middle one. VX takes the track next to the NMOS row, between mtop and the port, where only VCM
-# runs beside it.
-NMOS_ORDER = ("mtop", "mboot_input_n", "mboot_lift_n", "mboot_charge_n", "mboot_cascode_n", "mboot_gate_n",
-              "mboot_hold_n", "mboot_sample_n")
+# the middle one. VX takes the track next to the NMOS row, from mtop's drain at the row's end to its
+# port, where only VCM runs beside it.
+NMOS_ORDER = ("mboot_sample_n", "mboot_hold_n", "mboot_lift_n", "mboot_gate_n", "mboot_charge_n", "mboot_cascode_n",
+              "mboot_input_n", "mtop")
 VDD_WELL = ("mboot_sample_p", "mboot_hold_p", "mboot_lift_p")
 BOOT_WELL = ("mboot_gate_p", "mboot_charge_p")
 LOWER = ("VX", "VCM", "boot_bottom", "pull", "gate", "lift", "hold", "sample")
@@ -50,7 +54,7 @@ MIDDLE = ("hold", "gate", "VDD", "sample", "PHI_B", "lift")
 UPPER = ("VDD", "gate", "lift", "hold", "sample")
 RISERS = ("VDD", "gate", "lift", "hold", "sample")
 RAILS = {"lower": "VSS", "vdd_well": "VDD", "boot_well": "boot_top"}
-LEFT_PORTS = {"VX": "lower", "VCM": "lower", "PHI_B": "middle"}
+PORTS = {"VX": ("lower", "right"), "VCM": ("lower", "right"), "PHI_B": ("middle", "left")}
 
 
 @dataclass
@@ -78,6 +82,7 @@ class Plan:
     p_contact: int
     ntap_bottom: int
     risers: dict  # net -> x
+    ports: dict  # net -> x of its label
     mim: tuple  # x0, y0 of the MIM
     side: int
     width: int
@@ -158,17 +163,21 @@ def arrange(parts, sizes, side):
     height = ring_size(well_top + RING_SPACE + PTAP, PTAP)
 
     # columns
+    # The boot_top well stands over the gate's NMOS at the right end of the row, next to the
+    # capacitor, so that the gate and boot_top, whose wiring divides the bootstrap's drive, stay short.
     start = PTAP + RING_SPACE + PORT_REACH
     placed = {}
     x = start
     for name in NMOS_ORDER:
-        # mtop's drain on VX faces the port
-        placed[name] = Placed(devices[name], "nmos", prints[name], x, n_bottom, name == "mtop")
+        placed[name] = Placed(devices[name], "nmos", prints[name], x, n_bottom, False)
         x += prints[name].width + DEVICE_GAP
     right = x - DEVICE_GAP
     wells = {}
     x = start
     for key, names in (("vdd_well", VDD_WELL), ("boot_well", BOOT_WELL)):
+        if key == "boot_well":
+            span = sum(prints[name].width for name in names) + DEVICE_GAP * (len(names) - 1)
+            x = max(x, right - span)
         x0 = x - WELL_OVER
         for name in names:
             placed[name] = Placed(devices[name], "pmos", prints[name], x, p_bottom, False)
@@ -180,14 +189,11 @@ def arrange(parts, sizes, side):
 
     contacts = place_contacts(placed, channels, n_contact, p_contact)
 
-    # risers and the capacitor
-    risers = {}
-    x = right + RISER_SPACE
-    for net in RISERS:
-        found = [key for key in channels if net in channels[key]]
-        if len(found) > 1:
-            risers[net] = x
-            x += RISER_PITCH
+    # ports, risers and the capacitor
+    ports = {net: (PTAP + RING_SPACE + LABEL_HALF if side_ == "left" else right + PORT_GAP + LABEL_HALF)
+             for net, (_, side_) in PORTS.items()}
+    risers = place_risers(landings(placed, channels, contacts), channels, start, right)
+    x = right + PORT_GAP + 2 * LABEL_HALF + RISER_SPACE
     risers["boot_bottom"] = x
     rail = ntap_bottom + NTAP // 2
     mim_x = snap_up(x + TAB)
@@ -195,8 +201,41 @@ def arrange(parts, sizes, side):
     if mim_y - nm(Mim_c) < PTAP + RING_SPACE:
         raise LayoutError(f"top_switch: a capacitor of {side / 1000:g} um does not fit under the tie rows")
     width = ring_size(mim_x + side + nm(Mim_c) + max(RING_SPACE, TM1_WIDTH // 2) + PTAP, PTAP)
-    return Plan(placed, wells, contacts, channels, n_contact, p_contact, ntap_bottom, risers, (mim_x, mim_y), side,
-                width, height)
+    return Plan(placed, wells, contacts, channels, n_contact, p_contact, ntap_bottom, risers, ports, (mim_x, mim_y),
+                side, width, height)
+
+
+def landings(placed, channels, contacts):
+    """x of every strip and gate stub on a track, by channel and net."""
+    out = {key: {} for key in channels}
+    for name, device in placed.items():
+        key = "lower" if device.kind == "nmos" else "upper"
+        for x0, x1, net in strips(device):
+            if net in channels[key]:
+                out[key].setdefault(net, []).append((x0 + x1) // 2)
+        out["middle"].setdefault(device.net("g"), []).append(contacts[name])
+    return out
+
+
+def place_risers(found, channels, start, right):
+    """A riser for each net with tracks in more than one channel, at one of its own landings, the
+    nearest to the middle of them that keeps RISER_PITCH from every other riser, or failing that
+    at the nearest free x between its landings."""
+    risers = {}
+    for net in RISERS:
+        keys = [key for key in channels if net in channels[key]]
+        if len(keys) < 2:
+            continue
+        xs = sorted(x for key in keys for x in found[key].get(net, []))
+        middle = xs[len(xs) // 2]
+        choices = set(xs) | set(range(xs[0], xs[-1] + 1, geometry.GRID * 10))
+        for x in sorted(choices, key=lambda value: (value not in xs, abs(value - middle), value)):
+            if start <= x <= right and all(abs(x - other) >= RISER_PITCH for other in risers.values()):
+                risers[net] = x
+                break
+        else:
+            raise LayoutError(f"top_switch: no place for the riser of {net}")
+    return risers
 
 
 def place_contacts(placed, channels, n_contact, p_contact):
@@ -348,32 +387,41 @@ def draw_risers(canvas, chosen):
 
 
 def draw_capacitor(canvas, parts, chosen, rails):
-    """The bootstrap cmim: its Metal5 bottom plate on a tab to a stack down to boot_bottom's riser,
+    """The bootstrap cmim: its Metal5 bottom plate on a tab to a stack down to boot_bottom's track,
     its TopMetal1 top plate up to a stack on the boot_top rail, which is carried over to it."""
     mim_x, mim_y = chosen.mim
     side = chosen.side
     canvas.put(parts.cell("cmim", w=f"{side / 1000:g}u", l=f"{side / 1000:g}u"), mim_x, mim_y)
 
     # bottom plate
+    # The tab meets boot_bottom's track where the plate spans the track's height, else a riser
+    # climbs to the tab at the plate's lower end.
     x = chosen.risers["boot_bottom"]
-    y = mim_y + nm(Mim_c)
-    canvas.via(x, y, "Metal3", "Metal5")
-    patch(canvas, x, y, ("Metal4",))
-    canvas.box(layers.Metal5, x - PAD_X - 100, y - TRACK, mim_x - nm(Mim_c) + 100, y + TRACK)
     track = chosen.channels["lower"]["boot_bottom"]
     track.xs.append(x)
-    canvas.via(x, track.y, "Metal2", "Metal3")
-    canvas.wire("Metal3", x, track.y, x, y)
+    low, high = mim_y - nm(Mim_c) + TRACK, mim_y + side + nm(Mim_c) - TRACK
+    if low <= track.y <= high:
+        y = track.y
+        canvas.via(x, y, "Metal2", "Metal5")
+        patch(canvas, x, y, ("Metal3", "Metal4"))
+    else:
+        y = low if track.y < low else high
+        canvas.via(x, y, "Metal3", "Metal5")
+        patch(canvas, x, y, ("Metal3", "Metal4"))
+        canvas.via(x, track.y, "Metal2", "Metal3")
+        patch(canvas, x, track.y, ("Metal3",))
+        canvas.wire("Metal3", x, track.y, x, y)
+    canvas.box(layers.Metal5, x - PAD_X - 100, y - TRACK, mim_x - nm(Mim_c) + 100, y + TRACK)
 
     # top plate
     rail = rails["boot_top"]
-    x = mim_x + side // 2
+    x = mim_x + TM1_WIDTH // 2
     y = rail.center().y
     canvas.put(parts.cell("via_stack", b_layer="Metal1", t_layer="TopMetal1", vn_columns=1, vn_rows=1,
                           vt1_columns=1, vt1_rows=1), x, y)
     patch(canvas, x, y, ("Metal2", "Metal3", "Metal4"))
-    canvas.box(layers.Metal1, rail.left, rail.bottom, x + PAD_X, rail.top)
-    canvas.box(layers.TopMetal1, x - TM1_WIDTH // 2, mim_y + side // 2, x + TM1_WIDTH // 2, y)
+    canvas.box(layers.Metal1, rail.right - PAD_X, y - CARRY // 2, x + PAD_X, y + CARRY // 2)
+    canvas.box(layers.TopMetal1, x - TM1_WIDTH // 2, snap(mim_y + side / 2), x + TM1_WIDTH // 2, y)
 
 
 def patch(canvas, x, y, metals):
@@ -382,15 +430,16 @@ def patch(canvas, x, y, metals):
                    y + PATCH[1] // 2)
 
 
-def draw_tracks(canvas, chosen, ports):
+def draw_tracks(canvas, chosen):
     for key, tracks in chosen.channels.items():
         for net, track in tracks.items():
             xs = list(track.xs)
-            if net in ports and LEFT_PORTS[net] == key:
-                xs += [ports[net] - LABEL_HALF + PAD_X, ports[net] + LABEL_HALF - PAD_X]
-            if len(xs) < 2 and net not in ports:
+            if net in PORTS and PORTS[net][0] == key:
+                xs += [chosen.ports[net] - LABEL_HALF + PAD_X, chosen.ports[net] + LABEL_HALF - PAD_X]
+            if len(xs) < 2:
                 raise LayoutError(f"top_switch: the {key} track of {net} joins nothing")
-            canvas.wire("Metal2", min(xs), track.y, max(xs), track.y)
+            short = max(0, SHORTEST - (max(xs) - min(xs)))
+            canvas.wire("Metal2", min(xs) - short // 2, track.y, max(xs) + short - short // 2, track.y)
 
 
 def top_switch(entry):
@@ -415,11 +464,9 @@ def build(entry):
     draw_capacitor(canvas, parts, chosen, rails)
 
     # ports
-    port_x = PTAP + RING_SPACE + LABEL_HALF
-    ports = {net: port_x for net in LEFT_PORTS}
-    draw_tracks(canvas, chosen, ports)
-    for net, key in LEFT_PORTS.items():
-        canvas.label(net, "Metal2", port_x, chosen.channels[key][net].y, LABEL_HALF, TRACK // 2)
+    draw_tracks(canvas, chosen)
+    for net, (key, _) in PORTS.items():
+        canvas.label(net, "Metal2", chosen.ports[net], chosen.channels[key][net].y, LABEL_HALF, TRACK // 2)
     vdd = rails["VDD"]
     canvas.label("VDD", "Metal1", vdd.left + LABEL_HALF, vdd.center().y, LABEL_HALF, vdd.height() // 2)
     inset = geometry.tie_inset(parts, "ptap1", PTAP)[0]

@@ -3,7 +3,7 @@ import math
 from pathlib import Path
 
 import hdl21 as h
-from hdl21.prefix import µ
+from hdl21.prefix import f, µ
 
 from . import mos, write
 from ..comparator import Device
@@ -143,12 +143,17 @@ def capacitor_side(capacitor):
     return float(side)
 
 
-def top_switch(sizes, capacitor):
+def top_switch(sizes, capacitor, wiring=None):
+    """The cell; wiring, in fF by net, adds ideal capacitors to VSS for the sizing runs only."""
     sizes = role_sizes(sizes, TOP_ROLES, "top_switch")
     side = capacitor_side(capacitor)
     module = _module("top_switch", TOP_PORTS, top_devices(sizes), internal=TOP_NETS)
     boot = h.PhysicalCapacitor(model=CAPACITOR_MODEL, w=side * µ, l=side * µ)
     module.add(boot(p=module.boot_top, n=module.boot_bottom), name="cboot")
+    for net, value in (wiring or {}).items():
+        if net not in TOP_NETS or not _positive(value):
+            raise SwitchRecordError(f"top_switch: wiring of {value!r} fF on {net!r} is not a capacitance on a net")
+        module.add(h.IdealCapacitor(c=value * f)(p=getattr(module, net), n=module.VSS), name=f"cwire_{net}")
     return module
 
 

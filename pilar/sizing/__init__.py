@@ -182,7 +182,7 @@ def size(spec, tables_folder, mismatch_path, runs, command="pilar size", workers
         "top_switch": {
             "sizes": top_sizes,
             "bootstrap_capacitor": {"side_um": boot_side, "c_ff": capacitor.capacitance(boot_side, kit) * 1e15,
-                                    "runs": boot_runs},
+                                    "wiring_ff": dict(spec.sizing["switches.top_wiring_ff"]), "runs": boot_runs},
             "bootstrap_limits": boot_limits,
             "reasons": boot_reasons,
             "on_resistance": top_resistance,

@@ -214,16 +214,17 @@ def side_for(value, kit, grid):
 
 
 def bootstrap_capacitor(spec, sizes, side, point, kit, grid, runs, attempts=5):
-    """Grows the capacitor until the bench's gate drive reaches its target; each attempt takes the
-    parasitic load that the last run implies."""
+    """Grows the capacitor until the bench's gate drive reaches its target, with the layout's wiring on
+    the gate and boot_top; each attempt takes the parasitic load that the last run implies."""
     from .. import ngspice, switch_check
     from ..netlist import switches as netlists, write
 
     target = spec.sizing["switches.top"]["gate_drive"]
+    wiring = spec.sizing["switches.top_wiring_ff"]
     runs_taken = []
     for attempt in range(1, attempts + 1):
         folder = Path(runs) / f"bootstrap_{attempt}"
-        netlist = write(netlists.top_switch(sizes, {"side_um": side}), folder / "top_switch.spice")
+        netlist = write(netlists.top_switch(sizes, {"side_um": side}, wiring), folder / "top_switch.spice")
         output = ngspice.run(switch_check.deck("top", "top_switch", netlist, point), folder, "bench")
         measured = switch_check.figures(output, folder / "bench.log")["gate_drive"]
         boot = capacitance(side, kit)

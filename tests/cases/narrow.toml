@@ -165,6 +165,13 @@ max_fingers = 32
 hold_drift_lsb = 0.25    # at VIN = 0.998 VREF, half of the 0.49 LSB to the transition of code 255
 gate_drive = 0.9         # of VDD, set by the bootstrap capacitor against the gate load
 
+# Wiring of the extracted layout from the two nodes that the bootstrap capacitor lifts to every
+# net that does not follow them, to ground in the capacitor's sizing runs. It divides the gate
+# drive with the capacitor. Couplings among gate, boot_top and boot_bottom are left out.
+[switches.top_wiring_ff]
+gate = 2.5
+boot_top = 3.0
+
 # Four fingers hold boot_top near VDD while the gate takes its first charge at the start of
 # sampling, which keeps every terminal voltage of the bootstrap within 50 mV of VDD at the fast,
 # hot, high-supply corner, against 110 mV with one finger.
