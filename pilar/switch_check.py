@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ngspice
-from .netlist import spice, switches
+from .netlist import spice, switches, write
 from .provenance import generated
 from .spec import is_number
 
@@ -86,8 +86,21 @@ def cases(record, path):
 
     entry = top.get("on_resistance")
     point = _point(entry, "top_switch.on_resistance", path, ("source_v",))
-    out.append({"cell": "top_switch", "figure": "ron", "kind": "top", "predicted": entry.get("ohm"),
-                "point": point, "module": modules["top_switch"]})
+    case = {"cell": "top_switch", "figure": "ron", "kind": "top", "predicted": entry.get("ohm"),
+            "point": point, "module": modules["top_switch"]}
+
+    # The bench carries the layout's wiring that the capacitor was sized with, as the sizing runs did.
+    capacitor = top["bootstrap_capacitor"]
+    wiring = capacitor.get("wiring_ff") if isinstance(capacitor, dict) else None
+    if wiring is not None:
+        if not isinstance(wiring, dict):
+            raise SwitchCheckError(f"{path}: top_switch.bootstrap_capacitor.wiring_ff is not a table of nets")
+        try:
+            case["bench"] = switches.top_switch(top["sizes"], capacitor, wiring)
+        except switches.SwitchRecordError as error:
+            raise SwitchCheckError(f"{path}: {error}") from None
+        case["wiring"] = dict(wiring)
+    out.append(case)
     return out
 
 
@@ -191,7 +204,10 @@ def check(record_path, netlist_dir, runs, workers=None):
         case = found[index]
         folder = Path(runs) / case["cell"] / case["figure"]
         try:
-            return simulate(case, netlists[index], folder), ""
+            netlist = netlists[index]
+            if "bench" in case:
+                netlist = write(case["bench"], folder / f"{case['cell']}_wiring.spice")
+            return simulate(case, netlist, folder), ""
         except (ngspice.NgspiceError, SwitchCheckError) as error:
             return {}, str(error)
 
@@ -210,6 +226,8 @@ def check(record_path, netlist_dir, runs, workers=None):
             error, verdict = judge(case["predicted"], simulated, LIMITS[case["kind"]])
         row = {"cell": case["cell"], "figure": case["figure"], "predicted_ohm": case["predicted"],
                "simulated_ohm": simulated, "error": error, "verdict": verdict, "point": case["point"]}
+        if "wiring" in case:
+            row["wiring"] = case["wiring"]
         if "gate_drive" in printed:
             row["gate_drive"] = printed["gate_drive"]
         rows.append(row)
@@ -217,6 +235,11 @@ def check(record_path, netlist_dir, runs, workers=None):
 
 
 # REPORT
+def _wiring(rows):
+    found = next((row.get("wiring") for row in rows if row.get("wiring")), None)
+    return ", ".join(f"{net} {value:g} fF" for net, value in found.items()) if found else "none in the record"
+
+
 def _ohm(value):
     return f"{value:.4g}" if is_number(value) else "n/a"
 
@@ -248,7 +271,9 @@ def write_report(rows, path, record_path="build/sizing/sar_adc.json", command=CO
         f"- The top-plate switch runs `{BENCHES['top'].relative_to(ROOT)}`, a transient of two hold and sampling "
         "times, so that the bootstrap capacitor is charged again once by its own devices. The figure is "
         "50 mV over the mean current from VX to VCM at the end of the second sampling time, so it includes the "
-        "real bootstrapped gate drive.",
+        "real bootstrapped gate drive. The cell's netlist carries the layout's wiring on the gate and "
+        "boot_top as capacitors to VSS, the values that the bootstrap capacitor was sized with "
+        f"({_wiring(rows)}).",
         f"- A bottom-plate row fails beyond {100 * LIMITS['bottom']:g} % and the top-plate row beyond "
         f"{100 * LIMITS['top']:g} %. A row also fails when either value is missing, zero or NaN, or when "
         "its run failed.",

@@ -314,3 +314,32 @@ def test_top_bench_reads_the_switch_at_its_bootstrapped_gate_drive(tmp_path):
     direct = ngspice.run(deck, tmp_path / "direct", "direct")
     current = float(re.search(r"^i\(vs\) = (\S+)$", direct, re.MULTILINE).group(1))
     assert bench["ron_ohm"] == pytest.approx(VDS / current, rel=0.01)
+
+
+# WIRING OF THE LAYOUT
+def test_top_bench_carries_the_wiring_that_the_capacitor_was_sized_with(tmp_path, monkeypatch):
+    data = record()
+    data["top_switch"]["bootstrap_capacitor"]["wiring_ff"] = {"gate": 2.5, "boot_top": 3.0}
+    seen = {}
+
+    def simulate(case, netlist, folder):
+        seen[case["cell"]] = Path(netlist).read_text()
+        return {switch_check.PRINTED[case["figure"]]: case["predicted"]}
+    monkeypatch.setattr(switch_check, "simulate", simulate)
+    rows = check(tmp_path, prepare(tmp_path, data))
+    assert all(row["verdict"] == "pass" for row in rows)
+    assert "cwire_gate" in seen["top_switch"] and "cwire_boot_top" in seen["top_switch"]
+    assert all("cwire" not in text for cell, text in seen.items() if cell != "top_switch")
+
+    # the build's netlist stays without them, and the report names the values
+    assert "cwire" not in (tmp_path / "netlist/top_switch.spice").read_text()
+    report = switch_check.write_report(rows, tmp_path / "report.md")
+    assert "gate 2.5 fF, boot_top 3 fF" in report.read_text()
+
+
+@pytest.mark.parametrize("wiring", [[2.5, 3.0], {"gate": -1.0}, {"drain": 1.0}])
+def test_garbled_wiring_in_the_record_fails(tmp_path, wiring):
+    data = record()
+    data["top_switch"]["bootstrap_capacitor"]["wiring_ff"] = wiring
+    with pytest.raises(SwitchCheckError, match="wiring"):
+        check(tmp_path, prepare(tmp_path, data))
