@@ -184,9 +184,42 @@ def table(waves, ports, devices, nodes, vdd, limit=LIMIT + OVER, where="waves"):
     return rows
 
 
+def names(devices, reference):
+    """The schematic name of each device of an extracted netlist, matched by gate, bulk and the pair
+    of source and drain nets. The fingers of one schematic device share its name."""
+    by_nets = {}
+    for name, drain, gate, source, bulk in reference:
+        by_nets.setdefault((gate, bulk, frozenset((drain, source))), []).append(name)
+    out = {}
+    for name, drain, gate, source, bulk in devices:
+        found = by_nets.get((gate, bulk, frozenset((drain, source))), [])
+        if len(found) != 1:
+            raise StudyError(f"{name} ({drain} {gate} {source} {bulk}) matches {len(found)} schematic devices")
+        out[name] = found[0]
+    return out
+
+
+def merged(rows, renamed):
+    """Rows by schematic name, each the greatest of its devices."""
+    out = {}
+    for device, row in rows.items():
+        name = renamed[device]
+        if name not in out:
+            out[name] = row
+            continue
+        kept = out[name]
+        for key in ("peak", "calm"):
+            for pair, value in row[key].items():
+                if value[0] > kept[key][pair][0]:
+                    kept[key][pair] = value
+        kept["over_s"] = max(kept["over_s"], row["over_s"])
+    return out
+
+
 # RUN
-def run(netlist, out, corners, shift=0.0, workers=2):
+def run(netlist, out, corners, shift=0.0, workers=2, reference=None):
     ports, _, devices = nets(netlist)
+    renamed = names(devices, nets(reference)[2]) if reference else {device[0]: device[0] for device in devices}
     results = {}
 
     def one(name):
@@ -197,7 +230,7 @@ def run(netlist, out, corners, shift=0.0, workers=2):
         where = str(folder / "nets.txt")
         waves = read_waves(folder / "nets.txt")
         nodes = instance_nodes(text, INSTANCE, CELL, str(folder / "run.sp"))
-        rows = table(waves, ports, devices, nodes, vdd, where=where)
+        rows = merged(table(waves, ports, devices, nodes, vdd, where=where), renamed)
         return name, (rows, switching(waves, vdd, vdd / 2 + shift, where), folder)
 
     with ThreadPoolExecutor(max(1, workers)) as pool:
@@ -232,9 +265,11 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     parser.add_argument("--shift", type=float, default=0.0, help="VCM above VDD / 2, in V")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--names", default=None,
+                        help="the schematic netlist, to name an extracted netlist's devices after it")
     args = parser.parse_args(argv)
     try:
-        results = run(args.netlist, args.out, args.corners, args.shift, args.workers)
+        results = run(args.netlist, args.out, args.corners, args.shift, args.workers, args.names)
     except (StudyError, FigureError, ngspice.NgspiceError) as error:
         print(f"top_switch_stress: {error}", file=sys.stderr)
         return 2

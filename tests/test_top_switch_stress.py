@@ -153,3 +153,29 @@ def test_duration_counts_only_what_passes_the_limit(kick, counted):
         assert row["over_s"] == pytest.approx(100e-12, abs=3 * STEP)
     else:
         assert row["over_s"] == 0.0
+
+
+# EXTRACTED NAMES
+def test_extracted_devices_take_the_schematic_names_and_fingers_merge():
+    reference = [("xmtop", "vx", "gate", "vcm", "vss"), ("xmboot_charge_n", "boot_bottom", "hold", "vss", "vss")]
+    extracted = [("x0", "vcm", "gate", "vx", "vss"), ("x1", "vss", "hold", "boot_bottom", "vss"),
+                 ("x2", "boot_bottom", "hold", "vss", "vss")]
+    renamed = study.names(extracted, reference)
+    assert renamed == {"x0": "xmtop", "x1": "xmboot_charge_n", "x2": "xmboot_charge_n"}
+
+    # the greater of two fingers in either order
+    for first, second in ((1.2, 1.3), (1.3, 1.2)):
+        rows = {name: {"peak": {"VGS": (value, 0.0), "VGD": (0.1, 0.0), "VDS": (0.1, 0.0)},
+                       "calm": {"VGS": (value - 0.1, 0.0), "VGD": (0.1, 0.0), "VDS": (0.1, 0.0)},
+                       "over_s": value * 1e-12}
+                for name, value in (("x1", first), ("x2", second))}
+        found = study.merged(rows, renamed)
+        assert found["xmboot_charge_n"]["peak"]["VGS"][0] == 1.3
+        assert found["xmboot_charge_n"]["calm"]["VGS"][0] == pytest.approx(1.2)
+        assert found["xmboot_charge_n"]["over_s"] == pytest.approx(1.3e-12)
+
+
+def test_an_extracted_device_without_a_schematic_twin_fails():
+    reference = [("xmtop", "vx", "gate", "vcm", "vss")]
+    with pytest.raises(study.StudyError, match="matches 0 schematic devices"):
+        study.names([("x0", "vx", "sample", "vcm", "vss")], reference)
