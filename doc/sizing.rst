@@ -117,7 +117,9 @@ Switches
 
 Each bit's VIN gate, PMOS to VREF and NMOS to VSS get the fewest fingers whose time constant with the bit's units meets the budget at every point. The gate's resistance is taken with the plate 50 mV above and below VIN at VIN = 0, 1/4, 1/2, 3/4 and 1 of VDD, whichever is worse, and a device with less than 0.1 V of gate drive is taken as open. Mid-supply at ss, -40 C, 1.08 V sets every gate. Bits with the same sizes share a cell.
 
-The top-plate switch is the narrowest NMOS at 0.13 um that meets its time constant with VCM plus or minus the shift on its source and a gate drive of 0.9 VDD, and keeps the hold drift (its off current at VGS = 0, VDS = VDD / 2 over 640 ns on the array) within budget. The bootstrap capacitor is sized by running the on-resistance bench: a first capacitor of nine times the switch's gate capacitance gave 0.71 VDD, because the bootstrap devices' junctions and wells load the gate too, and the second, 36.7 fF, gave 0.906 VDD.
+The top-plate switch is the narrowest NMOS at 0.13 um that meets its time constant with VCM plus or minus the shift on its source and a gate drive of 0.9 VDD, and keeps the hold drift (its off current at VGS = 0, VDS = VDD / 2 over 640 ns on the array) within budget. The bootstrap capacitor is sized by running the on-resistance bench with the wiring of the extracted layout on the gate and on boot_top (2.5 and 3.0 fF to ground, ``[switches.top_wiring_ff]``), since that wiring divides the drive with the capacitor. A first capacitor of nine times the switch's gate capacitance gave 0.47 VDD, because the bootstrap devices' junctions and wells and the wiring load the gate too, and the second, 102 fF, gave 0.901 VDD. Without the wiring the loop stopped at 45 fF, and an intermediate layout with that capacitor reached only 0.82 VDD at the end of sampling at ss_cold_low once extracted.
+
+The charging pair grows together from four fingers, the least count that the specification gives ``boot_charge_p`` because one finger let boot_top rise 110 mV above VDD at the start of sampling. The cascode, the lift pair and the two phase inverters only move gate nodes and take the least size. The record gives every bootstrap device its reason under ``top_switch.reasons``. The circuit is described in the switch notes (section Top-plate switch).
 
 VCM network
 -----------
@@ -166,7 +168,11 @@ Sizes
      - 0.5 um x 1
      - 0.13
      - 6.39 ns at mos_ss, 125 C, 1.08 V, and a hold drift of 0.19 LSB at mos_ff, 125 C, 1.08 V
-   * - bootstrap devices
+   * - bootstrap charging pair
+     - 0.5 um x 4
+     - 0.13
+     - the least count of ``boot_charge_p``, far within the 71 ns recharge
+   * - other bootstrap devices
      - 0.5 um x 1
      - 0.13
      - smallest
@@ -175,7 +181,7 @@ Checks
 ------
 
 - ``pilar verify`` simulates every lookup of the final evaluation. In the run of ``reports/accuracy.md`` none of the 4275 points failed and none was above 5 %. The worst error is 0.59 %, in the gm of the comparator's input pair at ss, -40 C. The 5 fA off current of the top-plate switch at ss, -40 C was 9.7 % low until the lookup added the model's drain-source shunt (gm/ID table notes, section Drain-source shunt), and is now within 0.05 %. At 125 C, where that current sets the hold drift, the shunt is below 0.01 % of it.
-- ``python -m pilar.switch_check`` runs the on-resistance benches of the switch cells at the worst point that the record names (``reports/switch_ron.md``). The bottom-plate cells agree with the prediction within 0.1 %, and the top-plate switch, through its own bootstrap, within 2 %.
+- ``python -m pilar.switch_check`` runs the on-resistance benches of the switch cells at the worst point that the record names (``reports/switch_ron.md``). The bottom-plate cells agree with the prediction within 0.1 %, and the top-plate switch, through its own bootstrap and with the wiring that the capacitor was sized with, within 0.5 %.
 - ``python -m pilar.offset_check`` holds the offset model against a 40-run fixed-seed Monte Carlo of the comparator with the pair at L = 0.13 and 0.68 um (DR-8), with every other device from the record, at tt and ff_hot_high (``reports/offset_model.md``).
 - ``tests/test_sizing_narrow.py`` sizes the converter for 1.14 to 1.26 V at 27 C (``tests/cases/narrow.toml``) and checks the direction of each change against the shipped specification's record.
 - ``tests/test_sizing.py`` and ``tests/test_sizing_models.py`` hold the worst-point selection, the limits, the unit capacitor, the settling budgets, the VCM network and the models against hand calculations. The planted fault ``tests/faults/best_corner.patch`` makes the selection take the best point, and ``make test-sizing`` must fail on it.

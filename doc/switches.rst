@@ -128,3 +128,206 @@ Open points
 
 - The on-resistance benches of the switch check run on the schematic cells, not on the extracted ones.
 - The Makefile names the five cells, so a record with another number of distinct cells needs that list changed.
+
+Top-plate switch
+----------------
+
+The top plate VX is held at VCM while sampling by ``mtop``, one NMOS of 0.5 um at 0.13 um whose gate is lifted to about VCM + 0.9 VDD by a bootstrap capacitor. The cell has the five ports VDD, VSS, PHI_B, VCM and VX, and the same cell samples the replica node VXR. PHI_B high is hold (switch open, capacitor charging) and PHI_B low is sampling. Two inverters inside the cell make ``sample``, PHI_B inverted, and ``hold``, PHI_B after both.
+
+While ``hold`` is high, ``mboot_charge_p`` and ``mboot_charge_n`` charge the capacitor to VDD, and ``mboot_gate_n`` holds the gate at VSS through the cascode ``mboot_cascode_n``, whose gate is on VDD. While ``sample`` is high, the node ``lift`` is tied to boot_bottom by ``mboot_lift_n``, so ``mboot_gate_p`` connects the gate to boot_top with the capacitor's voltage across its gate and source. ``mboot_input_n`` then lifts boot_bottom to VCM and the gate to VCM plus the capacitor's voltage. The cascode and ``lift`` take the place of PHI_B on the gates of the earlier circuit's pull-down and ``mboot_gate_p``, which saw the lifted gate against VSS. At ff_hot_high that circuit held 1.86 V across ``mboot_gate_n`` (VDS) and ``mboot_gate_p`` (VGS) through every sampling time.
+
+.. list-table:: Devices of the record, every one at L = 0.13 um and 0.5 um fingers
+   :header-rows: 1
+
+   * - Device
+     - Fingers
+     - Drain, gate, source, bulk
+     - Sized by
+   * - ``mtop``
+     - 1
+     - VX, gate, VCM, VSS
+     - time constant and hold drift (sizing notes, section Switches)
+   * - ``mboot_charge_p``, ``mboot_charge_n``
+     - 4
+     - boot_top, gate, VDD, boot_top; boot_bottom, hold, VSS, VSS
+     - the least count of ``boot_charge_p``
+   * - ``mboot_gate_p``, ``mboot_input_n``
+     - 1
+     - gate, lift, boot_top, boot_top; boot_bottom, gate, VCM, VSS
+     - turn-on within 1.78 ns
+   * - ``mboot_cascode_n``, ``mboot_gate_n``
+     - 1
+     - gate, VDD, pull, VSS; pull, hold, VSS, VSS
+     - least size
+   * - ``mboot_lift_p``, ``mboot_lift_n``
+     - 1
+     - lift, sample, VDD, VDD; lift, sample, boot_bottom, VSS
+     - least size
+   * - ``mboot_sample_p``, ``mboot_sample_n``
+     - 1
+     - sample, PHI_B, VDD or VSS
+     - least size
+   * - ``mboot_hold_p``, ``mboot_hold_n``
+     - 1
+     - hold, sample, VDD or VSS
+     - least size
+   * - ``cboot``
+     - 8.195 um square, 102 fF
+     - boot_top (top plate), boot_bottom
+     - 0.9 VDD of gate drive with the layout's wiring
+
+Edges of sampling
+~~~~~~~~~~~~~~~~~
+
+At the start of sampling ``sample`` rises first. ``lift`` falls to boot_bottom, which ``mboot_charge_n`` still holds at VSS, so ``mboot_gate_p`` turns on with the full capacitor voltage across it and nothing waits on the gate. One inverter later ``hold`` falls, the pull-down and ``mboot_charge_n`` let go, and the gate and boot_bottom rise together. We release ``mboot_charge_n`` with ``hold`` rather than with PHI_B because ``lift`` would otherwise discharge into a floating boot_bottom. In runs of the sketch with a single inverter that charge lifted boot_top 130 mV above VDD while the gate was still at VSS, so ``mboot_charge_p`` saw 1.48 V from gate to drain. Four charging fingers hold boot_top down in the same instant, which took the worst peak at ff_hot_high from 1.43 to 1.37 V (exploratory runs before the capacitor was sized with the wiring, not kept).
+
+At the end of sampling ``sample`` falls and ``lift`` returns to VDD, then ``hold`` pulls the gate down through the cascode and boot_bottom to VSS in the same edge. boot_top falls with boot_bottom, so ``mboot_charge_p`` and ``mboot_gate_p`` see no more at this edge than in the table below. The two inverters delay the opening of the switch. Measured from the PHI_B edge at VDD / 2 to the gate below VCM, it opens in 171 ps at ff_hot_high and 366 ps at ss_cold_low on the extracted cell, against 36 ps for the earlier circuit at ff_hot_high. The break-before-make gap between the top-plate switch and the VIN gates must cover that delay.
+
+Terminal voltages
+~~~~~~~~~~~~~~~~~
+
+``studies/top_switch_stress.py`` runs the cell through four sampling times of 160 ns and holds of 640 ns with 100 ps edges. VX sits on a 1.5 pF array whose plates take it to 0 V in the first and third holds and to VDD in the second, and back to VCM before sampling. The table gives the greatest of |VGS|, |VGD| and |VDS| of each device at ff_hot_high, over the whole run and outside the PHI_B edges (from 1 ns after each edge to the next), for the schematic netlist and for the netlist extracted by the sign-off run below. The run was made on the tree of commit d109689 on 2026-12-26 with cores 4 and 5, 47 s for the schematic and 64 s for the extracted netlist at three corners.
+
+.. list-table:: Greatest terminal voltage (V) at ff_hot_high, mos_ff, 125 C, 1.32 V
+   :header-rows: 1
+
+   * - Device
+     - Schematic
+     - Extracted
+     - Extracted, outside the edges
+     - Extracted, time above 1.33 V in four periods (ps)
+   * - ``mtop``
+     - 1.319 (VGD)
+     - 1.319 (VGD)
+     - 1.319
+     - 0
+   * - ``mboot_sample_p``
+     - 1.362 (VGD)
+     - 1.340 (VGD)
+     - 1.320
+     - 520
+   * - ``mboot_sample_n``
+     - 1.362 (VDS)
+     - 1.340 (VDS)
+     - 1.320
+     - 520
+   * - ``mboot_hold_p``
+     - 1.345 (VDS)
+     - 1.337 (VGD)
+     - 1.320
+     - 320
+   * - ``mboot_hold_n``
+     - 1.362 (VGS)
+     - 1.340 (VGS)
+     - 1.320
+     - 700
+   * - ``mboot_charge_p``
+     - 1.342 (VGD)
+     - 1.334 (VGS)
+     - 1.321
+     - 120
+   * - ``mboot_charge_n``
+     - 1.336 (VGS)
+     - 1.336 (VGS)
+     - 1.320
+     - 60
+   * - ``mboot_cascode_n``
+     - 1.334 (VGS)
+     - 1.328 (VGS)
+     - 1.321
+     - 0
+   * - ``mboot_gate_n``
+     - 1.336 (VGS)
+     - 1.336 (VGS)
+     - 1.320
+     - 60
+   * - ``mboot_lift_p``
+     - 1.382 (VDS)
+     - 1.384 (VDS)
+     - 1.320
+     - 360
+   * - ``mboot_lift_n``
+     - 1.344 (VGS)
+     - 1.347 (VDS)
+     - 1.320
+     - 372
+   * - ``mboot_gate_p``
+     - 1.345 (VGD)
+     - 1.349 (VGD)
+     - 1.321
+     - 284
+   * - ``mboot_input_n``
+     - 1.406 (VGD)
+     - 1.327 (VGD)
+     - 1.203
+     - 0
+
+Outside the edges no device sees more than VDD plus 1 mV. Every value above 1.32 V is a kick of an edge: the inverters' outputs pass VDD when PHI_B or boot_bottom couples into them, and boot_bottom dips 70 to 85 mV below VSS when the gate first takes charge from the capacitor, which ``lift`` follows. The worst is ``mboot_lift_p`` at 1.384 V for about 90 ps at each start of sampling. At tt the greatest value is 1.280 V on the extracted cell and 1.306 V on the schematic, and at ss_cold_low 1.198 and 1.252 V, all within 1.32 V. The schematic's higher ``mboot_input_n`` peak comes from its larger gate drive, since its netlist has no wiring.
+
+.. list-table:: Switching on the extracted cell, from the PHI_B edge at VDD / 2
+   :header-rows: 1
+
+   * - Corner
+     - Turn-on to 90 % of the drive (ps)
+     - Gate below VCM (ps)
+     - Least gate drive at the end of sampling (VDD)
+   * - tt
+     - 394
+     - 232
+     - 0.911
+   * - ss_cold_low
+     - 641
+     - 366
+     - 0.909
+   * - ff_hot_high
+     - 286
+     - 171
+     - 0.885
+
+With VCM 250 mV above or below VDD / 2, ``lift`` still follows boot_bottom and the switch turns on within 380 ps at ss_cold_low and 186 ps at ff_hot_high. The greatest terminal voltage is then 1.413 V (``mboot_input_n``, VCM high) and 1.386 V (``mboot_lift_p``, VCM low) at ff_hot_high. These runs used the schematic netlist on the same tree.
+
+Top-plate switch layout
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``pilar/layout/top_switch.py`` draws the cell from the record with the kit's PCells, one instance a device with exactly the record's fingers and the bootstrap capacitor from the ``cmim`` PCell. The NMOS devices stand in one row and the PMOS in a row above it, in two N-wells. The VDD well holds the inverters' PMOS and ``mboot_lift_p``, and the boot_top well holds ``mboot_gate_p`` and ``mboot_charge_p``. The wells are 3.2 um apart, because each tie row of 1 um (NBL.a) draws nBuLay and NBL.c asks 3.2 um between nBuLay of different nets. A closed ring of ``ptap1`` pieces on VSS runs round the whole cell.
+
+Every source and drain strip runs on Metal1 away from the rows, the NMOS strips down to a channel of Metal2 tracks below their row or to the VSS ring, and the PMOS strips up to a channel above theirs or to their well's tie row. The gate contacts face each other in a middle channel of gate tracks. Metal3 risers join the tracks of a net in different channels, each at one of its own landings. The boot_top well stands at the right end over ``mboot_cascode_n``, ``mboot_input_n`` and ``mtop``, next to the capacitor, so that the gate and boot_top stay short. Their wiring to nets that do not follow the capacitor is 2.45 and 2.95 fF in the extracted cell, within the 2.5 and 3.0 fF that the capacitor was sized with.
+
+``mtop`` ends the NMOS row with its drain toward the VX port, so VX is one drain strip and 1.9 um of Metal2 on the track next to the row. Only VCM runs beside it. Its extracted wiring is 0.76 fF, of which 0.57 fF goes to VCM, 0.15 fF to VSS and 0.02 fF to the gate.
+
+Two Via1 cuts of different nets in one column keep a free track between them. Magic reads cuts at the least spacing (0.22 um) as one contact array, and in a first layout it joined the gate and ``sample`` there while KLayout's trace kept them apart.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - VX, VCM
+     - Metal2
+     - their tracks right of ``mtop``, with no metal above Metal2 over them, so that the top can land a via
+   * - PHI_B
+     - Metal2
+     - the gate track at the left edge, free above likewise
+   * - VDD
+     - Metal1
+     - the tie row of the VDD well
+   * - VSS
+     - Metal1
+     - the left piece of the substrate ring
+
+Sign-off
+~~~~~~~~
+
+``taskset -c 4,5 signoff run signoff/sar_adc.toml --only drc,lvs,pex`` on the tree of commit d109689 (2026-12-26) found zero DRC errors and an LVS match with sizes in every cell of the library, the top-plate switch among them, in 13.3 s for the whole run (DRC 12 s, LVS and extraction 7 s each, by the sign-off's own timings). The same run of ``signoff/sar_adc_corners.toml`` gave the same result in 11.5 s. The cell is 26.88 x 13.96 um with its ring, 377.7 um2 by the sign-off's figure, with 23.8 fF of extracted wiring.
+
+``tests/test_layout_top_switch.py`` checks the cell of the test record for its 13 transistor PCells with the record's w, ws, l and ng, one ``cmim`` of the record's side, every port labelled once on metal of its layer, the two wells apart and each PMOS in the right one, and the substrate ring with the guard-ring rule. A KLayout net trace through poly, contacts, every metal and via up to TopMetal1, but not through diffusion, finds every port and internal net on a net of its own and each net in one piece across its channels, rails and capacitor plates. A Metal2 bar planted between the VX and VCM tracks is found. Other finger counts and capacitor sides are drawn exactly and keep their nets apart, but those layouts have not been run through DRC or LVS.
+
+Open points
+~~~~~~~~~~~
+
+- The edge kicks at ff_hot_high pass 1.32 V by up to 64 mV on the extracted cell. Each device spends at most 700 ps above 1.33 V in the four periods, under 180 ps an edge. No slower edge or larger inverter was tried against them.
+- The switch opens 171 to 366 ps after PHI_B on the extracted cell, five to ten times later than the earlier circuit. The gap and order bench must measure it with the real control edges.
+- The hold bench writes only the gate, boot_top and boot_bottom of ``xtop``, so its terminal-voltage figure cannot run on this cell until it also writes ``pull``, ``lift``, ``sample`` and ``hold``.
+- The capacitor is 2.3 times the one sized without wiring, and most of the cell's area. By the same division a gate drive of 0.85 VDD would need about 65 fF, which was not run.
+- The study holds VX at VCM when the switch closes. If VX starts sampling far from VCM, ``mtop`` sees the lifted gate against it until VX settles. That case was not run.

@@ -21,7 +21,7 @@ The steps of `make` can be run alone from the project's root:
 | `pilar mismatch` | `build/sizing/mismatch.json`, the kit's mismatch coefficients from the draws of one fixed-seed ngspice run |
 | `pilar size specs/sar_adc.toml` | `build/sizing/sar_adc.json`, every device, capacitor and timing figure with the point that set it, and `build/sizing/lookups.json`, every lookup of the final evaluation |
 | `pilar verify` | `reports/accuracy.md`, the counts and worst points of every logged lookup against ngspice, and `build/reports/accuracy_points.md`, the row of every point; exits 1 if a point is more than 10 % off |
-| `pilar netlist`, `pilar layout` | `build/netlist/` (the comparator, the switch cells, `cdac` and `cdac_replica`), `build/gds/` (the comparator, `cdac`, `cdac_replica`, the array's placement map and the bottom-plate switch cells), all from the sizing record |
+| `pilar netlist`, `pilar layout` | `build/netlist/` (the comparator, the switch cells, `cdac` and `cdac_replica`), `build/gds/` (the comparator, `cdac`, `cdac_replica`, the array's placement map, the bottom-plate switch cells and the top-plate switch), all from the sizing record |
 | `python -m pilar.switch_check` | `reports/switch_ron.md`, the switch cells' on-resistance benches against the record |
 | `python -m pilar.offset_check` | `reports/offset_model.md`, PILAR's offset sigma against a 40-run Monte Carlo at L = 0.13 and 0.68 um |
 | `python -m pilar.cdac_caps` | `reports/cdac_caps.md`, the top-plate capacitance of the extracted array and replica in ngspice and by hand; run after `signoff`, whose extracted netlists it reads |
