@@ -186,7 +186,7 @@ At the end of sampling ``sample`` falls and ``lift`` returns to VDD, then ``hold
 Terminal voltages
 ~~~~~~~~~~~~~~~~~
 
-``studies/top_switch_stress.py`` runs the cell through four sampling times of 160 ns and holds of 640 ns with 100 ps edges. VX sits on a 1.5 pF array whose plates take it to 0 V in the first and third holds and to VDD in the second, and back to VCM before sampling. The table gives the greatest of |VGS|, |VGD| and |VDS| of each device at ff_hot_high, over the whole run and outside the PHI_B edges (from 1 ns after each edge to the next), for the schematic netlist and for the netlist extracted by the sign-off run below. The run was made on the tree of commit d109689 on 2026-12-26 with cores 4 and 5, 47 s for the schematic and 64 s for the extracted netlist at three corners.
+``studies/top_switch_stress.py`` runs the cell through four sampling times of 160 ns and holds of 640 ns with 100 ps edges. VX sits on a 1.5 pF array whose plates take it to 0 V in the first and third holds and to VDD in the second, and back to VCM before sampling. The table gives the greatest of the magnitudes of VGS, VGD and VDS of each device at ff_hot_high, over the whole run and outside the PHI_B edges (from 1 ns after each edge to the next), for the schematic netlist and for the netlist extracted by the sign-off run below. The run was made on the tree of commit d109689 on 2026-12-26 with cores 4 and 5, 47 s for the schematic and 64 s for the extracted netlist at three corners.
 
 .. list-table:: Greatest terminal voltage (V) at ff_hot_high, mos_ff, 125 C, 1.32 V
    :header-rows: 1
