@@ -173,8 +173,8 @@ gate = 2.5
 boot_top = 3.0
 
 # Four fingers hold boot_top near VDD while the gate takes its first charge at the start of
-# sampling, which keeps every terminal voltage of the bootstrap within 50 mV of VDD at the fast,
-# hot, high-supply corner, against 110 mV with one finger.
+# sampling, which lowered the worst terminal voltage of the bootstrap at the fast, hot,
+# high-supply corner by 60 mV against one finger.
 [switches.boot_charge_p]
 type = "pmos"
 finger_um = 0.5
