@@ -66,14 +66,23 @@ def test_bottom_cell_devices_are_kit_transistors_with_total_width_and_ng(index):
 
 
 # TOP-PLATE SWITCH
-# PHI low: boot_charge_p and boot_charge_n charge the capacitor, boot_gate_n holds the gate at VSS.
-# PHI high: boot_gate_p drives the gate from boot_top, boot_input_n ties boot_bottom to VCM.
+# sample is PHI_B inverted and hold is sample inverted. While hold is high, boot_charge_p and
+# boot_charge_n charge the capacitor and boot_gate_n holds the gate at VSS through the cascode. While
+# sample is high, lift follows boot_bottom, boot_gate_p drives the gate from boot_top and
+# boot_input_n ties boot_bottom to VCM.
 TOP_NODES = {
     "mtop": ("top", ["VX", "gate", "VCM", "VSS"]),
+    "mboot_sample_p": ("boot_sample_p", ["sample", "PHI_B", "VDD", "VDD"]),
+    "mboot_sample_n": ("boot_sample_n", ["sample", "PHI_B", "VSS", "VSS"]),
+    "mboot_hold_p": ("boot_hold_p", ["hold", "sample", "VDD", "VDD"]),
+    "mboot_hold_n": ("boot_hold_n", ["hold", "sample", "VSS", "VSS"]),
     "mboot_charge_p": ("boot_charge_p", ["boot_top", "gate", "VDD", "boot_top"]),
-    "mboot_charge_n": ("boot_charge_n", ["boot_bottom", "PHI_B", "VSS", "VSS"]),
-    "mboot_gate_n": ("boot_gate_n", ["gate", "PHI_B", "VSS", "VSS"]),
-    "mboot_gate_p": ("boot_gate_p", ["gate", "PHI_B", "boot_top", "boot_top"]),
+    "mboot_charge_n": ("boot_charge_n", ["boot_bottom", "hold", "VSS", "VSS"]),
+    "mboot_cascode_n": ("boot_cascode_n", ["gate", "VDD", "pull", "VSS"]),
+    "mboot_gate_n": ("boot_gate_n", ["pull", "hold", "VSS", "VSS"]),
+    "mboot_lift_p": ("boot_lift_p", ["lift", "sample", "VDD", "VDD"]),
+    "mboot_lift_n": ("boot_lift_n", ["lift", "sample", "boot_bottom", "VSS"]),
+    "mboot_gate_p": ("boot_gate_p", ["gate", "lift", "boot_top", "boot_top"]),
     "mboot_input_n": ("boot_input_n", ["boot_bottom", "gate", "VCM", "VSS"]),
 }
 
@@ -103,6 +112,22 @@ def test_bootstrap_capacitor_is_a_square_cap_cmim_of_the_record_side():
     nodes, _, params = capacitors[0]
     assert nodes == ["boot_top", "boot_bottom"]
     assert f"w='{side:g}u'" in params and f"l='{side:g}u'" in params
+
+
+def test_wiring_of_the_sizing_runs_is_an_ideal_capacitor_to_vss_on_each_net():
+    entry = record()["top_switch"]
+    text = netlist.spice(switches.top_switch(entry["sizes"], entry["bootstrap_capacitor"],
+                                             {"gate": 2.5, "boot_top": 3.0}))
+    found = re.findall(r"\n(ccwire_\w+)\n\+ (\w+) (\w+) \n\+ ([\d.]+f)", text)
+    assert sorted(found) == [("ccwire_boot_top", "boot_top", "VSS", "3f"), ("ccwire_gate", "gate", "VSS", "2.5f")]
+    assert "cwire" not in top_text()
+
+
+@pytest.mark.parametrize("wiring", [{"nowhere": 1.0}, {"gate": 0.0}, {"gate": float("nan")}, {"boot_top": "3"}])
+def test_wiring_off_the_cell_or_not_a_capacitance_is_refused(wiring):
+    entry = record()["top_switch"]
+    with pytest.raises(SwitchRecordError, match="wiring"):
+        switches.top_switch(entry["sizes"], entry["bootstrap_capacitor"], wiring)
 
 
 # FILES
@@ -141,6 +166,21 @@ def test_missing_role_is_named():
     entry = copy.deepcopy(record()["top_switch"])
     del entry["sizes"]["boot_gate_p"]
     with pytest.raises(SwitchRecordError, match="no size of boot_gate_p"):
+        switches.top_switch(entry["sizes"], entry["bootstrap_capacitor"])
+
+
+def test_record_of_the_switch_before_the_cascode_is_refused():
+    entry = copy.deepcopy(record()["top_switch"])
+    for role in ("boot_cascode_n", "boot_lift_p", "boot_lift_n"):
+        del entry["sizes"][role]
+    with pytest.raises(SwitchRecordError, match="no size of boot_cascode_n, boot_lift_p, boot_lift_n"):
+        switches.top_switch(entry["sizes"], entry["bootstrap_capacitor"])
+
+
+def test_wrong_type_of_a_bootstrap_inverter_device_is_refused():
+    entry = copy.deepcopy(record()["top_switch"])
+    entry["sizes"]["boot_hold_p"]["type"] = "nmos"
+    with pytest.raises(SwitchRecordError, match="top_switch: boot_hold_p is of type 'nmos', not pmos"):
         switches.top_switch(entry["sizes"], entry["bootstrap_capacitor"])
 
 

@@ -7,6 +7,16 @@ from .devices import Bias, conductance
 from .worst import SizingError, requirement
 
 SWITCH_VDS = 0.05
+LEAST = {
+    "boot_gate_n": "least size: pulls the gate to VSS through the cascode",
+    "boot_cascode_n": "least size: in series with boot_gate_n on the gate's pull-down",
+    "boot_lift_p": "least size: moves only the gate of boot_gate_p",
+    "boot_lift_n": "least size: moves only the gate of boot_gate_p",
+    "boot_sample_p": "least size: the inverter from PHI_B to sample drives four gates",
+    "boot_sample_n": "least size: the inverter from PHI_B to sample drives four gates",
+    "boot_hold_p": "least size: the inverter from sample to hold drives two gates",
+    "boot_hold_n": "least size: the inverter from sample to hold drives two gates",
+}
 OPEN_DRIVE = 0.1
 BOTTOM_ROLES = ("vin_n", "vin_p", "ref_p", "ref_n")
 VIN_FRACTIONS = (0.0, 0.25, 0.5, 0.75, 1.0)
@@ -185,9 +195,15 @@ def bootstrap(spec, devices, size, kit, grid, runs):
             count += 1
         for name in names:
             chosen[name] = count
-    chosen["boot_gate_n"] = roles["boot_gate_n"].min_fingers
+    reasons = {name: f"fewest fingers that recharge the capacitor within {1e9 * charge_limit:.3g} ns"
+               for name in ("boot_charge_p", "boot_charge_n")}
+    reasons |= {name: f"fewest fingers that turn the switch on within {1e9 * turn_on_limit:.3g} ns"
+                for name in ("boot_gate_p", "boot_input_n")}
+    for name, reason in LEAST.items():
+        chosen[name] = roles[name].min_fingers
+        reasons[name] = reason
     return side, chosen, {"charge_ns": 1e9 * charge_limit, "turn_on_ns": 1e9 * turn_on_limit,
-                          "gate_load_ff": 1e15 * load, **where.as_dict()}
+                          "gate_load_ff": 1e15 * load, **where.as_dict()}, reasons
 
 
 def side_for(value, kit, grid):
@@ -198,16 +214,17 @@ def side_for(value, kit, grid):
 
 
 def bootstrap_capacitor(spec, sizes, side, point, kit, grid, runs, attempts=5):
-    """Grows the capacitor until the bench's gate drive reaches its target; each attempt takes the
-    parasitic load that the last run implies."""
+    """Grows the capacitor until the bench's gate drive reaches its target, with the layout's wiring on
+    the gate and boot_top; each attempt takes the parasitic load that the last run implies."""
     from .. import ngspice, switch_check
     from ..netlist import switches as netlists, write
 
     target = spec.sizing["switches.top"]["gate_drive"]
+    wiring = spec.sizing["switches.top_wiring_ff"]
     runs_taken = []
     for attempt in range(1, attempts + 1):
         folder = Path(runs) / f"bootstrap_{attempt}"
-        netlist = write(netlists.top_switch(sizes, {"side_um": side}), folder / "top_switch.spice")
+        netlist = write(netlists.top_switch(sizes, {"side_um": side}, wiring), folder / "top_switch.spice")
         output = ngspice.run(switch_check.deck("top", "top_switch", netlist, point), folder, "bench")
         measured = switch_check.figures(output, folder / "bench.log")["gate_drive"]
         boot = capacitance(side, kit)
