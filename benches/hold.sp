@@ -16,6 +16,8 @@ top-plate drift and injection through one conversion with the trials of the expe
 .csparam done={precharge+sample+2*gap+8*period}
 .csparam settle={settle}
 .csparam code={floor(fraction*256)}
+.csparam gap={gap}
+.csparam edge={edge}
 
 * A tight tolerance, because 1/32 LSB is 0.13 mV at 1.08 V. The top plates float while the
 * bootstrap capacitors charge, so the operating point holds them at VCM to have a solution.
@@ -90,7 +92,7 @@ tran 50p $&end 0 500p
 wrdata hold.txt v(vx) v(vxr) v(vcm)
 wrdata top_switch_nets.txt v(vdd) v(vss) v(phi_b) v(vcm) v(vx) v(xtop.gate) v(xtop.boot_top) v(xtop.boot_bottom) v(xtop.sample) v(xtop.hold) v(xtop.pull) v(xtop.lift)
 set numdgt=10
-print stop done settle supply code > hold_times.txt
+print stop done settle supply code gap edge > hold_times.txt
 .endc
 
 .end

@@ -328,6 +328,86 @@ Open points
 
 - The edge kicks at ff_hot_high pass 1.32 V by up to 64 mV on the extracted cell. Each device spends at most 700 ps above 1.33 V in the four periods, under 180 ps an edge. No slower edge or larger inverter was tried against them.
 - The switch opens 171 to 366 ps after PHI_B on the extracted cell, five to ten times later than the earlier circuit. The gap and order bench must measure it with the real control edges.
-- The hold bench writes only the gate, boot_top and boot_bottom of ``xtop``, so its terminal-voltage figure cannot run on this cell until it also writes ``pull``, ``lift``, ``sample`` and ``hold``.
 - The capacitor is 2.3 times the one sized without wiring, and most of the cell's area. By the same division a gate drive of 0.85 VDD would need about 65 fF, which was not run.
 - The study holds VX at VCM when the switch closes. If VX starts sampling far from VCM, ``mtop`` sees the lifted gate against it until VX settles. That case was not run.
+
+Settle and hold benches
+-----------------------
+
+Two benches of the sign-off run join the extracted ``cdac`` to its nine extracted bottom-plate switch cells (``bottom_switch_5`` on b7 down to ``bottom_switch_1`` on b3 to b0 and the terminating unit) and to the extracted ``top_switch`` on VX, with VREF, VIN and VCM (VDD / 2) from ideal sources. Every control is an ideal PWL source with 100 ps edges and the plan's break-before-make gap of 1 ns: sampling opens with PHI_B, then the drivers let go, then the VIN gates close, and it ends in the reverse order, the MSB trial's drivers acting a gap after the VIN gates open. The bootstrap capacitors charge for 200 ns before the first sampling. Both benches run at ``reltol=1e-5`` because 1/32 LSB is 0.13 mV at 1.08 V, and hold the floating top plates at VCM for the operating point only (``.ic``), which otherwise has no solution. ``python -m pilar.switch_figures`` reads the waveforms that each run writes and prints the figures.
+
+.. list-table:: Figures and rows of our own, judged at every CI corner
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Row and limit
+     - How it is taken
+   * - ``msb_settle_ns``
+     - settle
+     - msb_settle, 35 ns (PHI_A)
+     - the array samples 0 V for 160 ns after every plate sat at VREF (a full-scale step), then the MSB driver takes its plate to VREF; the time until VX stays within 1/32 LSB of its value at the end of the 80 ns bit period
+   * - ``track_error_lsb``
+     - settle
+     - track_error, +-0.005 LSB
+     - at the top-plate switch's opening, each plate's lag behind VIN weighted by its units, less VX's distance from VCM over the array's share of the top plate (0.975 from the dac bench)
+   * - ``injection_lsb``
+     - hold
+     - injection, +-0.02 LSB, at 0.852 VREF
+     - VX - VXR at the end of the gap after PHI_B rises, less its value 1 ns before; the replica ``cdac_replica`` with its own ``top_switch`` and its plates on VSS
+   * - ``drift_lsb``
+     - hold
+     - drift_218, +-0.01 LSB at 0.852 VREF; drift_full_scale, +-0.25 LSB at 0.998 VREF
+     - the plates step through the eight trials of floor(fraction x 256) as the logic would set them, then every driver lets go and the VIN gates close again while the top plates still float; by charge conservation VX - VXR returns to its value after the opening, and what is left after 100 ns is the drift of the hold
+   * - ``top_switch_terminal_v``
+     - hold
+     - top_switch_voltage, 1.32 V (stretch)
+     - the greatest of abs(VGS), abs(VGD) and abs(VDS) over the run of every MOS device of ``top_switch``, read from the cell's netlist in the run's folder and from the waveforms of its every net; a device net missing from the waveforms fails
+
+The 0.998 VREF input is 0.49 LSB above the transition into 255, so the code stays 255 only while the drift stays well inside that. Its row takes half of it, 0.25 LSB, which leaves more than the rest of the error budget of the code rows. The drift and injection rows are the budget's shares at the bit-1 trial of code 218.
+
+The plan's sequence takes the MSB to VREF and every other plate to VSS at the same edge. A first version of the hold bench took the MSB a gap later, and in that nanosecond the other plates pulled VX far below VSS while the MSB plate floated, so the open switch conducted and the drift at 0.998 VREF read 0.79 LSB. The logic must keep that edge common.
+
+Results of ``signoff run signoff/sar_adc.toml --only spec`` on the tree of the merge of the switch cells (2026-12-26, cores 2 to 7), extracted cells throughout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold_low
+     - ff_hot_high
+   * - MSB settling (ns)
+     - 21.4
+     - 28.7
+     - 16.9
+   * - track error (LSB)
+     - -7e-6
+     - -8e-6
+     - +3.6e-4
+   * - injection at 0.852 VREF (LSB)
+     - +5e-6
+     - -3.7e-4
+     - -1.2e-4
+   * - drift at 0.852 VREF (LSB)
+     - -1.3e-4
+     - +2.3e-4
+     - +5.3e-4
+   * - drift at 0.998 VREF (LSB)
+     - +7.1e-4
+     - -1.1e-4
+     - +0.0419
+   * - greatest terminal voltage (V)
+     - 1.283
+     - 1.198
+     - 1.384
+
+One run on one core takes 1.9 to 2.5 s for the settle bench and 5.1 to 6.9 s for the hold bench at one input, so both benches take under 17 s a corner.
+
+Hand checks:
+
+- Settling. The MSB driver (``mref_p``, two 0.5 um fingers) measures 2.47 kohm at 50 mV across it at ss_cold_low, and the b7 plate of the extracted array loads it with 1.03 pF with the other plates grounded and VX floating (``studies/msb_driver_ron.sp`` and ``studies/msb_plate_load.sp``). The time constant of 2.55 ns gives 21.1 ns to 1/32 LSB of the 0.526 V step on VX, against 28.7 ns in the bench. The bench is 1.36 times longer because the driver starts in saturation with the whole step across it.
+- Drift. At the MSB trial of 0.998 VREF, VX sits at 0.0198 V with VCM on the switch's other side. The extracted ``mtop`` carries 1.31 nA there at ff_hot_high (``studies/hold_leakage_extracted.sp``, one operating point with its extracted drain and source areas, the bias of ``studies/hold_leakage.sp`` but VX instead of VSS on the source), which over 80 ns moves the 1.73 pF top plate by 60 uV, 0.0117 LSB. The bench's VX - VXR rises by 0.0116 LSB per 80 ns over the settled part of that trial (30 to 79 ns). The later trials leave VX nearer VCM and add the rest of the 0.042 LSB.
+
+The gap after PHI_B matters: the revised switch opens up to 0.4 ns after PHI_B at ss_cold_low, and VX - VXR is still moving by 0.04 LSB half a nanosecond after the edge, so the injection is read at the end of the 1 ns gap. The VIN gates must not open before the switch is off, which the gap measurement of the SAR logic has to confirm with the real control edges.
+

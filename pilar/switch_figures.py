@@ -13,7 +13,6 @@ from .sizing.worst import SizingError
 
 SETTLE_FRACTION = 1 / 32  # of an LSB
 SETTLED_TAIL = 10e-9  # the trace must stay settled this long before the window ends
-INJECTION_DELAY = 0.5e-9  # after the top-plate switch's gate edge, before the VIN gates open
 BEFORE_OPENING = 1e-9
 RETURN_TAIL = 10e-9  # VX - VXR is averaged over the end of the return to VIN
 TERMINAL_LIMIT = 1.32  # V, |VGS|, |VGD| and |VDS|
@@ -144,11 +143,13 @@ def settle(folder, bits):
 
 
 # HOLD
-def hold_figures(waves, stop, done, settle_ns, lsb, where="waves"):
-    """Injection left after the replica and the drift of the hold, both of VX - VXR, in LSB."""
+def hold_figures(waves, stop, done, settle_ns, lsb, opened, where="waves"):
+    """Injection left after the replica and the drift of the hold, both of VX - VXR, in LSB.
+    opened is the time after stop at which the top-plate switches are off and the VIN gates
+    have not yet begun to open."""
     difference = wave(waves, "vx", where) - wave(waves, "vxr", where)
     before = at(waves, difference, stop - BEFORE_OPENING, where)
-    after = at(waves, difference, stop + INJECTION_DELAY, where)
+    after = at(waves, difference, stop + opened, where)
     end = done + settle_ns
     returned = mean_between(waves, difference, end - RETURN_TAIL, end, where)
     return (after - before) / lsb, (returned - after) / lsb
@@ -237,11 +238,14 @@ def terminal_voltages(waves, ports, devices, nodes, instance, where="waves"):
 
 
 def hold(folder, bits, instance, cell):
-    times = read_values(folder / "hold_times.txt", ("stop", "done", "settle", "supply", "code"))
+    times = read_values(folder / "hold_times.txt", ("stop", "done", "settle", "supply", "code", "gap", "edge"))
     waves = read_waves(folder / "hold.txt")
     lsb = times["supply"] / 2 ** bits
     where = str(folder / "hold.txt")
-    injection, drift = hold_figures(waves, times["stop"], times["done"], times["settle"], lsb, where)
+    # The switch takes up to 0.4 ns from PHI_B to open at ss_cold_low, so the injection is read
+    # at the end of the gap, just before the VIN gates' edge.
+    opened = times["gap"] - times["edge"]
+    injection, drift = hold_figures(waves, times["stop"], times["done"], times["settle"], lsb, opened, where)
     deck = (folder / "run.sp").read_text() if (folder / "run.sp").is_file() else ""
     netlist = folder / "cells.spice"
     try:

@@ -111,7 +111,7 @@ def test_injection_and_drift_by_hand():
     vxr = np.full_like(time, 0.66)
     vxr[time > stop] += 0.01 * lsb
     waves = waves_of(time, {"vx": vx, "vxr": vxr})
-    injection, drift = figures.hold_figures(waves, stop, done, settle, lsb)
+    injection, drift = figures.hold_figures(waves, stop, done, settle, lsb, 0.9e-9)
     assert injection == pytest.approx(0.02, rel=1e-6)
     assert drift == pytest.approx(0.2, rel=1e-6)
 

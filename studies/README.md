@@ -12,6 +12,8 @@ cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice
 | `offset_ramp.sp` | offset of one mismatch sample at tt | the seed is the `.option seed` line; `offset_shares.py` sets it and the `mm_ok=0` pattern for the shares of each group |
 | `offset_shares.py` | offset sigma of each device group, 16 seeds at tt | drives `offset_ramp.sp` with `mm_ok=0` on every device outside the group; run from the project's root: `.venv/bin/python studies/offset_shares.py --out build/studies/offset_shares` |
 | `hold_leakage.sp` | drain, source and bulk current of an off NMOS switch at ff, 125 C | |
+| `hold_leakage_extracted.sp` | off current of the top-plate switch with the extracted device's drain and source areas, VX at 0.0198 V (the MSB trial of 0.998 VREF), beside the same device without areas | the hand check of the hold bench's drift in the switch notes |
+| `msb_driver_ron.sp`, `msb_plate_load.sp` | on-resistance of the MSB's VREF driver at 50 mV, ss, -40 C, 1.08 V, and the b7 plate's load in the extracted array with the other plates grounded and VX floating (AC at 1 MHz) | the hand check of the settle bench; `msb_plate_load.sp` reads the sign-off run's extracted `cdac` |
 | `decision_regeneration.sp` | integration time, initial imbalance, latch gm and the capacitance of `sa_n` for the hand estimate of decision time | ss, -40 C, 1.08 V, VCM = VDD / 2 |
 | `table_benchmark.py` | wall time of the table sweep on two cores, table size on disk and in memory, lookups per second against one ngspice operating point, accuracy score of 400 random lookups | run from the project's root as `taskset -c 0,1 .venv/bin/python studies/table_benchmark.py`, which takes about 4 minutes and writes `reports/table_benchmark.md`. With `--skip-sweep` it reuses `build/tables` and the sweep is not timed |
 | `sizing_benchmark.py` | wall time of `pilar size` from tables and the mismatch record on disk, and of `pilar verify` on its lookups, with the latch-gain runs' share | run from the project's root as `taskset -c 0,1 .venv/bin/python studies/sizing_benchmark.py`, which takes about 2 minutes and writes `reports/sizing_benchmark.md` |
