@@ -49,7 +49,7 @@ Findings of the plan review
      - high
      - The pair's kickback on VX and VXR of unequal capacitance gives 0.78 mV.
      - The replica is built from the same unit cells as the array.
-     - Node capacitance: the replica is its own cell, ``cdac_replica``, drawn by the array's generator with every bottom plate on one net. ``python -m pilar.cdac_caps`` runs the extracted ``cdac`` and ``cdac_replica`` of every CI sign-off run in ngspice and fails when VXR's total capacitance lies more than 2 % from VX's, or when a hand sum of the units and the extracted wiring differs from ngspice by more than 1 % (``reports/cdac_caps.md``). The clean-clone CI run of commit b474a3e measured 1729.55 fF on both nodes, and a local run on the tree of commit 3ec09d4, whose top-plate strap is shorter, 1729.36 fF on VX and 1729.37 fF on VXR. The top-plate switch's injection left after the replica is the hold bench's ``injection_lsb`` at every CI corner (row injection, 0.02 LSB), at most 3.7e-4 LSB in the sign-off run on the merged switch cells of 2026-12-26 described under Settle and hold benches in the switch notes. The kickback part comes with the core: an extracted bench at the bit-1 trial of code 218.
+     - Node capacitance: the replica is its own cell, ``cdac_replica``, drawn by the array's generator with every bottom plate on one net. ``python -m pilar.cdac_caps`` runs the extracted ``cdac`` and ``cdac_replica`` of every CI sign-off run in ngspice and fails when VXR's total capacitance lies more than 2 % from VX's, or when a hand sum of the units and the extracted wiring differs from ngspice by more than 1 % (``reports/cdac_caps.md``). The clean-clone CI run of commit b474a3e measured 1729.55 fF on both nodes, and a local run on the tree of commit 3ec09d4, whose top-plate strap is shorter, 1729.36 fF on VX and 1729.37 fF on VXR. The top-plate switch's injection left after the replica is the hold bench's ``injection_lsb`` at every CI corner (row injection, 0.02 LSB), at most 3.7e-4 LSB in the clean-clone CI run of commit 8dd5d8f described under Settle and hold benches in the switch notes. The kickback part comes with the core: an extracted bench at the bit-1 trial of code 218.
    * - DR-8
      - high
      - An area-only mismatch model predicts 1.5 mV for a short pair that the kit simulates at 4.1 mV.
@@ -89,4 +89,4 @@ A second reading of the plan and the specification raised the case below. It was
      - high
      - During the MSB trial with VIN near VREF, VX sits near 0 V while the open top-plate switch has VCM on its other side, so it leaks with VGS = 0 and VDS of about VDD / 2. The replica switch has no voltage across it and cancels nothing, and the dac rows see only capacitor weights. An off NMOS at mos_ff, 125 C, VDS = 0.66 V carries 4.5 nA per um of width at L = 0.13 um and 33 nA per um at L = 0.5 um (``studies/hold_leakage.sp``, one operating point). The Design review of the plan (its closing list of figures found to hold) gives 32 pA/um for this leakage, about 140 times below the simulated figure. A 4 um switch at L = 0.13 um leaks 18 nA, which moves a 1.3 pF top plate by 1.1 mV over the 80 ns of the MSB trial, about 0.25 LSB at 1.08 V.
      - Hold leakage joins the error budget of the code rows, sized at ff, 125 C, 1.32 V with VX at its lowest level. The top-plate switch is kept short (the leakage at L = 0.13 um is a seventh of that at 0.5 um) and no wider than its on-resistance needs.
-     - The hold bench on the extracted array, switch cells and top-plate switch plays the trials of code 255 at 0.998 VREF and prints the drift of VX - VXR from the end of sampling to the bit-0 decision at every CI corner (row drift_full_scale, 0.25 LSB): 0.042 LSB at ff_hot_high in the sign-off run of 2026-12-26 described under Settle and hold benches in the switch notes, and 0.0116 LSB of it in the MSB trial against 0.0117 LSB by hand from the switch's off current. The conversion of a steady 0.998 VREF at transistor level comes with the core bench, and the code_218 row of the pending list names it.
+     - The hold bench on the extracted array, switch cells and top-plate switch plays the trials of code 255 at 0.998 VREF and prints the drift of VX - VXR from the end of sampling to the bit-0 decision at every CI corner (row drift_full_scale, 0.25 LSB): 0.042 LSB at ff_hot_high in the clean-clone CI run of commit 8dd5d8f described under Settle and hold benches in the switch notes, and 0.0116 LSB of it in the MSB trial against 0.0117 LSB by hand from the switch's off current. The conversion of a steady 0.998 VREF at transistor level comes with the core bench, and the code_218 row of the pending list names it.

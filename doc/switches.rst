@@ -326,7 +326,7 @@ Sign-off
 Open points
 ~~~~~~~~~~~
 
-- The edge kicks at ff_hot_high pass 1.32 V by up to 64 mV on the extracted cell. Each device spends at most 700 ps above 1.33 V in the four periods, under 180 ps an edge. No slower edge or larger inverter was tried against them.
+- The edge kicks at ff_hot_high pass 1.32 V by up to 64 mV on the extracted cell. Each device spends at most 700 ps above 1.33 V in the four periods, under 180 ps an edge. The worst comes at the start of sampling: when ``lift`` falls and ``mboot_gate_p`` turns on, boot_top gives charge to the gate and dips by 0.1 V, boot_bottom follows it through the capacitor to -64 mV before ``mboot_charge_n`` pulls it back, and ``lift`` follows boot_bottom, which puts 1.384 V across ``mboot_lift_p`` (hold bench on the extracted cell, ff_hot_high). PHI_B edges of 200 and 400 ps instead of 100 ps left it at 1.383 and 1.380 V (``signoff sim signoff/sar_adc.toml hold --corner ff_hot_high --at edge=...``), so the edge rate of the control is not the cause. No larger charging device, cascode on ``mboot_lift_p`` or later release of ``hold`` was tried.
 - The switch opens 171 to 366 ps after PHI_B on the extracted cell, five to ten times later than the earlier circuit. The gap and order bench must measure it with the real control edges.
 - The capacitor is 2.3 times the one sized without wiring, and most of the cell's area. By the same division a gate drive of 0.85 VDD would need about 65 fF, which was not run.
 - The study holds VX at VCM when the switch closes. If VX starts sampling far from VCM, ``mtop`` sees the lifted gate against it until VX settles. That case was not run.
@@ -368,7 +368,7 @@ The 0.998 VREF input is 0.49 LSB above the transition into 255, so the code stay
 
 The plan's sequence takes the MSB to VREF and every other plate to VSS at the same edge. A first version of the hold bench took the MSB a gap later, and in that nanosecond the other plates pulled VX far below VSS while the MSB plate floated, so the open switch conducted and the drift at 0.998 VREF read 0.79 LSB. The logic must keep that edge common.
 
-Results of ``signoff run signoff/sar_adc.toml --only spec`` on the tree of the merge of the switch cells (2026-12-26, cores 2 to 7), extracted cells throughout:
+Results of the clean-clone CI run of commit 8dd5d8f (2026-12-26, two cores), the same to every printed digit as a local ``signoff run signoff/sar_adc.toml --only spec`` of that tree, extracted cells throughout:
 
 .. list-table::
    :header-rows: 1
