@@ -1,12 +1,11 @@
 import argparse
 import math
-import os
 import re
 import statistics
 import sys
 from pathlib import Path
 
-from . import cdac
+from . import cdac, ngspice
 from .provenance import generated
 from .sar_loop import LoopError, read_weights
 from .sizing import array_unit, load
@@ -14,7 +13,7 @@ from .sizing.worst import SizingError
 
 LIMIT = 0.30  # measured spread against the kit's, of the kit's
 SAMPLES = 40
-KIT_FILE = "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
+KIT_FILE = "capacitors_mod_mismatch.lib"  # in the kit's ngspice models
 COMMAND = "python -m pilar.dac_spread"
 SIGMA = re.compile(r"^\s*\.param\s+cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*([0-9.eE+-]+)\s*,", re.IGNORECASE)
 SCALE = re.compile(r"scale\s*=\s*'\(1\+\(cap_carea_mm-1\)/sqrt\(l\*w\*1e12\)\)'", re.IGNORECASE)
@@ -118,17 +117,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Spread of the dac bench's LSB weight against the kit.")
     parser.add_argument("--runs", default="build/signoff/sar_adc/spec/dac")
     parser.add_argument("--record", default="build/sizing/sar_adc.json")
-    parser.add_argument("--kit", default=None, help=f"default: $PDK_ROOT/{KIT_FILE}")
+    parser.add_argument("--kit", default=None, help=f"default: {KIT_FILE} of the kit's ngspice models")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--report", default="reports/dac_spread.md")
     args = parser.parse_args(argv)
     try:
-        if args.kit:
-            kit = Path(args.kit)
-        elif os.environ.get("PDK_ROOT"):
-            kit = Path(os.environ["PDK_ROOT"]) / KIT_FILE
-        else:
-            raise SpreadError("no --kit given and PDK_ROOT is not set")
+        kit = Path(args.kit) if args.kit else ngspice.models_path() / KIT_FILE
         try:
             text = kit.read_text()
         except OSError as error:
@@ -138,7 +132,7 @@ def main(argv=None):
         expected = sigma / side
         measured = spread(read_samples(args.runs, bits, args.samples))
         ratio, ok = judge(measured, expected)
-    except (SpreadError, SizingError) as error:
+    except (SpreadError, SizingError, ngspice.NgspiceError) as error:
         print(f"dac_spread: {error}", file=sys.stderr)
         return 2
     command = f"{COMMAND} --runs {args.runs} --record {args.record} --samples {args.samples} --report {args.report}"

@@ -1,11 +1,11 @@
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 from . import cdac
+from .bench_post import NUMBER, emit, run_folder
 from .sizing import array_unit, load
 from .sizing.worst import SizingError
 
@@ -13,7 +13,6 @@ POINTS_PER_LSB = 16  # of the input ramp
 RESOLUTION = 1e-12  # of a refined transition, of VREF
 CODES = (66, 153, 218)  # static error printed at these transitions
 WEIGHT_LINE = re.compile(r"^\s*weight_([a-z0-9]+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
-NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?$", re.IGNORECASE)
 
 
 class LoopError(RuntimeError):
@@ -142,12 +141,7 @@ def main(argv=None):
     parser.add_argument("--record", default="build/sizing/sar_adc.json")
     args = parser.parse_args(argv)
     try:
-        if args.log:
-            log = Path(args.log)
-        elif os.environ.get("SIGNOFF_DIR"):
-            log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        else:
-            raise LoopError("no bench output named and SIGNOFF_DIR is not set")
+        log = Path(args.log) if args.log else run_folder(None, LoopError) / "run.log"
         try:
             text = log.read_text()
         except OSError as error:
@@ -157,10 +151,7 @@ def main(argv=None):
     except (LoopError, SizingError) as error:
         print(f"sar_loop: {error}", file=sys.stderr)
         return 2
-    for note in notes:
-        print(f"sar_loop: {note}")
-    for name, value in lines:
-        print(f"{name} = {value:.6e}")
+    emit("sar_loop", notes, lines)
     return 0
 
 

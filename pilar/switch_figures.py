@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -8,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cdac
+from .bench_post import NUMBER, emit, run_folder
 from .sizing import array_unit, load
 from .sizing.worst import SizingError
 
@@ -19,7 +19,6 @@ TERMINAL_LIMIT = 1.32  # V, |VGS|, |VGD| and |VDS|
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 OTHER_MODELS = ("cap_cmim",)
 GROUNDS = ("0", "gnd")
-NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?$", re.IGNORECASE)
 
 
 class FigureError(RuntimeError):
@@ -272,21 +271,16 @@ def main(argv=None):
     parser.add_argument("--cell", default="top_switch")
     args = parser.parse_args(argv)
     try:
-        folder = args.dir or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise FigureError("no --dir given and SIGNOFF_DIR is not set")
+        folder = run_folder(args.dir, FigureError)
         _, bits = array_unit(load(args.record), args.record)
         if args.bench == "settle":
-            figures, notes = settle(Path(folder), bits), []
+            figures, notes = settle(folder, bits), []
         else:
-            figures, notes = hold(Path(folder), bits, args.instance, args.cell)
+            figures, notes = hold(folder, bits, args.instance, args.cell)
     except (FigureError, SizingError) as error:
         print(f"switch_figures: {error}", file=sys.stderr)
         return 2
-    for note in notes:
-        print(f"switch_figures: {note}")
-    for name, value in figures:
-        print(f"{name} = {value:.6e}")
+    emit("switch_figures", notes, figures)
     return 0
 
 

@@ -12,7 +12,7 @@ RECORD = ROOT / "tests/cases/sizing_record.json"
 
 
 def kit_text():
-    return (ngspice.pdk_root() / dac_spread.KIT_FILE).read_text()
+    return (ngspice.models_path() / dac_spread.KIT_FILE).read_text()
 
 
 def samples(folder, shares):

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from layout_trace import conductors
 from pilar import comparator as circuit
 from pilar import sizing
 from pilar.layout import comparator as drawing
@@ -174,26 +175,18 @@ def test_a_narrower_input_device_is_drawn_narrower(tmp_path, monkeypatch):
 
 
 def port_nets(path):
-    """The net under each port label, traced through poly, contacts, metals and vias but not
-    through diffusion, which would join every source to its drain."""
+    """The net under each port label, traced through poly, contacts, metals and vias."""
     layout = read(path)
     top = layout.cell(drawing.TOP)
-    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    stack = [netlist.make_layer(layout.layer(*layer), "_".join(map(str, layer)))
-             for layer in (layers.GatPoly, layers.Cont, layers.Metal1, layers.Via1, layers.Metal2, layers.Via2,
-                           layers.Metal3)]
-    for lower, upper in zip(stack, stack[1:]):
-        netlist.connect(lower)
-        netlist.connect(lower, upper)
-    netlist.connect(stack[-1])
-    netlist.extract_netlist()
-
+    stack = (layers.GatPoly, layers.Cont, layers.Metal1, layers.Via1, layers.Metal2, layers.Via2, layers.Metal3)
+    probe = conductors(layout, top, stack)
     nets = {}
-    for text_layer, metal in ((layers.Metal1_text, 2), (layers.Metal2_text, 4), (layers.Metal3_text, 6)):
+    for text_layer, metal in ((layers.Metal1_text, "Metal1"), (layers.Metal2_text, "Metal2"),
+                              (layers.Metal3_text, "Metal3")):
         for shape in top.shapes(layout.layer(*text_layer)).each():
             if shape.is_text():
-                net = netlist.probe_net(stack[metal], db.DPoint(shape.text_dpos.x, shape.text_dpos.y))
-                nets[shape.text_string] = None if net is None else net.cluster_id
+                position = shape.text.trans.disp
+                nets[shape.text_string] = probe(metal, position.x, position.y)
     return nets
 
 

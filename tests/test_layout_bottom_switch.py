@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from layout_trace import conductors
 from pilar import sizing
 from pilar.layout import bottom_switch as drawing
 from pilar.layout import kit, layers, rules
@@ -70,22 +71,10 @@ def labels(layout, name):
 
 
 def trace(path, name):
-    """Nets traced through poly, contacts, metals and vias but not through diffusion, which joins
-    a source to its drain. Returns a probe of the net at a point on a metal, in nm."""
+    """Nets traced through poly, contacts, metals and vias; probe(metal, point) in nm."""
     layout = read(path)
-    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.cell(name), []))
-    stack = [netlist.make_layer(layout.layer(*layer), "_".join(map(str, layer))) for layer in TRACE]
-    for lower, upper in zip(stack, stack[1:]):
-        netlist.connect(lower)
-        netlist.connect(lower, upper)
-    netlist.connect(stack[-1])
-    netlist.extract_netlist()
-    metals = {"Metal1": stack[2], "Metal2": stack[4], "Metal3": stack[6]}
-
-    def probe(metal, point):
-        net = netlist.probe_net(metals[metal], db.DPoint(point.x * layout.dbu, point.y * layout.dbu))
-        return None if net is None else net.cluster_id
-    return probe
+    probe = conductors(layout, layout.cell(name), TRACE)
+    return lambda metal, point: probe(metal, point.x, point.y)
 
 
 def port_nets(path, name):

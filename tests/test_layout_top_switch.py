@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from layout_trace import conductors
 from pilar import sizing
 from pilar.layout import kit, layers, rules
 from pilar.layout import top_switch as drawing
@@ -18,7 +19,6 @@ TOP = drawing.TOP
 TEXT_LAYERS = {"Metal1": layers.Metal1_text, "Metal2": layers.Metal2_text, "Metal3": layers.Metal3_text}
 TRACE = (layers.GatPoly, layers.Cont, layers.Metal1, layers.Via1, layers.Metal2, layers.Via2, layers.Metal3,
          layers.Via3, layers.Metal4, layers.Via4, layers.Metal5, layers.TopVia1, layers.TopMetal1)
-CONDUCTORS = {"Metal1": 2, "Metal2": 4, "Metal3": 6, "Metal5": 10, "TopMetal1": 12}
 
 
 def entry():
@@ -73,20 +73,9 @@ def labels(layout):
 
 
 def trace(layout):
-    """Nets through poly, contacts, every metal and via up to TopMetal1, but not through diffusion,
-    which joins a source to its drain, nor through the MIM. Returns a probe at a point in nm."""
-    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.cell(TOP), []))
-    stack = [netlist.make_layer(layout.layer(*layer), "_".join(map(str, layer))) for layer in TRACE]
-    for lower, upper in zip(stack, stack[1:]):
-        netlist.connect(lower)
-        netlist.connect(lower, upper)
-    netlist.connect(stack[-1])
-    netlist.extract_netlist()
-
-    def probe(metal, x, y):
-        net = netlist.probe_net(stack[CONDUCTORS[metal]], db.DPoint(x * layout.dbu, y * layout.dbu))
-        return None if net is None else net.cluster_id
-    return probe
+    """Nets through poly, contacts, every metal and via up to TopMetal1, but not through the MIM;
+    probe(metal, x, y) in nm."""
+    return conductors(layout, layout.cell(TOP), TRACE)
 
 
 def points(found):
