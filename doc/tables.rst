@@ -6,7 +6,7 @@ PILAR sizes from tables of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` swept in ngspic
 Sweep
 -----
 
-Each process corner and temperature is one ngspice run. It loads ``cornerMOSlv.lib`` once and holds one finger (``ng = 1``) of every swept width and length of both devices, all on the same gate, drain and bulk sources, with the PMOS terminals driven at the negated NMOS voltages. A ``.control`` loop sets the temperature (``option temp``), VSB and VDS and runs a DC sweep of VGS, and every sweep is appended to one binary raw file, which is read back into arrays and removed. The fifteen runs go in parallel up to the number of cores given to the process, one thread each, and the runs of a corner share its folder (``build/runs/tables/CORNER``). When the last temperature of a corner is read, its parts are joined in the order of the temperature axis and the corner's file is written.
+Each process corner and temperature is one ngspice run. It loads ``cornerMOSlv.lib`` once and holds one finger (``ng = 1``) of every swept width and length of both devices, all on the same gate, drain and bulk sources, with the PMOS terminals driven at the negated NMOS voltages. A ``.control`` loop sets the temperature (``option temp``), VSB and VDS and runs a DC sweep of VGS, and every sweep is appended to one binary raw file, which is read back into arrays and removed. The fifteen runs go in parallel up to the number of cores given to the process, one thread each, and every run has a folder of its own (``build/runs/tables/CORNER/sweep_27C`` and so on). Runs that shared a corner's folder failed now and then on a machine with eight cores: each start copies the kit's ``.spiceinit`` into its folder, and a run starting during another's copy read it cut short and did not find the model library. The runner now also renames the copy into place. When the last temperature of a corner is read, its parts are joined in the order of the temperature axis and the corner's file is written.
 
 The grid is part of the specification input (``[tables]`` in ``specs/sar_adc.toml``). VGS and VDS run from 0 to the top of the supply window, so a change of ``vdd_max`` moves both.
 
@@ -64,7 +64,7 @@ The kit's PSP 103 model places a fixed conductance of 1e-15 S (``GMIN`` in its V
 
 The lookup therefore adds the shunt times VDS to ``id`` and the shunt to ``gds``, once for each instance, after the per-finger values have been multiplied by the finger count. A device of several instances (the comparator's input pair) gets it once an instance, because the sizing step multiplies the whole instance. The sizing search, the comparator's arrays over the points and the logged lookups all take this path, so a size found in the search is the size that the logged lookups check.
 
-``pilar tables`` measures the shunt of each corner before the sweep, in a short run of its own (``build/runs/tables/CORNER/shunt.log``, about 0.1 s). It holds one and four fingers of each device off (VGS = 0) at the top of the VDS axis, the lowest temperature and the narrowest finger at the longest length, and takes the drain current less ``ide`` over VDS. The two finger counts must agree within 1 %, or the sweep fails, because the lookup relies on the shunt being one per instance. A missing or unreadable print line of that run fails the sweep as well. The value goes into the file's metadata (``shunt_s``, table format 2), and the lookup refuses a file without it or of format 1.
+``pilar tables`` measures the shunt of each corner before the sweep, in a short run of its own (``build/runs/tables/CORNER/shunt/shunt.log``, about 0.1 s). It holds one and four fingers of each device off (VGS = 0) at the top of the VDS axis, the lowest temperature and the narrowest finger at the longest length, and takes the drain current less ``ide`` over VDS. The two finger counts must agree within 1 %, or the sweep fails, because the lookup relies on the shunt being one per instance. A missing or unreadable print line of that run fails the sweep as well. The value goes into the file's metadata (``shunt_s``, table format 2), and the lookup refuses a file without it or of format 1.
 
 ``tests/test_tables.py`` holds the measured shunt, of the committed small table and of a fresh run, against the ``GMIN`` of the Verilog-A source that the kit ships with its OSDI model. The tolerance is 1 %, so a shunt counted per finger or twice would fail. In the five corners of the sweep of 2026-12-25 the shunt read 1.000e-15 S for both devices.
 

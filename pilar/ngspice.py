@@ -59,8 +59,12 @@ def start(deck, folder, name="run"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    # The kit's .spiceinit loads the PSP models and points sourcepath at the model files.
-    shutil.copy(spiceinit(), folder / ".spiceinit")
+    # The kit's .spiceinit loads the PSP models and points sourcepath at the model files. It is
+    # copied under another name and renamed, so that a run starting in the same folder reads the
+    # old file or the new one whole, never one cut short by the copy.
+    partial = folder / f".spiceinit.{name}"
+    shutil.copy(spiceinit(), partial)
+    os.replace(partial, folder / ".spiceinit")
     (folder / f"{name}.sp").write_text(deck)
     environment = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=KIT, OMP_NUM_THREADS="1")
     log = open(folder / f"{name}.log", "w")
@@ -93,7 +97,9 @@ def finish(process):
     process.log_file.close()
     output = process.log_path.read_text()
     if process.returncode != 0:
-        raise NgspiceError(f"{process.log_path}: ngspice exit {process.returncode}")
+        # The log's first error line names the cause where a bare exit code does not.
+        cause = next((line.strip() for line in output.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)), "")
+        raise NgspiceError(f"{process.log_path}: ngspice exit {process.returncode}" + (f" ({cause})" if cause else ""))
     return check(output, process.log_path)
 
 

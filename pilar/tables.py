@@ -290,8 +290,8 @@ def grid_of(spec):
 # SWEEP
 def sweep(spec, out, runs, workers=None, command="pilar tables"):
     """Sweeps every process corner of the specification and writes out/CORNER.npz, one ngspice
-    run a corner and temperature. The first run that fails stops the others and is raised with
-    the path of its log."""
+    run a corner and temperature, each in a folder of its own. The first run that fails stops the
+    others and is raised with the path of its log."""
     out, runs = Path(out), Path(runs)
     known = corner_names(spec.kit)
     unknown = [corner for corner in spec.corners if corner not in known]
@@ -332,15 +332,16 @@ def sweep(spec, out, runs, workers=None, command="pilar tables"):
     # leaving one idle while the last of five corners sweeps alone.
     def one(job):
         corner, temperature = job
-        folder = runs / corner
         name = f"sweep_{temperature:g}C"
+        # Runs that share a folder race on the .spiceinit that each start writes there.
+        folder = runs / corner / name
         raw = folder / f"{name}.raw"
         with lock:
             if failures:
                 return None
         if temperature == temperatures[0]:
             try:
-                shunt = measure_shunt(grid, corner, folder)
+                shunt = measure_shunt(grid, corner, runs / corner / "shunt")
             except (ngspice.NgspiceError, TableError) as error:
                 fail(error)
                 return None

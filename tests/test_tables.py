@@ -66,7 +66,7 @@ def test_sweep_remakes_the_committed_small_table(tmp_path):
     assert meta["ngspice"] == ngspice.version()
     assert [Path(f["path"]).name for f in meta["model_files"]][:2] == ["cornerMOSlv.lib", "sg13g2_moslv_mod.lib"]
     assert all(len(f["sha256"]) == 64 for f in meta["model_files"])
-    assert not list((tmp_path / "runs/mos_ss").glob("*.raw"))
+    assert not list((tmp_path / "runs/mos_ss").glob("*/*.raw"))
     with np.load(SMALL_TABLE) as committed:
         shunt = json.loads(str(committed["meta"]))["shunt_s"]
     assert meta["shunt_s"] == pytest.approx(shunt, rel=1e-6, abs=0)
@@ -92,9 +92,9 @@ def test_temperatures_swept_apart_join_in_grid_order(tmp_path, monkeypatch, late
             assert np.allclose(made[name][:, :, :, :1], committed[name], rtol=1e-5, atol=1e-18), name
         assert not np.allclose(made["id"][:, :, :, 1:], committed["id"], rtol=1e-2, atol=0)
         meta = json.loads(str(made["meta"]))
-    assert sorted(run.name for run in (tmp_path / "runs/mos_ss").glob("*.log")) == [
-        "shunt.log", "sweep_-40C.log", "sweep_27C.log"]
-    assert not list((tmp_path / "runs/mos_ss").glob("*.raw"))
+    assert sorted(str(run.relative_to(tmp_path / "runs/mos_ss")) for run in (tmp_path / "runs/mos_ss").glob("*/*.log")) == [
+        "shunt/shunt.log", "sweep_-40C/sweep_-40C.log", "sweep_27C/sweep_27C.log"]
+    assert not list((tmp_path / "runs/mos_ss").glob("*/*.raw"))
     assert meta["sweep_seconds"] == pytest.approx(seconds, abs=0.05) and seconds > 1.0
 
 
@@ -116,7 +116,7 @@ def test_failed_ngspice_run_stops_the_sweep_with_its_log(tmp_path, monkeypatch):
         return deck.replace("sg13_lv_nmos w=", "sg13_nokit_nmos w=") if corner == "mos_tt" else deck
 
     monkeypatch.setattr(tables, "deck", broken)
-    with pytest.raises(ngspice.NgspiceError, match=r"runs/mos_tt/sweep_-40C\.log"):
+    with pytest.raises(ngspice.NgspiceError, match=r"runs/mos_tt/sweep_-40C/sweep_-40C\.log"):
         tables.sweep(loaded, tmp_path / "tables", tmp_path / "runs", workers=1)
     assert not (tmp_path / "tables/mos_tt.npz").exists()
     assert not (tmp_path / "runs/mos_ff").exists()
@@ -127,7 +127,7 @@ def test_failed_shunt_run_stops_the_sweep_with_its_log(tmp_path, monkeypatch):
     good = tables.shunt_deck
     monkeypatch.setattr(tables, "shunt_deck", lambda grid, corner: good(grid, corner).replace(
         "sg13_lv_pmos w=", "sg13_nokit_pmos w=") if corner == "mos_tt" else good(grid, corner))
-    with pytest.raises(ngspice.NgspiceError, match=r"runs/mos_tt/shunt\.log"):
+    with pytest.raises(ngspice.NgspiceError, match=r"runs/mos_tt/shunt/shunt\.log"):
         tables.sweep(loaded, tmp_path / "tables", tmp_path / "runs", workers=1)
     assert not (tmp_path / "tables/mos_tt.npz").exists()
 
