@@ -6,7 +6,7 @@ PILAR sizes from tables of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` swept in ngspic
 Sweep
 -----
 
-Each process corner and temperature is one ngspice run. It loads ``cornerMOSlv.lib`` once and holds one finger (``ng = 1``) of every swept width and length of both devices, all on the same gate, drain and bulk sources, with the PMOS terminals driven at the negated NMOS voltages. A ``.control`` loop sets the temperature (``option temp``), VSB and VDS and runs a DC sweep of VGS, and every sweep is appended to one binary raw file, which is read back into arrays and removed. The fifteen runs go in parallel up to the number of cores given to the process, one thread each, and every run has a folder of its own (``build/runs/tables/CORNER/sweep_27C`` and so on). Runs that shared a corner's folder failed now and then on a machine with eight cores: each start copies the kit's ``.spiceinit`` into its folder, and a run starting during another's copy read it cut short and did not find the model library. The runner now also renames the copy into place. When the last temperature of a corner is read, its parts are joined in the order of the temperature axis and the corner's file is written.
+Each process corner and temperature is one ngspice run. It loads ``cornerMOSlv.lib`` once and holds one finger (``ng = 1``) of every swept width and length of both devices, all on the same gate, drain and bulk sources, with the PMOS terminals driven at the negated NMOS voltages. A ``.control`` loop sets the temperature (``option temp``), VSB and VDS and runs a DC sweep of VGS, and every sweep is appended to one binary raw file, which is read back into arrays and removed. The fifteen runs go in parallel up to the number of cores given to the process, one thread each, and every run has a folder of its own (``build/runs/tables/CORNER/sweep_27C`` and so on). Each start copies the kit's ``.spiceinit`` into its folder, and a run starting in the same folder during that copy can read it cut short and not find the model library: 2 of 64 short runs started in one folder on eight threads failed so. A CI run with the shared folders stopped on an ngspice exit of 1 in a sweep run three seconds into the stage; its log was not printed, and this race is the cause found for it here. The runner now also renames the copy into place. When the last temperature of a corner is read, its parts are joined in the order of the temperature axis and the corner's file is written.
 
 The grid is part of the specification input (``[tables]`` in ``specs/sar_adc.toml``). VGS and VDS run from 0 to the top of the supply window, so a change of ``vdd_max`` moves both.
 
