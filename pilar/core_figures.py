@@ -96,6 +96,7 @@ def conversion(waves, times, index, where="waves"):
     if window.sum() < 2:
         raise FigureError(f"{where}: fewer than two points in conversion {index}")
     excursion = float(abs(vcm[window] - supply / 2).max())
+    step = sampled - at(waves, vcm, begin, where)
     opening = at(waves, wave(waves, "vx", where) - wave(waves, "vxr", where), stop - BEFORE_OPENING, where)
 
     # RESIDUE AT THE BIT-1 TRIAL
@@ -113,6 +114,7 @@ def conversion(waves, times, index, where="waves"):
         (f"vcm_sampled_{suffix}_v", sampled),
         (f"vcm_shift_{suffix}_mv", (sampled - supply / 2) * 1e3),
         (f"vcm_excursion_{suffix}_v", excursion),
+        (f"vcm_step_{suffix}_mv", step * 1e3),
         (f"vx_vxr_sampling_{suffix}_mv", opening * 1e3),
         (f"residue_bit1_{suffix}_lsb", residue),
         (f"residue_error_bit1_{suffix}_lsb", residue - ideal),
