@@ -73,6 +73,8 @@ check: all
 		--report reports/cdac_caps.md || status=$$?; \
 	$(VENV)/bin/python -m pilar.dac_spread --runs build/signoff/sar_adc/spec/dac --record $(RECORD) \
 		--report reports/dac_spread.md || status=$$?; \
+	$(VENV)/bin/python -m pilar.core_report --runs build/signoff/sar_adc/spec/core --record $(RECORD) \
+		--netlists build/signoff/sar_adc/netlists --report reports/core.md || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
