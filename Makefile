@@ -6,8 +6,8 @@ TABLE_SOURCES = $(SPEC) pilar/tables.py pilar/ngspice.py pilar/spec.py
 SIZING_SOURCES = $(SPEC) $(wildcard pilar/sizing/*.py) pilar/lookup.py pilar/spec.py pilar/comparator.py \
 	pilar/netlist/switches.py pilar/switch_check.py benches/top_switch_ron.sp
 RECORD = build/sizing/sar_adc.json
-NETLIST_SOURCES = $(RECORD) pilar/comparator.py pilar/cdac.py $(wildcard pilar/netlist/*.py)
-LAYOUT_SOURCES = $(RECORD) pilar/comparator.py pilar/cdac.py $(wildcard pilar/layout/*.py)
+NETLIST_SOURCES = $(RECORD) pilar/comparator.py pilar/cdac.py pilar/vcm_network.py $(wildcard pilar/netlist/*.py)
+LAYOUT_SOURCES = $(RECORD) pilar/comparator.py pilar/cdac.py pilar/vcm_network.py $(wildcard pilar/layout/*.py)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
@@ -19,6 +19,8 @@ NETLISTS += $(BOTTOM_SWITCHES:%=build/netlist/%.spice)
 LAYOUTS += $(BOTTOM_SWITCHES:%=build/gds/%.gds)
 NETLISTS += build/netlist/top_switch.spice
 LAYOUTS += build/gds/top_switch.gds
+NETLISTS += build/netlist/vcm_network.spice
+LAYOUTS += build/gds/vcm_network.gds
 VIEWS = $(NETLISTS) $(LAYOUTS)
 
 all: build/tables/.done $(RECORD) $(VIEWS)

@@ -7,7 +7,8 @@ from .spec import SpecError
 
 def netlist(args):
     from . import netlist as netlists, sizing
-    from .netlist import cdac, switches
+    from .netlist import cdac, switches, vcm_network
+    from .vcm_network import network
 
     record = sizing.load(args.record)
     paths = [netlists.write(netlists.comparator(sizing.comparator_sizes(record, args.record)),
@@ -16,13 +17,15 @@ def netlist(args):
     side, bits = sizing.array_unit(record, args.record)
     for module in (cdac.cdac(side, bits), cdac.replica(side, bits)):
         paths.append(netlists.write(module, f"{args.out}/{module.name}.spice"))
+    module = vcm_network.vcm_network(network(record, args.record)[0])
+    paths.append(netlists.write(module, f"{args.out}/{module.name}.spice"))
     for path in paths:
         print(f"wrote {path}")
 
 
 def layout(args):
     from . import cdac as array, sizing
-    from .layout import bottom_switch, cdac as array_drawing, comparator as drawing, top_switch
+    from .layout import bottom_switch, cdac as array_drawing, comparator as drawing, top_switch, vcm_network
 
     record = sizing.load(args.record)
     paths = [drawing.write(sizing.comparator_sizes(record, args.record), f"{args.out}/comparator.gds")]
@@ -35,6 +38,7 @@ def layout(args):
     paths += array_drawing.write(placement, side, bits, args.out)
     paths += bottom_switch.write(record, args.out)
     paths += top_switch.write(record, args.out)
+    paths += vcm_network.write(record, args.out)
     for path in paths:
         print(f"wrote {path}")
 
@@ -142,6 +146,7 @@ def main(argv=None):
     from .layout.bottom_switch import LayoutError as SwitchLayoutError
     from .layout.cdac import LayoutError
     from .layout.top_switch import LayoutError as TopLayoutError
+    from .layout.vcm_network import LayoutError as NetworkLayoutError
     from .lookup import QueryError
     from .mismatch import MismatchError
     from .netlist.switches import SwitchRecordError
@@ -149,11 +154,13 @@ def main(argv=None):
     from .sizing.worst import SizingError
     from .tables import TableError
     from .verify import VerifyError
+    from .vcm_network import NetworkError
 
     try:
         return args.run(args) or 0
     except (SpecError, PlacementError, LayoutError, QueryError, NgspiceError, TableError, VerifyError, MismatchError,
-            SizingError, SwitchRecordError, SwitchLayoutError, TopLayoutError) as error:
+            SizingError, SwitchRecordError, SwitchLayoutError, TopLayoutError, NetworkError,
+            NetworkLayoutError) as error:
         print(f"pilar: {error}", file=sys.stderr)
         return 2
 

@@ -190,6 +190,7 @@ def size(spec, tables_folder, mismatch_path, runs, command="pilar size", workers
         "vcm": {
             "decap_pf": 1e12 * decap_f, "decap_area_um2": decap_f / kit["area_f_per_um2"],
             "divider_current_ua": current_ua, "divider_ohm": ohms, "rhigh_sheet_ohm": sheet,
+            "resistor_width_um": spec.sizing["vcm"]["resistor_width_um"],
             "resistor_area_um2": vcm.resistor_area(ohms, sheet, spec.sizing["vcm"]["resistor_width_um"]),
             "shift_v": vcm.shift(array_f, decap_f, spec.vdd_max), "design_shift_v": design_shift,
             "shift_covered_v": spec.sizing["comparator"]["vcm_shift_v"],
