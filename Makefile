@@ -73,6 +73,8 @@ check: all
 	@status=0; signoff run signoff/sar_adc.toml || status=$$?; \
 	$(VENV)/bin/python -m pilar.cdac_caps --record $(RECORD) --netlists build/signoff/sar_adc/netlists \
 		--report reports/cdac_caps.md || status=$$?; \
+	$(VENV)/bin/python -m pilar.vcm_check --record $(RECORD) --netlists build/signoff/sar_adc/netlists \
+		--report reports/vcm_network.md || status=$$?; \
 	$(VENV)/bin/python -m pilar.dac_spread --runs build/signoff/sar_adc/spec/dac --record $(RECORD) \
 		--report reports/dac_spread.md || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
