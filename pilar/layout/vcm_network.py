@@ -14,7 +14,8 @@ RING_SPACE = 1000  # ring to the plate, the resistor's implants and the VCM stac
 STACK_SPACE = 1000  # the VCM stack's Metal5 to the plate
 TIE_STACK_PITCH = 10000  # stacks from the plate down to the ring
 LINE = 300  # Metal2 of VREF and VCM
-LABEL_HALF = 400
+TIE_CLEAR = 500  # the port lines stop short of the ring
+LABEL_HALF = 200
 PLATE_OVER = nm(Mim_c)  # Metal5 and TopMetal1 past the MIM
 
 
@@ -117,13 +118,14 @@ def build(network):
     # VREF from the first segment's free end, VSS from the last one's down to the ring
     x, y = heads[0].middle
     canvas.put(via, xs[0] + x, body_y + y)
-    canvas.box(layers.Metal2, xs[0] + x - LINE // 2, 0, xs[0] + x + LINE // 2, body_y + y)
+    port_y = {"VREF": TIE + TIE_CLEAR + LABEL_HALF, "VCM": height - TIE - TIE_CLEAR - LABEL_HALF}
+    canvas.box(layers.Metal2, xs[0] + x - LINE // 2, port_y["VREF"] - LABEL_HALF, xs[0] + x + LINE // 2, body_y + y)
     canvas.box(layers.Metal1, xs[-1] + heads[0].left, TIE // 2, xs[-1] + heads[0].right, body_y + heads[0].top)
 
     # VCM from the middle joint up to the top plate
     y = body_y + heads[1].middle[1]
     canvas.put(via, vcm_x, y)
-    canvas.box(layers.Metal2, vcm_x - LINE // 2, y, vcm_x + LINE // 2, height)
+    canvas.box(layers.Metal2, vcm_x - LINE // 2, y, vcm_x + LINE // 2, port_y["VCM"] + LABEL_HALF)
     canvas.put(vcm_stack, vcm_x, stack_y)
 
     # DECOUPLING
@@ -144,9 +146,11 @@ def build(network):
         canvas.put(tie_stack, width - TIE // 2, y)
 
     # PORTS
+    # Both lines stop short of the ring. Each tie piece carries a sub! text that Magic moves to the
+    # topmost metal under it, which would give a port over it the substrate's name.
     x = xs[0] + heads[0].middle[0]
-    canvas.label("VREF", "Metal2", x, TIE // 2, LINE // 2, LABEL_HALF)
-    canvas.label("VCM", "Metal2", vcm_x, height - TIE // 2, LINE // 2, LABEL_HALF)
+    canvas.label("VREF", "Metal2", x, port_y["VREF"], LINE // 2, LABEL_HALF)
+    canvas.label("VCM", "Metal2", vcm_x, port_y["VCM"], LINE // 2, LABEL_HALF)
     inset = geometry.tie_inset(cells, "ptap1", TIE)[0]
     canvas.label("VSS", "Metal1", TIE // 2, height // 2, TIE // 2 - inset, 5 * LABEL_HALF)
     places = {"segments": [(x, body_y) for x in xs], "width": width, "height": height, "vcm_x": vcm_x,
