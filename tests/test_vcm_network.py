@@ -327,6 +327,20 @@ def test_substrate_ring_is_closed_around_the_network_on_vss(gds):
         assert db.Region(box).inside(hole).count() == 1
 
 
+@pytest.mark.parametrize("values", [{"decap_pf": 12.0}, {"divider_ohm": 6e6}])
+def test_another_record_is_drawn_with_its_own_sizes_and_keeps_its_nets_apart(tmp_path, values):
+    found = circuit.network(with_vcm(**values))[0]
+    path = tmp_path / "vcm_network.gds"
+    drawing.vcm_network(found).write(str(path))
+    layout = read(path)
+    assert len(pcells(layout, "rhigh")) == found.divider.count
+    assert len(pcells(layout, "cmim")) == found.decap.count
+    ids, ports = chain_ids(layout, found)
+    assert len(Counter(value for pair in ids for value in pair)) == found.divider.count + 1
+    assert len({ports["VREF"], ports["VCM"], ports["VSS"]}) == 3 and ports["VCM"] == ports["top"]
+    assert guard_ring.check(path, TOP).ok
+
+
 # THE CHECK
 def segments_of(network, count=None, length=None):
     count = count or network.divider.count

@@ -1,6 +1,6 @@
 # PILAR
 
-PILAR sizes the transistors of a converter on IHP SG13G2 (`sg13_lv_nmos` and `sg13_lv_pmos`) and emits its Hdl21 netlists, klayout.db layouts and ngspice benches. It proves itself on an 8-bit charge-redistribution SAR ADC. `pilar size` sizes the unit capacitor, the StrongARM comparator, the bottom-plate and bootstrapped top-plate switches and the VCM network into one record, `build/sizing/sar_adc.json`, from which the netlists and layouts are generated (`doc/sizing.rst`). The comparator is the first cell signed off (`doc/comparator.rst`, with the hand calculation that cross-checks the sizing), the capacitor array with its replica the second (`doc/cdac.rst`, with its linearity from the extracted weights), and the bottom-plate and top-plate switch cells the third (`doc/switches.rst`, with the settle and hold benches). PILAR's gm/ID tables, their lookup and the accuracy check against ngspice are described in `doc/tables.rst`.
+PILAR sizes the transistors of a converter on IHP SG13G2 (`sg13_lv_nmos` and `sg13_lv_pmos`) and emits its Hdl21 netlists, klayout.db layouts and ngspice benches. It proves itself on an 8-bit charge-redistribution SAR ADC. `pilar size` sizes the unit capacitor, the StrongARM comparator, the bottom-plate and bootstrapped top-plate switches and the VCM network into one record, `build/sizing/sar_adc.json`, from which the netlists and layouts are generated (`doc/sizing.rst`). The comparator is the first cell signed off (`doc/comparator.rst`, with the hand calculation that cross-checks the sizing), the capacitor array with its replica the second (`doc/cdac.rst`, with its linearity from the extracted weights), the bottom-plate and top-plate switch cells the third (`doc/switches.rst`, with the settle and hold benches), and the VCM divider with its decoupling capacitor the fourth (the capacitor array notes, section VCM network). PILAR's gm/ID tables, their lookup and the accuracy check against ngspice are described in `doc/tables.rst`.
 
 ## Commands
 
@@ -8,6 +8,7 @@ PILAR sizes the transistors of a converter on IHP SG13G2 (`sg13_lv_nmos` and `sg
 make            # the venv if it is missing, then the gm/ID tables, the sizing record and every view into build/
 make check      # unit tests, the guard-ring rule, pilar verify, the switch and offset-model checks,
                 # signoff run signoff/sar_adc.toml, the array's capacitance and mismatch-spread checks,
+                # the VCM network's resistance and capacitance check,
                 # signoff/pending
 ```
 
@@ -21,10 +22,11 @@ The steps of `make` can be run alone from the project's root:
 | `pilar mismatch` | `build/sizing/mismatch.json`, the kit's mismatch coefficients from the draws of one fixed-seed ngspice run |
 | `pilar size specs/sar_adc.toml` | `build/sizing/sar_adc.json`, every device, capacitor and timing figure with the point that set it, and `build/sizing/lookups.json`, every lookup of the final evaluation |
 | `pilar verify` | `reports/accuracy.md`, the counts and worst points of every logged lookup against ngspice, and `build/reports/accuracy_points.md`, the row of every point; exits 1 if a point is more than 10 % off |
-| `pilar netlist`, `pilar layout` | `build/netlist/` (the comparator, the switch cells, `cdac` and `cdac_replica`), `build/gds/` (the comparator, `cdac`, `cdac_replica`, the array's placement map, the bottom-plate switch cells and the top-plate switch), all from the sizing record |
+| `pilar netlist`, `pilar layout` | `build/netlist/` (the comparator, the switch cells, `cdac`, `cdac_replica` and `vcm_network`), `build/gds/` (the comparator, `cdac`, `cdac_replica`, the array's placement map, the bottom-plate switch cells, the top-plate switch and `vcm_network`), all from the sizing record |
 | `python -m pilar.switch_check` | `reports/switch_ron.md`, the switch cells' on-resistance benches against the record |
 | `python -m pilar.offset_check` | `reports/offset_model.md`, PILAR's offset sigma against a 40-run Monte Carlo at L = 0.13 and 0.68 um |
 | `python -m pilar.cdac_caps` | `reports/cdac_caps.md`, the top-plate capacitance of the extracted array and replica in ngspice and by hand; run after `signoff`, whose extracted netlists it reads |
+| `python -m pilar.vcm_check` | `reports/vcm_network.md`, the divider's resistance and VCM's capacitance of the extracted `vcm_network` in ngspice, against the record and by hand; run after `signoff`, whose extracted netlists it reads |
 | `python -m pilar.sar_loop` | nothing: the dac bench's post script, which `signoff` runs after each run of `benches/dac.sp`; prints DNL, INL, the static error at codes 66, 153 and 218 and each bit's weight error |
 | `python -m pilar.switch_figures` | nothing: the settle and hold benches' post script, which `signoff` runs after each run; prints MSB settling, input tracking, top-plate injection and drift, and the top-plate switch's greatest terminal voltage |
 | `python -m pilar.dac_spread` | `reports/dac_spread.md`, the spread of the LSB weight over the dac bench's 40 mismatch samples against the kit's unit mismatch; run after `signoff` |
