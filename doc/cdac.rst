@@ -166,3 +166,102 @@ Open points
 
 - The weights come from Magic's extraction rules, not from a field solver. Their unevenness is a few hundredths of an LSB, which is below what those rules resolve with certainty.
 - VX and VXR match here because the two cells are the same drawing. In the converter each node also carries its switch and the comparator's input, which the top assembly must keep equal.
+
+VCM network
+-----------
+
+VCM is VREF / 2 from a divider of the kit's ``rhigh`` resistor, decoupled to VSS by a ``cap_cmim``. Both are sized from the record's ``vcm`` entry (``divider_ohm``, ``rhigh_sheet_ohm``, ``resistor_width_um`` and ``decap_pf``) and the kit's ``rhigh`` subcircuit, and the netlist and the layout of ``vcm_network`` take their sizes from the same step.
+
+.. list-table:: Ports of ``vcm_network``
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - VREF
+     - Metal2
+     - top of the divider, a line from the first segment to the bottom of the cell
+   * - VCM
+     - Metal2
+     - the divider's middle and the capacitor's top plate, a line to the top of the cell
+   * - VSS
+     - Metal1
+     - the substrate ring, the capacitor's plate and the bottom of the divider
+
+Divider
+~~~~~~~
+
+The divider is a chain of equal straight segments at the record's width, half of them from VREF to VCM and half from VCM to VSS. In the kit's model a segment's body has the sheet resistance over a width 0.08 um less than drawn (0.04 um on the instance and 0.04 um in ``rmod_rhigh``), and each of its two contacts adds 80 ohm um over the drawn width. We therefore give each segment the body length that leaves its share of ``divider_ohm`` after the two contacts. The count is the least of the form 4k + 2 whose segments are no longer than the capacitor's side. Each half then has an odd count, so VCM comes out at the top of the row while VREF and VSS leave at the bottom.
+
+For the record of this tree (12 Mohm at 0.5 um) that gives 58 segments of 63.795 um, 206.9 kohm each, of which 320 ohm is in the contacts. The sizing step's area estimate takes the drawn width (0.5 um) where the model conducts over 0.42 um, so the drawn divider is shorter than the record's ``resistor_area_um2`` suggests.
+
+Decoupling
+~~~~~~~~~~
+
+The capacitor is one square ``cmim`` while its area stays within MIM.g (5625 um2), and equal squares otherwise. The segments carry the model's own capacitance to the substrate at both ends (3.08 fF at each end of a 63.795 um segment). At low frequency each end counts with the square of its node's share of VCM's voltage, which is about a third of each half's total and 119 fF in all. The cmim is drawn smaller by that share, at 65.17 um a side and 6.381 pF, so that VCM carries the record's 6.5 pF. With the cmim sized for 6.5 pF alone, the check below measured 6.647 pF on the extracted cell, 2.26 % over the record.
+
+Layout
+~~~~~~
+
+``pilar/layout/vcm_network.py`` draws the segments with the kit's ``rhigh`` PCell, side by side at a 0.77 um pitch under the capacitor. The pitch lies between the poly space (0.68 um) and the pitch up to which the implants of neighbouring contact heads still join (0.86 um). Outside that range the PCell's SalBlock, EXTBlock and implant shapes leave gaps narrower than their spacing rules. Metal1 bars join neighbouring heads at alternate ends, so LVS sees each segment as a device of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Use
+   * - PolyRes, GatPoly, implants
+     - the segments, from the PCell, bodies upright
+   * - Metal1
+     - the bars between heads; VSS from the last segment down to the ring
+   * - Metal2
+     - VREF from the first segment's free head; VCM from the middle bar up past the plate to a via stack
+   * - Metal5
+     - the capacitor's plate on VSS, widened over both sides of the ring and tied down to it by via stacks every 10 um
+   * - MIM, TopMetal1
+     - the capacitor from the PCell; a TopMetal1 sheet over the MIM and the plate's margin, so that no MIM edge crosses it, with a tab up to the VCM stack
+   * - Activ, pSD, Cont
+     - a closed ring of ``ptap1`` pieces, 1 um wide, on VSS
+
+The plate on VSS lies between the divider and the top plate, so the segments couple to VSS and not to VCM. Both port lines stop 0.5 um short of the ring, because each tie piece carries a ``sub!`` text that Magic moves to the topmost metal under it.
+
+The cell is 70.70 um wide and 72.74 um high, 5143 um2 drawn (the sign-off reports 5151.3 um2, with the ring's implant). It is nearly square and can stand beside the array, whose cells are 90.5 um high. Drawing the divider under the capacitor saves the 3,000 um2 or so that its 45 um row would take beside it.
+
+Checks
+~~~~~~
+
+- ``signoff run signoff/sar_adc.toml``: kit DRC, LVS with ports and sizes, and extraction of ``vcm_network``.
+- ``python -m pilar.vcm_check`` (in ``make check``, after the sign-off run) reads the extracted netlist and runs it in ngspice with the kit's typical resistor and capacitor models at 27 C. The divider's resistance is 1.2 V over the current that VREF draws in an operating point with VCM open. VCM's capacitance is the imaginary part of the current that 1 V of AC at 1 kHz drives into VCM, biased at 0.6 V, with VREF and VSS at AC ground. At 1 kHz the segments act as lumped, since each half (6 Mohm and 0.18 pF to the substrate) has its RC corner near 150 kHz. Each figure must lie within 2 % of the record.
+- The same check sums both figures by hand and holds them within 1 % of ngspice: the resistance from the segment count, the sheet and the contacts, and the capacitance from the kit's cmim area and edge values plus the segments' end capacitance and the extracted wiring, each weighted by the square of its nets' difference of AC voltage. A divider that is not one chain through VCM, an element of an unknown kind, a missing netlist or a missing or garbled ngspice line stops the check with an error (``reports/vcm_network.md``).
+- ``tests/test_vcm_network.py``: the kit's ``rhigh`` as read against the model file's values, one segment's resistance and end capacitance against ngspice, the segment count, length and capacitor against the record by hand, the netlist's chain, the layout's PCells, labels and substrate ring, a KLayout net trace of every joint with a planted bar found, records with a split capacitor or another divider, and the check's limits (values just past and just inside 2 % and 1 % of either sign, a factor of two, half the segments) and bad inputs.
+
+Results
+~~~~~~~
+
+From a local sign-off run of the drawn checks (``signoff run signoff/sar_adc.toml --only drc,lvs,pex``) and ``python -m pilar.vcm_check`` on its extraction, on the tree of commit 416ff93 (2026-12-26, cores 2 and 3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Record
+     - ngspice
+     - By hand
+   * - divider, VREF to VSS (Mohm)
+     - 12.0000
+     - 11.9999
+     - 11.9999
+   * - VCM to VSS (pF)
+     - 6.5000
+     - 6.5276
+     - 6.5269
+
+The hand resistance is 11.9813 Mohm of bodies and 0.0186 Mohm of contacts. The hand capacitance is 6.3811 pF of cmim, 0.1193 pF of segment ends and 0.0266 pF of wiring. DRC found no violation, and LVS matched 59 devices (58 segments and the cmim) and three ports. The extraction holds 483.8 fF of wiring, most of it on a floating net that Magic gives each segment's body (about 4.7 fF to VSS and 3 fF to the next body, tied to ground through 1e15 ohm). Those nets touch the divider's nets through 20 to 30 aF each and are left out of the hand sum. The whole run took 12.7 s (DRC 12.1 s, LVS and extraction 6.4 s each, by the sign-off's own timings), the layout 0.07 s and the check 0.4 s. The same run of ``signoff/sar_adc_corners.toml`` gave the same result.
+
+Open points
+~~~~~~~~~~~
+
+- The sizing step chooses the divider current and the capacitor for the least area of the two side by side, while the layout puts the divider under the capacitor. A network of another current may then take less area.
+- Only the typical corner at 27 C is measured. The kit's ``rhigh`` sheet runs from 1020 to 1700 ohm over its corners, so the divider current, and VCM's recovery, move by -20 % to +33 %.
+- The two halves are not interleaved, so a gradient of the sheet across the 45 um row moves VCM from VREF / 2. The replica takes the value of VCM as common mode.
+- The cell has not yet been run with the array and the switches, so its slope error at the sampling instant is still the sizing step's figure.
