@@ -6,8 +6,8 @@ TABLE_SOURCES = $(SPEC) pilar/tables.py pilar/ngspice.py pilar/spec.py
 SIZING_SOURCES = $(SPEC) $(wildcard pilar/sizing/*.py) pilar/lookup.py pilar/spec.py pilar/comparator.py \
 	pilar/netlist/switches.py pilar/switch_check.py benches/top_switch_ron.sp
 RECORD = build/sizing/sar_adc.json
-NETLIST_SOURCES = $(RECORD) pilar/comparator.py pilar/cdac.py $(wildcard pilar/netlist/*.py)
-LAYOUT_SOURCES = $(RECORD) pilar/comparator.py pilar/cdac.py $(wildcard pilar/layout/*.py)
+NETLIST_SOURCES = $(RECORD) pilar/comparator.py pilar/cdac.py pilar/vcm_network.py $(wildcard pilar/netlist/*.py)
+LAYOUT_SOURCES = $(RECORD) pilar/comparator.py pilar/cdac.py pilar/vcm_network.py $(wildcard pilar/layout/*.py)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
@@ -19,6 +19,8 @@ NETLISTS += $(BOTTOM_SWITCHES:%=build/netlist/%.spice)
 LAYOUTS += $(BOTTOM_SWITCHES:%=build/gds/%.gds)
 NETLISTS += build/netlist/top_switch.spice
 LAYOUTS += build/gds/top_switch.gds
+NETLISTS += build/netlist/vcm_network.spice
+LAYOUTS += build/gds/vcm_network.gds
 VIEWS = $(NETLISTS) $(LAYOUTS)
 
 all: build/tables/.done $(RECORD) $(VIEWS)
@@ -71,6 +73,8 @@ check: all
 	@status=0; signoff run signoff/sar_adc.toml || status=$$?; \
 	$(VENV)/bin/python -m pilar.cdac_caps --record $(RECORD) --netlists build/signoff/sar_adc/netlists \
 		--report reports/cdac_caps.md || status=$$?; \
+	$(VENV)/bin/python -m pilar.vcm_check --record $(RECORD) --netlists build/signoff/sar_adc/netlists \
+		--report reports/vcm_network.md || status=$$?; \
 	$(VENV)/bin/python -m pilar.dac_spread --runs build/signoff/sar_adc/spec/dac --record $(RECORD) \
 		--report reports/dac_spread.md || status=$$?; \
 	$(VENV)/bin/python -m pilar.core_report --runs build/signoff/sar_adc/spec/core --record $(RECORD) \
