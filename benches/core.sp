@@ -145,9 +145,11 @@ cloadn outn 0 {cload}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* ngspice's steps at the sources' corners can be a few femtoseconds, which the default digits
+* print as equal times.
+set numdgt=15
 tran 50p $&finish 0 500p
 wrdata core.txt v(vx) v(vxr) v(vcm) v(vin) v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(bt) v(outp) v(outn) v(clk)
-set numdgt=10
 print supply conversions period gap in1 in2 in3 code1 code2 code3 stop1 stop2 stop3 first1 first2 first3 finish > core_times.txt
 .endc
 
