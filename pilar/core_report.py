@@ -1,5 +1,6 @@
 import argparse
 import datetime
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -71,7 +72,10 @@ def runs(folder):
     for run in sorted(path for path in folder.glob("*") if path.is_dir()):
         times = times_of(run)
         inputs = tuple(times[f"in{index}"] for index in range(1, int(times["conversions"]) + 1))
-        corner = run.name.split("_in1_")[0]
+        named = re.match(r"(.+?)_(?:conversions|in\d)_", run.name)
+        if not named:
+            raise ReportError(f"{run}: the folder's name does not start with a corner")
+        corner = named.group(1)
         found.append({"folder": run, "corner": corner, "inputs": inputs, "times": times,
                       "figures": dict(figures(run))})
     if not found:
@@ -80,7 +84,8 @@ def runs(folder):
 
 
 def case_name(inputs):
-    return CASES.get(inputs[:2], " then ".join(f"{value:g}" for value in inputs))
+    key = tuple(round(value, 6) for value in inputs[:2])
+    return CASES.get(key, " then ".join(f"{value:g}" for value in inputs))
 
 
 # REPORT

@@ -64,3 +64,16 @@ def test_report_of_a_step_run_far_from_the_hand_value_fails(tmp_path):
     assert [check[4] for check in checks] == [False]
     assert core_report.write_report(found, checks, tmp_path / "core.md", "test") is False
     assert "FAIL" in (tmp_path / "core.md").read_text()
+
+
+def test_run_folder_without_a_corner_in_its_name_fails(tmp_path):
+    times = schedule([1.0, 0.26])
+    write_run(tmp_path / "runs" / "unnamed", times, waves_for(times))
+    with pytest.raises(ReportError, match="corner"):
+        core_report.runs(tmp_path / "runs")
+
+
+def test_case_names_of_the_review_and_of_other_inputs():
+    assert core_report.case_name((0.6, 0.852)) == "0.852 after 0.6 (R3-1)"
+    assert core_report.case_name((0.26, 0.6, 0.852)) == "0.26, 0.6, 0.852 (codes)"
+    assert core_report.case_name((0.5, 0.7)) == "0.5 then 0.7"
