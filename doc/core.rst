@@ -1,0 +1,176 @@
+Converter core
+==============
+
+The core is every analog cell of the converter joined as the top will join them: the array ``cdac`` and its replica ``cdac_replica``, one bottom-plate switch cell a plate, a top-plate switch on VX and another on VXR, the comparator with VXR on its positive input and VX on its negative one, and ``vcm_network`` feeding both top-plate switches. The core bench (``benches/core.sp``) runs the extracted netlists of these cells through two or three whole conversions, with VIN, VREF and VDD from sources and the switch controls and comparator clock played by the bench as the SAR logic will drive them. Nothing ideal enters a cell.
+
+Sequence
+--------
+
+The bench follows the frame of the plan's Bit cycling section at its shortest sampling window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Step
+     - Timing
+   * - copy of the result
+     - 40 ns after the bit-0 decision; VIN steps to the next input 1 ns after that decision
+   * - sampling
+     - 160 ns: the top-plate switches close first, the drivers let go 1 ns later and the VIN gates close 1 ns after that; at the end the top-plate switches open, then the VIN gates, then the MSB trial starts
+   * - bit k
+     - 80 ns from the MSB trial plus (7 - k) periods: 40 ns with the trial on the plates, then 40 ns with the comparator clock high; the decision is read 1 ns before the clock falls
+   * - edges
+     - 100 ps on every control, 1 ns on VIN
+
+The first conversion starts from an operating point with the plates on VIN and the top plates held at VREF / 2, where the divider puts VCM, while the bootstrap capacitors charge for 200 ns.
+
+The bench forces the trials of the expected code, floor(VIN * 256 / VREF), and checks every decision against them instead of closing the loop through the comparator. A wrong decision therefore shows as a code that differs from the expected one, but the bits tried after it are not those that the converter would try, so the printed code after a first wrong decision is not the converter's code.
+
+For each conversion the post script (``python -m pilar.core_figures``) prints the code that the decisions form, the number of wrong decisions, VCM at the sampling instant and its step since the conversion before, the greatest distance of VCM from VREF / 2 through the conversion, VX - VXR at the sampling instant, the residue at the bit-1 trial and its error, and the tracking error. The residue is VXR - VX at the end of the bit-1 trial's first phase over the array's gain at the comparator, and the gain is the step of VXR - VX from the bit-1 to the bit-0 trial, which is one LSB of trial level. The tracking error is the input-referred error of the sampled charge when the top-plate switches open, as in the settle bench.
+
+Cases
+-----
+
+The cases are those of the design review, each at the corners that it names. They are rows of our own in ``signoff/sar_adc.toml``. The code rows are stretch rows while the core decides wrongly, because the pending list cannot take rows of our own; the specification's code rows stay pending with the core's codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 16 40
+
+   * - Case
+     - Corners
+     - Expected
+     - Rows
+   * - 0.852 VREF right after 0 (DR-5)
+     - ss_cold_low
+     - 218
+     - core_step_from_zero (stretch)
+   * - 0.852 VREF right after 0.6 VREF (R3-1)
+     - ss_cold_low
+     - 218
+     - core_step_from_0600 (stretch), core_tracking (0.005 LSB)
+   * - 0.26 VREF right after VREF (DR-6)
+     - ss_cold_low, ff_hot_high
+     - 66
+     - core_step_down (stretch), core_vcm_excursion (0.25 V)
+   * - a steady 0.998 VREF (SR-1)
+     - ff_hot_high
+     - 255
+     - core_full_scale
+   * - 0.26, 0.6 and 0.852 VREF in that order
+     - tt
+     - 66, 153, 218
+     - core_code_66, core_code_153, core_code_218 (stretch)
+
+After each sign-off run, ``python -m pilar.core_report`` writes every run's figures to ``reports/core.md`` and checks VCM's step at the sampling instant of the DR-6 case against a hand calculation: the plates move from the previous result to the new VIN and push their charge into the decoupling capacitor and both top plates, which VCM holds during sampling. It fails beyond 10 %.
+
+Results
+-------
+
+The figures below are from the local ``make check`` on the tree of commit c422b84 on two cores, 2026-12-26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 10 10 10 12 10 10
+
+   * - Case
+     - Corner
+     - Code
+     - Expected
+     - Wrong decisions
+     - VCM excursion (V)
+     - Residue error (LSB)
+     - Tracking error (LSB)
+   * - 0.852 after 0
+     - ss_cold_low
+     - 255
+     - 218
+     - 3
+     - 0.146
+     - -0.161
+     - -0.0146
+   * - 0.852 after 0.6
+     - ss_cold_low
+     - 255
+     - 218
+     - 3
+     - 0.038
+     - -0.033
+     - -0.0048
+   * - 0.26 after VREF
+     - ss_cold_low
+     - 71
+     - 66
+     - 2
+     - 0.142
+     - +0.368
+     - +0.0091
+   * - 0.26 after VREF
+     - ff_hot_high
+     - 79
+     - 66
+     - 3
+     - 0.179
+     - +0.328
+     - +0.0083
+   * - steady 0.998
+     - ff_hot_high
+     - 255
+     - 255
+     - 0
+     - 0.019
+     - -0.059
+     - -0.0037
+   * - 0.26, 0.6, 0.852
+     - tt
+     - 79, 191, 255
+     - 66, 153, 218
+     - 3, 3, 3
+     - 0.006, 0.060, 0.104
+     - +0.036, -0.066, -0.027
+     - 0.0000, -0.0045, -0.0056
+
+VX - VXR at the sampling instant stays within 0.014 mV in every case. VCM's step at the sampling instant of the DR-6 case is -134.4 mV at ss_cold_low and -162.5 mV at ff_hot_high, against -134.5 and -164.4 mV by hand, and the greatest excursion (0.179 V) stays inside the 0.25 V that the decision bench covers. Input tracking after the 0.6 to 0.852 VREF step meets its 0.005 LSB at ss_cold_low with little room (-0.0048 LSB), and after a step from 0 it is -0.0146 LSB, which the budget does not cover.
+
+Only the steady 0.998 VREF converts right. Every other case has two or three wrong decisions, all of them towards keeping a bit.
+
+Comparator kickback
+-------------------
+
+When the comparator clock rises, the tail node falls by about 0.5 V and pulls both inputs down through the input pair's gate capacitance. At the bit-3 trial of code 66 at tt, VX falls by 81 mV and VXR by 70 mV. VX's plates sit behind their drivers' on-resistance, so during the first nanosecond VX's node is the array in series with the plates' own capacitance, and it falls further and faster than VXR, whose plates are tied to VSS. VXR - VX, -23.3 mV before the clock, is +26.9 mV 0.25 ns after it, while the latch regenerates, and the comparator keeps a bit that it should drop. The input difference settles back to -12 mV a few nanoseconds later, too late for the decision. The DR-7 budget of 0.01 LSB assumed matched node capacitances only and does not cover this.
+
+A large decision also leaves charge behind. After the MSB decision of the DR-6 case (VX 0.24 V above VXR at ss_cold_low), VXR ends 2.2 mV higher than before the clock, and the bit-1 residue is 0.37 LSB off, which alone moves the 66 transition by more than its 0.44 LSB of room.
+
+``studies/core_levers.py`` runs the six cases with three changes to the core, outside the sign-off and on the extracted cells of the same ``make check``: ``mirror`` makes the replica a second ``cdac`` whose plates sit on VSS through nine bottom-plate switch cells of their own, ``slow`` lets the comparator clock rise in 2 ns, and ``both`` does both. The table is the study's output, run on four cores with ``taskset -c 2,3,4,5 .venv/bin/python studies/core_levers.py --workers 4`` on the tree of commit c422b84, 2026-12-26 (the run times are wall seconds of runs four at a time). Codes, wrong decisions and residue errors are those of each conversion in order.
+
+::
+
+   | Variant | Case | Corner | Codes | Expected | Wrong decisions | Bit-1 residue error (LSB) | Run (s) |
+   |---|---|---|---|---|---|---|---|
+   | design | step_from_zero | ss_cold_low | 7 255 | 0 218 | 3 3 | -0.002 -0.161 | 50 |
+   | design | step_from_0600 | ss_cold_low | 191 255 | 153 218 | 3 3 | -0.038 -0.033 | 48 |
+   | design | step_down | ss_cold_low | 255 71 | 255 66 | 0 2 | -0.003 +0.368 | 54 |
+   | design | step_down | ff_hot_high | 255 79 | 255 66 | 0 3 | -0.063 +0.328 | 31 |
+   | design | full_scale | ff_hot_high | 255 255 | 255 255 | 0 0 | -0.058 -0.059 | 30 |
+   | design | codes | tt | 79 191 255 | 66 153 218 | 3 3 3 | +0.036 -0.066 -0.027 | 52 |
+   | mirror | step_from_zero | ss_cold_low | 0 218 | 0 218 | 0 0 | +0.000 -0.156 | 64 |
+   | mirror | step_from_0600 | ss_cold_low | 155 218 | 153 218 | 1 0 | -0.035 -0.029 | 67 |
+   | mirror | step_down | ss_cold_low | 255 67 | 255 66 | 0 1 | -0.001 +0.369 | 62 |
+   | mirror | step_down | ff_hot_high | 255 67 | 255 66 | 0 1 | -0.058 +0.330 | 41 |
+   | mirror | full_scale | ff_hot_high | 255 255 | 255 255 | 0 0 | -0.054 -0.055 | 40 |
+   | mirror | codes | tt | 67 155 219 | 66 153 218 | 1 1 1 | +0.039 -0.062 -0.024 | 68 |
+   | slow | step_from_zero | ss_cold_low | 3 223 | 0 218 | 2 2 | -0.002 -0.161 | 51 |
+   | slow | step_from_0600 | ss_cold_low | 159 223 | 153 218 | 2 2 | -0.038 -0.033 | 46 |
+   | slow | step_down | ss_cold_low | 255 71 | 255 66 | 0 2 | -0.003 +0.368 | 52 |
+   | slow | step_down | ff_hot_high | 255 79 | 255 66 | 0 3 | -0.062 +0.328 | 29 |
+   | slow | full_scale | ff_hot_high | 255 255 | 255 255 | 0 0 | -0.057 -0.058 | 27 |
+   | slow | codes | tt | 71 159 223 | 66 153 218 | 2 2 2 | +0.036 -0.066 -0.027 | 49 |
+   | both | step_from_zero | ss_cold_low | 0 218 | 0 218 | 0 0 | +0.000 -0.156 | 62 |
+   | both | step_from_0600 | ss_cold_low | 153 218 | 153 218 | 0 0 | -0.035 -0.029 | 62 |
+   | both | step_down | ss_cold_low | 255 67 | 255 66 | 0 1 | -0.001 +0.369 | 60 |
+   | both | step_down | ff_hot_high | 255 67 | 255 66 | 0 1 | -0.057 +0.329 | 38 |
+   | both | full_scale | ff_hot_high | 255 255 | 255 255 | 0 0 | -0.053 -0.054 | 37 |
+   | both | codes | tt | 66 153 218 | 66 153 218 | 0 0 0 | +0.039 -0.062 -0.024 | 62 |
+
+The replica with its own driver cells removes most of the transient but still keeps one bit too many near the transitions, a slower clock edge alone does not help, and both together convert every case but DR-6, whose persistent charge is not a transient. A comparator whose inputs are isolated from the latch's kickback (a preamplifier or input isolation devices) is the fix that the measurements point to. It changes the comparator's sizing and is not done in this work.

@@ -1,0 +1,167 @@
+"""Codes of the core bench's cases with the comparator's kickback levers, outside the sign-off.
+
+Each run joins the sign-off's extracted netlists of the last `make check` with a copy of
+benches/core.sp, at the corner that the case's rows name, and reads the figures with the bench's
+own post. Variants of the deck:
+
+    design   the deck as it stands: the replica's plates on VSS
+    mirror   the replica is a second cdac whose nine plates sit on VSS through their own
+             bottom-plate switch cells, so that VXR sees the array's drivers as VX does
+    slow     the comparator clock rises in 2 ns instead of 100 ps
+    both     mirror and slow together
+
+Run from the project's root after `make check`:
+
+    taskset -c 0,1 .venv/bin/python studies/core_levers.py --out build/studies/core_levers --workers 2
+"""
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from pilar import ngspice
+from pilar.core_figures import figures
+from pilar.switch_figures import FigureError
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches/core.sp"
+NETLISTS = ROOT / "build/signoff/sar_adc/netlists"
+
+# corner name: process corner, temperature, supply
+CORNERS = {
+    "tt": ("mos_tt", 27.0, 1.2),
+    "ss_cold_low": ("mos_ss", -40.0, 1.08),
+    "ff_hot_high": ("mos_ff", 125.0, 1.32),
+}
+CASES = [
+    ("step_from_zero", "ss_cold_low", {"in1": 0, "in2": 0.852}),
+    ("step_from_0600", "ss_cold_low", {"in1": 0.6, "in2": 0.852}),
+    ("step_down", "ss_cold_low", {"in1": 1, "in2": 0.26}),
+    ("step_down", "ff_hot_high", {"in1": 1, "in2": 0.26}),
+    ("full_scale", "ff_hot_high", {"in1": 0.998, "in2": 0.998}),
+    ("codes", "tt", {"in1": 0.26, "in2": 0.6, "in3": 0.852, "conversions": 3}),
+]
+VARIANTS = ("design", "mirror", "slow", "both")
+SLOW_EDGE = "2n"
+REPLICA = "xreplica vxr vss vss cdac_replica"
+MIRROR = """xreplica vxr rb7 rb6 rb5 rb4 rb3 rb2 rb1 rb0 rbt vss cdac
+xrsw7 vdd vss vin vref rb7 vss vdd vdd vdd bottom_switch_5
+xrsw6 vdd vss vin vref rb6 vss vdd vdd vdd bottom_switch_4
+xrsw5 vdd vss vin vref rb5 vss vdd vdd vdd bottom_switch_3
+xrsw4 vdd vss vin vref rb4 vss vdd vdd vdd bottom_switch_2
+xrsw3 vdd vss vin vref rb3 vss vdd vdd vdd bottom_switch_1
+xrsw2 vdd vss vin vref rb2 vss vdd vdd vdd bottom_switch_1
+xrsw1 vdd vss vin vref rb1 vss vdd vdd vdd bottom_switch_1
+xrsw0 vdd vss vin vref rb0 vss vdd vdd vdd bottom_switch_1
+xrswt vdd vss vin vref rbt vss vdd vdd vdd bottom_switch_1"""
+CLOCK = re.compile(r"\{edge\} \{edge\} \{period/2-edge\} \{period\} 8\)")
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+# DECK
+def variant_deck(text, variant):
+    if variant in ("mirror", "both"):
+        if REPLICA not in text:
+            raise StudyError("the deck has no replica line to mirror")
+        text = text.replace(REPLICA, MIRROR)
+    if variant in ("slow", "both"):
+        text, count = CLOCK.subn(f"{SLOW_EDGE} {{edge}} {{period/2-{SLOW_EDGE}}} {{period}} 8)", text)
+        if count != 3:
+            raise StudyError(f"the deck has {count} comparator clock sources, not 3")
+    return text
+
+
+def run_deck(text, corner, params):
+    """The deck as the sign-off writes it: models, temperature and supply first, the cells
+    included, and the case's parameters again before .end so that they win over the deck's."""
+    process, temperature, supply = CORNERS[corner]
+    models = ngspice.models_path()
+    lines = text.splitlines()
+    head = [f"* {corner}, {' '.join(f'{k}={v}' for k, v in params.items())}",
+            f".lib {models}/cornerMOSlv.lib {process}", f".lib {models}/cornerRES.lib res_typ",
+            f".lib {models}/cornerCAP.lib cap_typ", ".option seed=1", f".temp {temperature:g}",
+            f".param vdd={supply:g}", ".include cells.spice"]
+    end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
+    body = lines[1:end] + [f".param {name}={value}" for name, value in params.items()] + lines[end:]
+    return "\n".join(head + body) + "\n"
+
+
+def cells():
+    paths = sorted(NETLISTS.glob("*.spice"))
+    if not paths:
+        raise StudyError(f"{NETLISTS}: no extracted netlists; run make check first")
+    return "".join(path.read_text() for path in paths)
+
+
+# RUNS
+def accept(returncode, log, where):
+    """The divider's high-value segments make ngspice's first operating-point step singular, and
+    gmin stepping then finds the point, as in the sign-off's own runs of the bench. Any other
+    warning of the runner's list, an error or a failed exit stops the study."""
+    if returncode != 0:
+        raise StudyError(f"{where}: ngspice exit {returncode}")
+    stepped = "Dynamic gmin stepping completed" in log
+    for line in log.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE):
+            raise StudyError(f"{where}: {line.strip()}")
+        if ngspice.UNCONVERGED.search(line) and not (stepped and "singular matrix" in line.lower()):
+            raise StudyError(f"{where}: did not converge ({line.strip()})")
+
+
+def one(job, out):
+    variant, (name, corner, params) = job
+    folder = out / variant / f"{name}_{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells())
+    deck = run_deck(variant_deck(DECK.read_text(), variant), corner, params)
+    begin = time.monotonic()
+    process = ngspice.start(deck, folder, "run")
+    process.wait()
+    process.log_file.close()
+    seconds = time.monotonic() - begin
+    accept(process.returncode, (folder / "run.log").read_text(), folder / "run.log")
+    return variant, name, corner, dict(figures(folder)), seconds
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default="build/studies/core_levers")
+    parser.add_argument("--workers", type=int, default=2, help="runs at a time, one thread each")
+    parser.add_argument("--variants", default=",".join(VARIANTS))
+    args = parser.parse_args(argv)
+    out = Path(args.out).resolve()
+    variants = args.variants.split(",")
+    unknown = [variant for variant in variants if variant not in VARIANTS]
+    if unknown:
+        print(f"core_levers: unknown variants {unknown}", file=sys.stderr)
+        return 2
+    jobs = [(variant, case) for variant in variants for case in CASES]
+    try:
+        with ThreadPoolExecutor(max(1, args.workers)) as pool:
+            results = list(pool.map(lambda job: one(job, out), jobs))
+    except (StudyError, FigureError, ngspice.NgspiceError) as error:
+        print(f"core_levers: {error}", file=sys.stderr)
+        return 2
+    print("| Variant | Case | Corner | Codes | Expected | Wrong decisions | Bit-1 residue error (LSB) | Run (s) |")
+    print("|---|---|---|---|---|---|---|---|")
+    for variant, name, corner, found, seconds in results:
+        count = sum(1 for key in found if key.startswith("code_c"))
+        codes = " ".join(f"{found[f'code_c{index}']:.0f}" for index in range(1, count + 1))
+        wrong = " ".join(f"{found[f'wrong_decisions_c{index}']:.0f}" for index in range(1, count + 1))
+        errors = " ".join(f"{found[f'residue_error_bit1_c{index}_lsb']:+.3f}" for index in range(1, count + 1))
+        params = dict(CASES[[case[0] for case in CASES].index(name)][2])
+        expected = " ".join(str(min(int(params[f"in{index}"] * 256), 255)) for index in range(1, count + 1))
+        print(f"| {variant} | {name} | {corner} | {codes} | {expected} | {wrong} | {errors} | {seconds:.0f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
