@@ -39,17 +39,17 @@ Findings of the plan review
      - high
      - The replica cancels the value of VCM but not its slope, and 0.852 VREF converts to 217 after a full-scale step.
      - The divider, decoupling and replica path are sized together for 0.02 LSB.
-     - The sizing step sizes the decoupling capacitor and divider current for a slope error within 0.02 LSB at every point with the VIN gate's and top-plate switch's time constants (``build/sizing/sar_adc.json``, requirement ``vcm.slope_error``, unit tests in ``tests/test_sizing.py`` and ``tests/test_sizing_models.py``). The step bench at ss_cold_low and a core bench that prints the sampled error come with the array.
+     - The sizing step sizes the decoupling capacitor and divider current for a slope error within 0.02 LSB at every point with the VIN gate's and top-plate switch's time constants (``build/sizing/sar_adc.json``, requirement ``vcm.slope_error``, unit tests in ``tests/test_sizing.py`` and ``tests/test_sizing_models.py``). The core bench (core notes) runs 0.852 VREF right after a conversion of 0 on the extracted core at ss_cold_low (row ``core_step_from_zero``, a stretch row while the core decides wrongly) and prints the sampled error: in the local ``make check`` on the tree of commit c422b84, 2026-12-26, the bit-1 residue of code 218 is 0.161 LSB low and the tracking error -0.0146 LSB, and the code is 255, three decisions wrong from the comparator's kickback (DR-7). The slope error alone is not separated from the other sources in that residue.
    * - DR-6
      - high
      - An input step moves VCM by about 130 mV, and the NMOS pair's current falls about 4x, so a comparator that just meets 20 ns misses PHI_B.
      - The comparator meets its rows over VCM plus and minus the worst shift, VX held within -0.2 V to VDD + 0.2 V.
-     - The decision bench prints ``decision_ns`` at VDD / 2 and at VDD / 2 plus and minus 0.25 V (in the sign-off run). The sizing step computes the shift after a full-scale step (0.248 V with its 6.5 pF decoupling) and sizes the comparator over it. The step bench comes with the array.
+     - The decision bench prints ``decision_ns`` at VDD / 2 and at VDD / 2 plus and minus 0.25 V (in the sign-off run). The sizing step computes the shift after a full-scale step (0.248 V with its 6.5 pF decoupling) and sizes the comparator over it. The core bench's step from VREF to 0.26 VREF (rows ``core_step_down``, a stretch row, and ``core_vcm_excursion``, 0.25 V) measured VCM's greatest excursion at 0.142 V at ss_cold_low and 0.179 V at ff_hot_high, and its step at the sampling instant within 1.1 % of the hand calculation that ``python -m pilar.core_report`` makes in every CI run (``reports/core.md``), in the local ``make check`` on the tree of commit c422b84. The code is 71 and 79 against 66 (DR-7).
    * - DR-7
      - high
      - The pair's kickback on VX and VXR of unequal capacitance gives 0.78 mV.
      - The replica is built from the same unit cells as the array.
-     - Node capacitance: the replica is its own cell, ``cdac_replica``, drawn by the array's generator with every bottom plate on one net. ``python -m pilar.cdac_caps`` runs the extracted ``cdac`` and ``cdac_replica`` of every CI sign-off run in ngspice and fails when VXR's total capacitance lies more than 2 % from VX's, or when a hand sum of the units and the extracted wiring differs from ngspice by more than 1 % (``reports/cdac_caps.md``). The clean-clone CI run of commit b474a3e measured 1729.55 fF on both nodes, and a local run on the tree of commit 3ec09d4, whose top-plate strap is shorter, 1729.36 fF on VX and 1729.37 fF on VXR. The top-plate switch's injection left after the replica is the hold bench's ``injection_lsb`` at every CI corner (row injection, 0.02 LSB), at most 3.7e-4 LSB in the clean-clone CI run of commit 8dd5d8f described under Settle and hold benches in the switch notes. The kickback part comes with the core: an extracted bench at the bit-1 trial of code 218.
+     - Node capacitance: the replica is its own cell, ``cdac_replica``, drawn by the array's generator with every bottom plate on one net. ``python -m pilar.cdac_caps`` runs the extracted ``cdac`` and ``cdac_replica`` of every CI sign-off run in ngspice and fails when VXR's total capacitance lies more than 2 % from VX's, or when a hand sum of the units and the extracted wiring differs from ngspice by more than 1 % (``reports/cdac_caps.md``). The clean-clone CI run of commit b474a3e measured 1729.55 fF on both nodes, and a local run on the tree of commit 3ec09d4, whose top-plate strap is shorter, 1729.36 fF on VX and 1729.37 fF on VXR. The top-plate switch's injection left after the replica is the hold bench's ``injection_lsb`` at every CI corner (row injection, 0.02 LSB), at most 3.7e-4 LSB in the clean-clone CI run of commit 8dd5d8f described under Settle and hold benches in the switch notes. The kickback part is not met. On the extracted core the comparator's clock edge pulls VX and VXR down by 70 to 110 mV, and VX, whose plates sit behind their drivers, falls further in the first nanosecond, so VXR - VX changes by up to about 50 mV while the latch decides and wrong decisions follow (core notes, section Comparator kickback, with ``studies/core_levers.py``). The bench with VIN swept by plus and minus 0.1 LSB around the 218 transition has not been run, since the core does not yet convert 0.852 VREF to 218.
    * - DR-8
      - high
      - An area-only mismatch model predicts 1.5 mV for a short pair that the kit simulates at 4.1 mV.
@@ -90,3 +90,38 @@ A second reading of the plan and the specification raised the case below. It was
      - During the MSB trial with VIN near VREF, VX sits near 0 V while the open top-plate switch has VCM on its other side, so it leaks with VGS = 0 and VDS of about VDD / 2. The replica switch has no voltage across it and cancels nothing, and the dac rows see only capacitor weights. An off NMOS at mos_ff, 125 C, VDS = 0.66 V carries 4.5 nA per um of width at L = 0.13 um and 33 nA per um at L = 0.5 um (``studies/hold_leakage.sp``, one operating point). The Design review of the plan (its closing list of figures found to hold) gives 32 pA/um for this leakage, about 140 times below the simulated figure. A 4 um switch at L = 0.13 um leaks 18 nA, which moves a 1.3 pF top plate by 1.1 mV over the 80 ns of the MSB trial, about 0.25 LSB at 1.08 V.
      - Hold leakage joins the error budget of the code rows, sized at ff, 125 C, 1.32 V with VX at its lowest level. The top-plate switch is kept short (the leakage at L = 0.13 um is a seventh of that at 0.5 um) and no wider than its on-resistance needs.
      - The hold bench on the extracted array, switch cells and top-plate switch plays the trials of code 255 at 0.998 VREF and prints the drift of VX - VXR from the end of sampling to the bit-0 decision at every CI corner (row drift_full_scale, 0.25 LSB): 0.042 LSB at ff_hot_high in the clean-clone CI run of commit 8dd5d8f described under Settle and hold benches in the switch notes, and 0.0116 LSB of it in the MSB trial against 0.0117 LSB by hand from the switch's off current. The conversion of a steady 0.998 VREF at transistor level comes with the core bench, and the code_218 row of the pending list names it.
+
+Review of the revised plan
+--------------------------
+
+A review of the plan after its correction raised four more findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R3-1
+     - high
+     - The error budget of code 218 had no share for input tracking, and a full-scale step with four cycles of sampling leaves about 0.007 LSB.
+     - Sampling from the copy of the result until four cycles after START, and a tracking share of 0.005 LSB in the budget.
+     - The settle bench's ``track_error`` row at every CI corner, and the core bench's 0.6 to 0.852 VREF step at ss_cold_low (row ``core_tracking``, 0.005 LSB) with the shortest window of 160 ns: -0.0048 LSB in the local ``make check`` on the tree of commit c422b84. The same window after a step from 0 leaves -0.0146 LSB, which the budget does not cover.
+   * - R3-2
+     - high
+     - Delay cells are fastest at ff, -40 C, 1.32 V, so a break-before-make chain sized at ff_hot_high can overlap at the cold corner.
+     - Chains sized from the fast Liberty file, gap and order measured at both fast corners at the switch gates.
+     - Comes with the SAR logic: the transistor-level gap bench at ff, -40 C, 1.32 V and at ff_hot_high.
+   * - R3-3
+     - high
+     - Three transistor-level conversions of a converter of 3,000 to 3,500 devices cannot fit 900 s.
+     - The conversion row is set from the timed core scaled by the synthesised logic's device count, and the levers are measured before use.
+     - The core's cost is measured (DR-4 above). The logic's device count comes with the SAR logic.
+   * - R3-4
+     - medium
+     - A core bench in the short form and a block bench repeated for mutants and gate-level runs break the stage budgets.
+     - The core bench joins the short form only while that stays within 360 s; the RTL bench takes about 5 s.
+     - The core bench joined the short form: the specification stage took 318 s on two cores with it in the local ``make check`` on the tree of commit c422b84, against 168 s before. The RTL bench comes with the SAR logic.
