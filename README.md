@@ -1,6 +1,6 @@
 # PILAR
 
-PILAR sizes the transistors of a converter on IHP SG13G2 (`sg13_lv_nmos` and `sg13_lv_pmos`) and emits its Hdl21 netlists, klayout.db layouts and ngspice benches. It proves itself on an 8-bit charge-redistribution SAR ADC. `pilar size` sizes the unit capacitor, the StrongARM comparator, the bottom-plate and bootstrapped top-plate switches and the VCM network into one record, `build/sizing/sar_adc.json`, from which the netlists and layouts are generated (`doc/sizing.rst`). The comparator is the first cell signed off (`doc/comparator.rst`, with the hand calculation that cross-checks the sizing), the capacitor array with its replica the second (`doc/cdac.rst`, with its linearity from the extracted weights), the bottom-plate and top-plate switch cells the third (`doc/switches.rst`, with the settle and hold benches), and the VCM divider with its decoupling capacitor the fourth (the capacitor array notes, section VCM network). PILAR's gm/ID tables, their lookup and the accuracy check against ngspice are described in `doc/tables.rst`.
+PILAR sizes the transistors of a converter on IHP SG13G2 (`sg13_lv_nmos` and `sg13_lv_pmos`) and emits its Hdl21 netlists, klayout.db layouts and ngspice benches. It proves itself on an 8-bit charge-redistribution SAR ADC. `pilar size` sizes the unit capacitor, the StrongARM comparator, the bottom-plate and bootstrapped top-plate switches and the VCM network into one record, `build/sizing/sar_adc.json`, from which the netlists and layouts are generated (`doc/sizing.rst`). The comparator is the first cell signed off (`doc/comparator.rst`, with the hand calculation that cross-checks the sizing), the capacitor array with its replica the second (`doc/cdac.rst`, with its linearity from the extracted weights), the bottom-plate and top-plate switch cells the third (`doc/switches.rst`, with the settle and hold benches), and the VCM divider with its decoupling capacitor the fourth (the capacitor array notes, section VCM network). The core bench joins them all and runs whole conversions with the SAR sequence played by the bench (`doc/core.rst`); the core does not yet convert right, because the comparator's kickback flips decisions. PILAR's gm/ID tables, their lookup and the accuracy check against ngspice are described in `doc/tables.rst`.
 
 ## Commands
 
@@ -8,7 +8,7 @@ PILAR sizes the transistors of a converter on IHP SG13G2 (`sg13_lv_nmos` and `sg
 make            # the venv if it is missing, then the gm/ID tables, the sizing record and every view into build/
 make check      # unit tests, the guard-ring rule, pilar verify, the switch and offset-model checks,
                 # signoff run signoff/sar_adc.toml, the array's capacitance and mismatch-spread checks,
-                # the VCM network's resistance and capacitance check,
+                # the VCM network's resistance and capacitance check, the core bench's report,
                 # signoff/pending
 ```
 
@@ -29,6 +29,8 @@ The steps of `make` can be run alone from the project's root:
 | `python -m pilar.vcm_check` | `reports/vcm_network.md`, the divider's resistance and VCM's capacitance of the extracted `vcm_network` in ngspice, against the record and by hand; run after `signoff`, whose extracted netlists it reads |
 | `python -m pilar.sar_loop` | nothing: the dac bench's post script, which `signoff` runs after each run of `benches/dac.sp`; prints DNL, INL, the static error at codes 66, 153 and 218 and each bit's weight error |
 | `python -m pilar.switch_figures` | nothing: the settle and hold benches' post script, which `signoff` runs after each run; prints MSB settling, input tracking, top-plate injection and drift, and the top-plate switch's greatest terminal voltage |
+| `python -m pilar.core_figures` | nothing: the core bench's post script, which `signoff` runs after each run of `benches/core.sp`; prints each conversion's code, wrong decisions, VCM, VX - VXR at the sampling instant, the bit-1 residue and the tracking error |
+| `python -m pilar.core_report` | `reports/core.md`, every run of the core bench in a table and the hand check of VCM's step after the step from VREF to 0.26 VREF; run after `signoff` |
 | `python -m pilar.dac_spread` | `reports/dac_spread.md`, the spread of the LSB weight over the dac bench's 40 mismatch samples against the kit's unit mismatch; run after `signoff` |
 | `make test-sizing` | the unit tests of the sizing step, which the planted best-corner fault must fail |
 
