@@ -67,16 +67,16 @@ The project needs these tools of the machine, none of which is copied into the t
 
 `.ci/run` installs missing Debian packages, then runs `make setup`, `make tables`, `make` and `make check`, and prints the time of each stage. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
-Stage times of `.ci/run` on a clean clone of commit 8dd5d8f with an empty HOME, held to two cores with `taskset` (run of 2026-12-26). The budgets are those of the plan's section Flow and CI.
+Stage times of `.ci/run` on a clean clone of commit 16a76d7 with an empty HOME, held to two cores with `taskset` (run of 2026-12-26). The budgets are those of the plan's section Flow and CI.
 
 | Stage | Time | Of which | Budget |
 |---|---|---|---|
-| setup | 31 s | the venv from PyPI | 60 s |
-| tables | 91 s | the gm/ID tables of five corners, one ngspice run a corner and temperature, two at a time | 90 s |
-| build | 66 s | `pilar mismatch`, `pilar size` (the comparator search's latch-gain runs, two at a time, and the bootstrap capacitor's runs), the netlists and layouts of nine cells | 90 s |
-| check | 535 s | unit tests 118 s (88 s for the same 771 tests on two idle cores), the offset-model check 66 s, and in the sign-off run DRC 11 s, LVS and extraction 5 s each, the specification benches 168 s (the 40-sample Monte Carlo at tt and ff_hot_high, the dac bench's 43 runs, the settle bench's 3 and the hold bench's 6 among them) and the three planted faults 153 s, by the sign-off's own timings; the rest is `pilar verify`, the switch check, the guard-ring rule and the array's capacitance and spread checks, which the log does not time one by one | 100 s unit tests, 100 s own checks, 240 s cell sign-off, 360 s short form, 180 s faults |
-| total | 723 s | | |
+| setup | 29 s | the venv from PyPI | 60 s |
+| tables | 84 s | the gm/ID tables of five corners, one ngspice run a corner and temperature, two at a time | 90 s |
+| build | 63 s | `pilar mismatch`, `pilar size` (the comparator search's latch-gain runs, two at a time, and the bootstrap capacitor's runs), the netlists and layouts of ten cells | 90 s |
+| check | 638 s | unit tests 102 s (871 tests), and in the sign-off run DRC 12 s, LVS and extraction 8 s each, the specification benches 303 s (the 40-sample Monte Carlo at tt and ff_hot_high, the dac bench's 43 runs, the settle bench's 3, the hold bench's 6 and the core bench's 6 among them) and the three planted faults 144 s, by the sign-off's own timings; the rest is `pilar verify`, the switch and offset-model checks, the guard-ring rule and the array's, VCM network's and core bench's reports, which the log does not time one by one | 100 s unit tests, 100 s own checks, 240 s cell sign-off, 360 s short form, 180 s faults |
+| total | 814 s | | |
 
-The tables stage and the unit tests ran over their budgets in this run, by 1 s and 18 s. The clean-clone run of 446aebf, before the switch cells, took 624 s (tables 83 s, unit tests 83 s).
+The unit tests ran 2 s over their budget in this run. The core bench joined the short form because the specification stage stays within its 360 s with it (303 s here, 168 s without it in the clean-clone run of 8dd5d8f). The clean-clone run of 8dd5d8f, before the core bench and the VCM network, took 723 s. A clean-clone run of 8e19817 with all eight cores of the machine visible, where the table sweep runs eight ngspice runs at a time, first showed the shared-folder race of the table runs (tables notes).
 
 The same stages took 2104 s on commit b474a3e (337 s of build, 1633 s of check).
