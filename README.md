@@ -77,6 +77,6 @@ Stage times of `.ci/run` on a clean clone of commit 16a76d7 with an empty HOME, 
 | check | 638 s | unit tests 102 s (871 tests), and in the sign-off run DRC 12 s, LVS and extraction 8 s each, the specification benches 303 s (the 40-sample Monte Carlo at tt and ff_hot_high, the dac bench's 43 runs, the settle bench's 3, the hold bench's 6 and the core bench's 6 among them) and the three planted faults 144 s, by the sign-off's own timings; the rest is `pilar verify`, the switch and offset-model checks, the guard-ring rule and the array's, VCM network's and core bench's reports, which the log does not time one by one | 100 s unit tests, 100 s own checks, 240 s cell sign-off, 360 s short form, 180 s faults |
 | total | 814 s | | |
 
-The unit tests ran 2 s over their budget in this run. The core bench joined the short form because the specification stage stays within its 360 s with it (303 s here, 168 s without it in the clean-clone run of 8dd5d8f). The clean-clone run of 8dd5d8f, before the core bench and the VCM network, took 723 s. A clean-clone run of 8e19817 with all eight cores of the machine visible, where the table sweep runs eight ngspice runs at a time, first showed the shared-folder race of the table runs (tables notes).
+The unit tests ran 2 s over their budget in this run. The core bench joined the short form because the specification stage stays within its 360 s with it (303 s here, 168 s without it in the clean-clone run of 8dd5d8f). The clean-clone run of 8dd5d8f, before the core bench and the VCM network, took 723 s. The project's CI run of 8e19817 stopped in the tables stage on an ngspice exit of 1; the race of table runs that shared a folder is the cause found for it (tables notes). A clean-clone run of eec00ca with all eight cores of this machine visible, where the sweep runs eight ngspice runs at a time, passed in 343 s.
 
 The same stages took 2104 s on commit b474a3e (337 s of build, 1633 s of check).
