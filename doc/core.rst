@@ -142,7 +142,7 @@ When the comparator clock rises, the tail node falls by about 0.5 V and pulls bo
 
 A large decision also leaves charge behind. After the MSB decision of the DR-6 case (VX 0.24 V above VXR at ss_cold_low), VXR ends 2.2 mV higher than before the clock, and the bit-1 residue is 0.37 LSB off, which alone moves the 66 transition by more than its 0.44 LSB of room.
 
-``studies/core_levers.py`` runs the six cases with three changes to the core, outside the sign-off and on the extracted cells of the same ``make check``: ``mirror`` makes the replica a second ``cdac`` whose plates sit on VSS through nine bottom-plate switch cells of their own, ``slow`` lets the comparator clock rise in 2 ns, and ``both`` does both. The table is the study's output, run on four cores with ``taskset -c 2,3,4,5 .venv/bin/python studies/core_levers.py --workers 4`` on the tree of commit c422b84, 2026-12-26 (the run times are wall seconds of runs four at a time). Codes, wrong decisions and residue errors are those of each conversion in order.
+``studies/core_levers.py`` runs the six cases with changes to the core, outside the sign-off and on the extracted cells of the same ``make check``: ``mirror`` makes the replica a second ``cdac`` whose plates sit on VSS through nine bottom-plate switch cells of their own, ``slow`` lets the comparator clock rise in 2 ns, ``reset`` adds two PMOS (1 um / 0.13 um) that pull the input pair's drains to VDD while the clock is low, as the latch's own nodes are, and ``both`` and ``all`` combine them. The table is the study's output on the tree of commit c422b84, 2026-12-26, run four at a time on four cores (``--variants design,mirror,slow,both`` and then ``reset,all``), so the run times are wall seconds of loaded runs. Codes, wrong decisions and residue errors are those of each conversion in order.
 
 ::
 
@@ -172,5 +172,19 @@ A large decision also leaves charge behind. After the MSB decision of the DR-6 c
    | both | step_down | ff_hot_high | 255 67 | 255 66 | 0 1 | -0.057 +0.329 | 38 |
    | both | full_scale | ff_hot_high | 255 255 | 255 255 | 0 0 | -0.053 -0.054 | 37 |
    | both | codes | tt | 66 153 218 | 66 153 218 | 0 0 0 | +0.039 -0.062 -0.024 | 62 |
+   | reset | step_from_zero | ss_cold_low | 15 255 | 0 218 | 4 3 | +0.000 -0.004 | 49 |
+   | reset | step_from_0600 | ss_cold_low | 191 255 | 153 218 | 3 3 | -0.035 -0.006 | 48 |
+   | reset | step_down | ss_cold_low | 255 71 | 255 66 | 0 2 | -0.000 +0.030 | 49 |
+   | reset | step_down | ff_hot_high | 255 79 | 255 66 | 0 3 | -0.061 +0.063 | 30 |
+   | reset | full_scale | ff_hot_high | 255 255 | 255 255 | 0 0 | -0.056 -0.057 | 27 |
+   | reset | codes | tt | 79 191 255 | 66 153 218 | 3 3 3 | +0.039 -0.035 -0.010 | 49 |
+   | all | step_from_zero | ss_cold_low | 0 219 | 0 218 | 0 1 | +0.001 -0.001 | 63 |
+   | all | step_from_0600 | ss_cold_low | 155 219 | 153 218 | 1 1 | -0.034 -0.004 | 62 |
+   | all | step_down | ss_cold_low | 255 66 | 255 66 | 0 0 | +0.001 +0.030 | 61 |
+   | all | step_down | ff_hot_high | 255 67 | 255 66 | 0 1 | -0.057 +0.063 | 41 |
+   | all | full_scale | ff_hot_high | 255 255 | 255 255 | 0 0 | -0.052 -0.053 | 40 |
+   | all | codes | tt | 67 155 219 | 66 153 218 | 1 1 1 | +0.040 -0.033 -0.008 | 69 |
 
-The replica with its own driver cells removes most of the transient but still keeps one bit too many near the transitions, a slower clock edge alone does not help, and both together convert every case but DR-6, whose persistent charge is not a transient. A comparator whose inputs are isolated from the latch's kickback (a preamplifier or input isolation devices) is the fix that the measurements point to. It changes the comparator's sizing and is not done in this work.
+Two mechanisms show. The transient one is the kick meeting unequal impedances: the replica behind driver cells of its own removes most wrong decisions, a slower clock edge alone does not, and both together convert every case but the step down. The lasting one is the input pair's drains, which no device resets: after a decision they keep a state that depends on it, and the charge that the pair gives back to VX and VXR at the next edge differs. With the drains reset, the bit-1 residue error of 0.852 after 0 at ss_cold_low falls from -0.161 to -0.004 LSB, and that of the step down from +0.368 to +0.030 LSB, so most of what looked like VCM slope and drift in the residues was this charge. The reset makes the transient kick larger, and with every change together one case in three still has a wrong decision.
+
+The comparator therefore needs both a reset of every internal node and inputs isolated from the latch's kickback (a preamplifier or input isolation devices), sized together with the replica's drivers and measured on this bench. That changes the comparator's sizing and layout and is not done in this work.

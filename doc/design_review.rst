@@ -39,7 +39,7 @@ Findings of the plan review
      - high
      - The replica cancels the value of VCM but not its slope, and 0.852 VREF converts to 217 after a full-scale step.
      - The divider, decoupling and replica path are sized together for 0.02 LSB.
-     - The sizing step sizes the decoupling capacitor and divider current for a slope error within 0.02 LSB at every point with the VIN gate's and top-plate switch's time constants (``build/sizing/sar_adc.json``, requirement ``vcm.slope_error``, unit tests in ``tests/test_sizing.py`` and ``tests/test_sizing_models.py``). The core bench (core notes) runs 0.852 VREF right after a conversion of 0 on the extracted core at ss_cold_low (row ``core_step_from_zero``, a stretch row while the core decides wrongly) and prints the sampled error: in the local ``make check`` on the tree of commit c422b84, 2026-12-26, the bit-1 residue of code 218 is 0.161 LSB low and the tracking error -0.0146 LSB, and the code is 255, three decisions wrong from the comparator's kickback (DR-7). The slope error alone is not separated from the other sources in that residue.
+     - The sizing step sizes the decoupling capacitor and divider current for a slope error within 0.02 LSB at every point with the VIN gate's and top-plate switch's time constants (``build/sizing/sar_adc.json``, requirement ``vcm.slope_error``, unit tests in ``tests/test_sizing.py`` and ``tests/test_sizing_models.py``). The core bench (core notes) runs 0.852 VREF right after a conversion of 0 on the extracted core at ss_cold_low (row ``core_step_from_zero``, a stretch row while the core decides wrongly) and prints the sampled error: in the local ``make check`` on the tree of commit c422b84, 2026-12-26, the bit-1 residue of code 218 is 0.161 LSB low and the tracking error -0.0146 LSB, and the code is 255, three decisions wrong from the comparator's kickback (DR-7). Most of that residue error is charge that the comparator's input pair leaves on VX and VXR: with two reset devices added to the pair's drains in ``studies/core_levers.py`` (variant ``reset``), the same case's residue error is -0.004 LSB (core notes, section Comparator kickback).
    * - DR-6
      - high
      - An input step moves VCM by about 130 mV, and the NMOS pair's current falls about 4x, so a comparator that just meets 20 ns misses PHI_B.

@@ -9,6 +9,9 @@ own post. Variants of the deck:
              bottom-plate switch cells, so that VXR sees the array's drivers as VX does
     slow     the comparator clock rises in 2 ns instead of 100 ps
     both     mirror and slow together
+    reset    two PMOS of 1 um / 0.13 um added to the extracted comparator, which pull the input
+             pair's drains (dip, din) to VDD while the clock is low, as the latch's own nodes are
+    all      mirror, slow and reset together
 
 Run from the project's root after `make check`:
 
@@ -46,7 +49,9 @@ CASES = [
     ("full_scale", "ff_hot_high", {"in1": 0.998, "in2": 0.998}),
     ("codes", "tt", {"in1": 0.26, "in2": 0.6, "in3": 0.852, "conversions": 3}),
 ]
-VARIANTS = ("design", "mirror", "slow", "both")
+VARIANTS = ("design", "mirror", "slow", "both", "reset", "all")
+RESET = ["Xreset_dip dip CLK VDD VDD sg13_lv_pmos w=1u l=0.13u",
+         "Xreset_din din CLK VDD VDD sg13_lv_pmos w=1u l=0.13u"]
 SLOW_EDGE = "2n"
 REPLICA = "xreplica vxr vss vss cdac_replica"
 MIRROR = """xreplica vxr rb7 rb6 rb5 rb4 rb3 rb2 rb1 rb0 rbt vss cdac
@@ -68,11 +73,11 @@ class StudyError(RuntimeError):
 
 # DECK
 def variant_deck(text, variant):
-    if variant in ("mirror", "both"):
+    if variant in ("mirror", "both", "all"):
         if REPLICA not in text:
             raise StudyError("the deck has no replica line to mirror")
         text = text.replace(REPLICA, MIRROR)
-    if variant in ("slow", "both"):
+    if variant in ("slow", "both", "all"):
         text, count = CLOCK.subn(f"{SLOW_EDGE} {{edge}} {{period/2-{SLOW_EDGE}}} {{period}} 8)", text)
         if count != 3:
             raise StudyError(f"the deck has {count} comparator clock sources, not 3")
@@ -94,11 +99,24 @@ def run_deck(text, corner, params):
     return "\n".join(head + body) + "\n"
 
 
-def cells():
+def cells(variant):
     paths = sorted(NETLISTS.glob("*.spice"))
     if not paths:
         raise StudyError(f"{NETLISTS}: no extracted netlists; run make check first")
-    return "".join(path.read_text() for path in paths)
+    text = "".join(path.read_text() for path in paths)
+    if variant in ("reset", "all"):
+        lines, inside, added = [], False, 0
+        for line in text.splitlines():
+            if line.lower().startswith(".subckt comparator "):
+                inside = True
+            if inside and line.lower().startswith(".ends"):
+                lines += RESET
+                inside, added = False, added + 1
+            lines.append(line)
+        if added != 1 or not re.search(r"^X\S* \S+ \S+ dip ", text, re.MULTILINE):
+            raise StudyError("the extracted comparator has no single subcircuit with a net dip")
+        text = "\n".join(lines) + "\n"
+    return text
 
 
 # RUNS
@@ -120,7 +138,7 @@ def one(job, out):
     variant, (name, corner, params) = job
     folder = out / variant / f"{name}_{corner}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(cells())
+    (folder / "cells.spice").write_text(cells(variant))
     deck = run_deck(variant_deck(DECK.read_text(), variant), corner, params)
     begin = time.monotonic()
     process = ngspice.start(deck, folder, "run")
