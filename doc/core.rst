@@ -135,6 +135,28 @@ VX - VXR at the sampling instant stays within 0.014 mV in every case. VCM's step
 
 Only the steady 0.998 VREF converts right. Every other case has two or three wrong decisions, all of them towards keeping a bit.
 
+Cost of a conversion
+--------------------
+
+The plan gives the transistor-level conversion of the whole converter 900 s on two cores: one transient of about 3 us a corner for the three codes and the supply current, three corners, one corner a core. ``studies/core_cost.py`` times the core bench's three conversions (0.26, 0.6 and 0.852 VREF, 2.7 us with the first sampling window) at ss_cold_low on one core, with the deck's settings (``reference``: reltol 1e-5, vntol 1e-8, a 500 ps maximum step), with KLU, and with a 10 ns maximum step, reltol 1e-4 and KLU (``fast``), and with 1,000 ``sg13g2_inv_1`` of the kit's cells on the comparator clock beside the core. The table is its output for runs made four at a time on cores 4 to 7 with ``taskset -c 4,5,6,7 .venv/bin/python studies/core_cost.py --workers 4`` on the tree of commit c422b84, 2026-12-26 (the analysis time is ngspice's own; the other runs on the machine make it slower than a run alone by up to about a quarter):
+
+::
+
+   | Settings | Load | PSP devices | Equations | Wall (s) | Analysis (s) | Accepted | Rejected | Newton iterations | Codes | Largest bit-1 residue difference (LSB) |
+   |---|---|---|---|---|---|---|---|---|---|---|
+   | reference | core | 193 | 1730 |  | 68.7 | 9231 | 1288 | 32530 | 79 191 255 | 0.0000 |
+   | klu | core | 193 | 1730 |  | 37.5 | 9311 | 1315 | 37457 | 79 191 255 | 0.0003 |
+   | fast | core | 193 | 1730 |  | 11.2 | 2618 | 398 | 11356 | 79 191 255 | 0.0007 |
+   | reference | inverters | 2193 | 8730 |  | 453.7 | 9425 | 1368 | 33561 | 79 191 255 | 0.0000 |
+   | fast | inverters | 2193 | 8730 |  | 135.2 | 2713 | 443 | 11831 | 79 191 255 | 0.0008 |
+   | fast | logic | | | | | | | | aborted at 0.98 us | |
+
+The core holds 193 PSP devices and 1,730 circuit equations (the extracted VCM divider's segments and the MIM capacitors' series resistors add nodes). The extracted divider also makes Sparse's matrix fill in, so KLU halves the core's time without changing the code or moving a bit-1 residue by more than 0.0003 LSB. The ``fast`` settings move a residue by at most 0.0008 LSB, well inside the 0.02 LSB that a lever may cost, and take a sixth of the reference's time. The added devices cost about 5.8 us each per Newton iteration at the reference settings, and they are evaluated in every iteration whether they switch or not.
+
+The logic will also add events. In runs of 2026-12-26 on cores 6 and 7 outside the tree, the core with the logic stand-in of the plan's section Flow and CI beside it (2,725 PSP devices in all) took 42,862 Newton iterations against 11,311 for the core alone at the ``fast`` settings, and 626 s for the three conversions at ss_cold_low, with the same codes and residues within 0.0005 LSB. Scaled to 3 us that is about 690 s a corner, so three corners on two cores take about 1,380 s, and about 1,780 s if the converter holds 3,500 devices. The conversion does not fit its 900 s. The study's own logic stand-in (64 ``sg13g2_dfrbp_1`` in a feedback shift register through 80 ``sg13g2_nand2_1``) stopped at the ``fast`` settings on a time step too small at 0.98 us, so those settings are not yet safe with logic beside the core.
+
+At the measured cost per device and iteration and the iteration count with the stand-in, 450 s a corner allows about 1,800 PSP devices in all, a logic block of about 1,600 devices. That, with the ``fast`` settings made to run with the logic, is the change to the plan that the measurements support. Running the reference settings with logic was not measured; from the core's iteration count and the stand-in's events it would take about half an hour a corner.
+
 Comparator kickback
 -------------------
 

@@ -34,7 +34,7 @@ Findings of the plan review
      - high
      - A transistor-level conversion at three corners overruns the 60 minutes of CI.
      - Time the extracted core at ss_cold_low on two cores early, one transient per corner, KLU and a maximum step.
-     - Stage times printed by CI (exist now, see the README). The conversion timing comes with the core.
+     - Stage times printed by CI (see the README). The core is timed at ss_cold_low on one core by ``studies/core_cost.py`` (core notes, section Cost of a conversion): three conversions take 68.7 s at the deck's settings and 11.2 s with a 10 ns maximum step, reltol 1e-4 and KLU, which move no bit-1 residue by more than 0.0008 LSB. With the plan's logic stand-in beside the core (2,725 PSP devices), a run outside the tree took 626 s for three conversions at those settings, about 1,380 s for three corners of 3 us on two cores against 900 s. The conversion does not fit; a logic block of about 1,600 devices would, at the measured cost per device and iteration.
    * - DR-5
      - high
      - The replica cancels the value of VCM but not its slope, and 0.852 VREF converts to 217 after a full-scale step.

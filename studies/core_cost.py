@@ -121,20 +121,30 @@ def statistics(log, where):
 
 
 # RUNS
-def one(job, out):
+def one(job, out, reuse=False):
+    """One run, or with reuse the run already in its folder. A run that ngspice aborts comes
+    back with the reason instead of figures."""
     settings, load = job
     name, corner, params = CASE
     folder = out / f"{settings}_{load}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(core_levers.cells("design"))
-    text = core_levers.run_deck(deck(settings, load), corner, params)
-    begin = time.monotonic()
-    process = ngspice.start(text, folder, "run")
-    process.wait()
-    process.log_file.close()
-    seconds = time.monotonic() - begin
+    seconds = None
+    if not (reuse and (folder / "run.log").is_file()):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cells.spice").write_text(core_levers.cells("design"))
+        text = core_levers.run_deck(deck(settings, load), corner, params)
+        begin = time.monotonic()
+        process = ngspice.start(text, folder, "run")
+        process.wait()
+        process.log_file.close()
+        seconds = time.monotonic() - begin
+        (folder / "exit.txt").write_text(f"{process.returncode}\n")
     log = (folder / "run.log").read_text()
-    core_levers.accept(process.returncode, log, folder / "run.log")
+    try:
+        core_levers.accept(int((folder / "exit.txt").read_text()), log, folder / "run.log")
+    except core_levers.StudyError as error:
+        aborted = re.search(r"Timestep too small; time = (\S+)", log)
+        reason = f"aborted at {float(aborted.group(1).rstrip(',')) * 1e6:.2f} us" if aborted else str(error)
+        return settings, load, seconds, None, reason
     return settings, load, seconds, statistics(log, folder / "run.log"), dict(figures(folder))
 
 
@@ -142,6 +152,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="build/studies/core_cost")
     parser.add_argument("--workers", type=int, default=2, help="runs at a time, one thread each")
+    parser.add_argument("--reuse", action="store_true", help="read runs already in --out instead of running them")
     parser.add_argument("--runs", default="reference:core,klu:core,fast:core,reference:inverters,fast:inverters,fast:logic",
                         help="settings:load pairs")
     args = parser.parse_args(argv)
@@ -153,23 +164,27 @@ def main(argv=None):
     out = Path(args.out).resolve()
     try:
         with ThreadPoolExecutor(max(1, args.workers)) as pool:
-            results = list(pool.map(lambda job: one(job, out), jobs))
+            results = list(pool.map(lambda job: one(job, out, args.reuse), jobs))
     except (StudyError, core_levers.StudyError, FigureError, ngspice.NgspiceError) as error:
         print(f"core_cost: {error}", file=sys.stderr)
         return 2
-    reference = {load: found for settings, load, _, _, found in results if settings == "reference"}
+    reference = {load: found for settings, load, _, stats, found in results if settings == "reference" and stats}
     print("| Settings | Load | PSP devices | Equations | Wall (s) | Analysis (s) | Accepted | Rejected "
           "| Newton iterations | Codes | Largest bit-1 residue difference (LSB) |")
     print("|---|---|---|---|---|---|---|---|---|---|---|")
     for settings, load, seconds, stats, found in results:
+        if stats is None:
+            print(f"| {settings} | {load} | | | | | | | | {found} | |")
+            continue
+        wall = "" if seconds is None else f"{seconds:.1f}"
         codes = " ".join(f"{found[f'code_c{index}']:.0f}" for index in (1, 2, 3))
         base = reference.get(load) or reference.get("core")
         difference = (max(abs(found[f"residue_bit1_c{index}_lsb"] - base[f"residue_bit1_c{index}_lsb"])
                           for index in (1, 2, 3)) if base else float("nan"))
-        print(f"| {settings} | {load} | {stats['psp']:.0f} | {stats['equations']:.0f} | {seconds:.1f} "
+        print(f"| {settings} | {load} | {stats['psp']:.0f} | {stats['equations']:.0f} | {wall} "
               f"| {stats['analysis_s']:.1f} | {stats['accepted']:.0f} | {stats['rejected']:.0f} "
               f"| {stats['iterations']:.0f} | {codes} | {difference:.4f} |")
-    return 0
+    return 1 if any(stats is None for _, _, _, stats, _ in results) else 0
 
 
 if __name__ == "__main__":

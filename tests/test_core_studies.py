@@ -119,3 +119,17 @@ def test_statistics_read_and_missing_statistic_fails(tmp_path):
                      "analysis_s": 20.5846}
     with pytest.raises(core_cost.StudyError, match="psp"):
         core_cost.statistics(log.replace("PSP103VA: 193\n", ""), tmp_path)
+
+
+@pytest.mark.parametrize("exit_code, log, reason", [
+    ("1\n", "doAnalyses: TRAN:  Timestep too small; time = 9.8e-07, timestep = 1.25e-20: trouble\n", "aborted at 0.98 us"),
+    ("2\n", "Circuit: * core\n", "ngspice exit 2"),
+])
+def test_reused_run_that_ngspice_stopped_gives_its_reason(tmp_path, exit_code, log, reason):
+    folder = tmp_path / "fast_logic"
+    folder.mkdir()
+    (folder / "run.log").write_text(log)
+    (folder / "exit.txt").write_text(exit_code)
+    settings, load, seconds, stats, found = core_cost.one(("fast", "logic"), tmp_path, reuse=True)
+    assert (settings, load, seconds, stats) == ("fast", "logic", None, None)
+    assert reason in found
