@@ -138,7 +138,7 @@ Only the steady 0.998 VREF converts right. Every other case has two or three wro
 Cost of a conversion
 --------------------
 
-The plan gives the transistor-level conversion of the whole converter 900 s on two cores: one transient of about 3 us a corner for the three codes and the supply current, three corners, one corner a core. ``studies/core_cost.py`` times the core bench's three conversions (0.26, 0.6 and 0.852 VREF, 2.7 us with the first sampling window) at ss_cold_low on one core, with the deck's settings (``reference``: reltol 1e-5, vntol 1e-8, a 500 ps maximum step), with KLU, and with a 10 ns maximum step, reltol 1e-4 and KLU (``fast``), and with 1,000 ``sg13g2_inv_1`` of the kit's cells on the comparator clock beside the core. The table is its output for runs made four at a time on cores 4 to 7 with ``taskset -c 4,5,6,7 .venv/bin/python studies/core_cost.py --workers 4`` on the tree of commit c422b84, 2026-12-26 (the analysis time is ngspice's own; the other runs on the machine make it slower than a run alone by up to about a quarter):
+The plan gives the transistor-level conversion of the whole converter 900 s on two cores: one transient of about 3 us a corner for the three codes and the supply current, three corners, one corner a core. ``studies/core_cost.py`` times the core bench's three conversions (0.26, 0.6 and 0.852 VREF, 2.7 us with the first sampling window) at ss_cold_low on one core, with the deck's settings (``reference``: reltol 1e-5, vntol 1e-8, a 500 ps maximum step), with KLU, and with a 10 ns maximum step, reltol 1e-4 and KLU (``fast``), and with 1,000 ``sg13g2_inv_1`` of the kit's cells on the comparator clock beside the core. The table is its output for runs made four at a time on cores 4 to 7 with ``taskset -c 4,5,6,7 .venv/bin/python studies/core_cost.py --workers 4`` on 2026-12-26, with the deck and the extracted cells of the local ``make check`` on the tree of commit c422b84 (the analysis time is ngspice's own; the other runs on the machine make it slower than a run alone by up to about a quarter):
 
 ::
 
@@ -164,7 +164,7 @@ When the comparator clock rises, the tail node falls by about 0.5 V and pulls bo
 
 A large decision also leaves charge behind. After the MSB decision of the DR-6 case (VX 0.24 V above VXR at ss_cold_low), VXR ends 2.2 mV higher than before the clock, and the bit-1 residue is 0.37 LSB off, which alone moves the 66 transition by more than its 0.44 LSB of room.
 
-``studies/core_levers.py`` runs the six cases with changes to the core, outside the sign-off and on the extracted cells of the same ``make check``: ``mirror`` makes the replica a second ``cdac`` whose plates sit on VSS through nine bottom-plate switch cells of their own, ``slow`` lets the comparator clock rise in 2 ns, ``reset`` adds two PMOS (1 um / 0.13 um) that pull the input pair's drains to VDD while the clock is low, as the latch's own nodes are, and ``both`` and ``all`` combine them. The table is the study's output on the tree of commit c422b84, 2026-12-26, run four at a time on four cores (``--variants design,mirror,slow,both`` and then ``reset,all``), so the run times are wall seconds of loaded runs. Codes, wrong decisions and residue errors are those of each conversion in order.
+``studies/core_levers.py`` runs the six cases with changes to the core, outside the sign-off and on the extracted cells of the same ``make check``: ``mirror`` makes the replica a second ``cdac`` whose plates sit on VSS through nine bottom-plate switch cells of their own, ``slow`` lets the comparator clock rise in 2 ns, ``reset`` adds two PMOS (1 um / 0.13 um) that pull the input pair's drains to VDD while the clock is low, as the latch's own nodes are, and ``both`` and ``all`` combine them. The table is the study's output of 2026-12-26 with the deck and the extracted cells of the local ``make check`` on the tree of commit c422b84, run four at a time on four cores (``--variants design,mirror,slow,both`` and then ``reset,all``), so the run times are wall seconds of loaded runs. Codes, wrong decisions and residue errors are those of each conversion in order.
 
 ::
 
