@@ -68,7 +68,7 @@ After each sign-off run, ``python -m pilar.core_report`` writes every run's figu
 Results
 -------
 
-The figures below are from the local ``make check`` on the tree of commit c422b84 on two cores, 2026-12-26.
+The figures below are from the local ``make check`` on the tree of commit c422b84 on two cores, 2026-12-26. The clean-clone CI run of commit 16a76d7 wrote the same report to the last printed digit.
 
 .. list-table::
    :header-rows: 1
