@@ -124,4 +124,4 @@ A review of the plan after its correction raised four more findings.
      - medium
      - A core bench in the short form and a block bench repeated for mutants and gate-level runs break the stage budgets.
      - The core bench joins the short form only while that stays within 360 s; the RTL bench takes about 5 s.
-     - The core bench joined the short form: the specification stage took 318 s on two cores with it in the local ``make check`` on the tree of commit c422b84, against 168 s before. The RTL bench comes with the SAR logic.
+     - The core bench joined the short form: the specification stage took 303 s on two cores with it in the clean-clone CI run of commit 16a76d7, against 168 s without it in that of commit 8dd5d8f (stage times in the README). The RTL bench comes with the SAR logic.
