@@ -164,7 +164,7 @@ When the comparator clock rises, the tail node falls by about 0.5 V and pulls bo
 
 A large decision also leaves charge behind. After the MSB decision of the DR-6 case (VX 0.24 V above VXR at ss_cold_low), VXR ends 2.2 mV higher than before the clock, and the bit-1 residue is 0.37 LSB off, which alone moves the 66 transition by more than its 0.44 LSB of room.
 
-``studies/core_levers.py`` runs the six cases with changes to the core, outside the sign-off and on the extracted cells of the same ``make check``: ``mirror`` makes the replica a second ``cdac`` whose plates sit on VSS through nine bottom-plate switch cells of their own, ``slow`` lets the comparator clock rise in 2 ns, ``reset`` adds two PMOS (1 um / 0.13 um) that pull the input pair's drains to VDD while the clock is low, as the latch's own nodes are, and ``both`` and ``all`` combine them. The table is the study's output of 2026-12-26 with the deck and the extracted cells of the local ``make check`` on the tree of commit c422b84, run four at a time on four cores (``--variants design,mirror,slow,both`` and then ``reset,all``), so the run times are wall seconds of loaded runs. Codes, wrong decisions and residue errors are those of each conversion in order.
+``studies/core_levers.py`` runs the six cases with changes to the core, outside the sign-off and on the extracted cells of the same ``make check``: ``mirror`` makes the replica a second ``cdac`` whose plates sit on VSS through nine bottom-plate switch cells of their own, ``slow`` lets the comparator clock rise in 2 ns, ``reset`` adds two PMOS (1 um / 0.13 um) that pull the input pair's drains to VDD while the clock is low, as the latch's own nodes are, and ``both`` and ``all`` combine them. The table is the study's output of 2026-12-26 with the deck and the extracted cells of the local ``make check`` on the tree of commit c422b84, run four at a time on four cores (``--variants design,mirror,slow,both``, then ``reset,all``, then ``all`` with ``--edge 5n`` and ``all,both`` with ``--edge 10n``, the last two side by side on three cores each), so the run times are wall seconds of loaded runs. Codes, wrong decisions and residue errors are those of each conversion in order.
 
 ::
 
@@ -206,7 +206,25 @@ A large decision also leaves charge behind. After the MSB decision of the DR-6 c
    | all | step_down | ff_hot_high | 255 67 | 255 66 | 0 1 | -0.057 +0.063 | 41 |
    | all | full_scale | ff_hot_high | 255 255 | 255 255 | 0 0 | -0.052 -0.053 | 40 |
    | all | codes | tt | 67 155 219 | 66 153 218 | 1 1 1 | +0.040 -0.033 -0.008 | 69 |
+   | all, 5 ns | step_from_zero | ss_cold_low | 0 218 | 0 218 | 0 0 | +0.001 -0.000 | 75 |
+   | all, 5 ns | step_from_0600 | ss_cold_low | 155 218 | 153 218 | 1 0 | -0.034 -0.004 | 71 |
+   | all, 5 ns | step_down | ss_cold_low | 255 66 | 255 66 | 0 0 | +0.001 +0.030 | 67 |
+   | all, 5 ns | step_down | ff_hot_high | 255 67 | 255 66 | 0 1 | -0.055 +0.062 | 41 |
+   | all, 5 ns | full_scale | ff_hot_high | 255 255 | 255 255 | 0 0 | -0.051 -0.052 | 39 |
+   | all, 5 ns | codes | tt | 66 153 218 | 66 153 218 | 0 0 0 | +0.039 -0.033 -0.008 | 63 |
+   | all, 10 ns | step_from_zero | ss_cold_low | 0 218 | 0 218 | 0 0 | +0.001 -0.000 | 75 |
+   | all, 10 ns | step_from_0600 | ss_cold_low | 153 218 | 153 218 | 0 0 | -0.034 -0.004 | 75 |
+   | all, 10 ns | step_down | ss_cold_low | 255 66 | 255 66 | 0 0 | +0.001 +0.030 | 72 |
+   | all, 10 ns | step_down | ff_hot_high | 255 67 | 255 66 | 0 1 | -0.053 +0.060 | 40 |
+   | all, 10 ns | full_scale | ff_hot_high | 255 255 | 255 255 | 0 0 | -0.048 -0.049 | 38 |
+   | all, 10 ns | codes | tt | 66 153 218 | 66 153 218 | 0 0 0 | +0.039 -0.033 -0.007 | 65 |
+   | both, 10 ns | step_from_zero | ss_cold_low | 0 218 | 0 218 | 0 0 | -0.000 -0.156 | 63 |
+   | both, 10 ns | step_from_0600 | ss_cold_low | 153 218 | 153 218 | 0 0 | -0.035 -0.029 | 57 |
+   | both, 10 ns | step_down | ss_cold_low | 255 67 | 255 66 | 0 1 | -0.001 +0.369 | 57 |
+   | both, 10 ns | step_down | ff_hot_high | 255 67 | 255 66 | 0 1 | -0.053 +0.326 | 39 |
+   | both, 10 ns | full_scale | ff_hot_high | 255 255 | 255 255 | 0 0 | -0.049 -0.050 | 36 |
+   | both, 10 ns | codes | tt | 66 153 218 | 66 153 218 | 0 0 0 | +0.038 -0.063 -0.023 | 64 |
 
-Two mechanisms show. The transient one is the kick meeting unequal impedances: the replica behind driver cells of its own removes most wrong decisions, a slower clock edge alone does not, and both together convert every case but the step down. The lasting one is the input pair's drains, which no device resets: after a decision they keep a state that depends on it, and the charge that the pair gives back to VX and VXR at the next edge differs. With the drains reset, the bit-1 residue error of 0.852 after 0 at ss_cold_low falls from -0.161 to -0.004 LSB, and that of the step down from +0.368 to +0.030 LSB, so most of what looked like VCM slope and drift in the residues was this charge. The reset makes the transient kick larger, and with every change together one case in three still has a wrong decision.
+Two mechanisms show. The transient one is the kick meeting unequal impedances: the replica behind driver cells of its own removes most wrong decisions, a slower clock edge alone does not, and both together convert every case but the step down. The lasting one is the input pair's drains, which no device resets: after a decision they keep a state that depends on it, and the charge that the pair gives back to VX and VXR at the next edge differs. With the drains reset, the bit-1 residue error of 0.852 after 0 at ss_cold_low falls from -0.161 to -0.004 LSB, and that of the step down from +0.368 to +0.030 LSB, so most of what looked like VCM slope and drift in the residues was this charge. The reset makes the transient kick larger, and with every change together and a 2 ns edge one case in three still has a wrong decision. With a 10 ns edge every case converts right but the step down at ff_hot_high, which gives 67 for 66: the bit-0 trial lies 0.44 LSB above VIN there and the comparator still keeps the bit.
 
 The comparator therefore needs both a reset of every internal node and inputs isolated from the latch's kickback (a preamplifier or input isolation devices), sized together with the replica's drivers and measured on this bench. That changes the comparator's sizing and layout and is not done in this work.

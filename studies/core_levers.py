@@ -7,7 +7,7 @@ own post. Variants of the deck:
     design   the deck as it stands: the replica's plates on VSS
     mirror   the replica is a second cdac whose nine plates sit on VSS through their own
              bottom-plate switch cells, so that VXR sees the array's drivers as VX does
-    slow     the comparator clock rises in 2 ns instead of 100 ps
+    slow     the comparator clock rises in 2 ns (--edge) instead of 100 ps
     both     mirror and slow together
     reset    two PMOS of 1 um / 0.13 um added to the extracted comparator, which pull the input
              pair's drains (dip, din) to VDD while the clock is low, as the latch's own nodes are
@@ -72,13 +72,13 @@ class StudyError(RuntimeError):
 
 
 # DECK
-def variant_deck(text, variant):
+def variant_deck(text, variant, edge=SLOW_EDGE):
     if variant in ("mirror", "both", "all"):
         if REPLICA not in text:
             raise StudyError("the deck has no replica line to mirror")
         text = text.replace(REPLICA, MIRROR)
     if variant in ("slow", "both", "all"):
-        text, count = CLOCK.subn(f"{SLOW_EDGE} {{edge}} {{period/2-{SLOW_EDGE}}} {{period}} 8)", text)
+        text, count = CLOCK.subn(f"{edge} {{edge}} {{period/2-{edge}}} {{period}} 8)", text)
         if count != 3:
             raise StudyError(f"the deck has {count} comparator clock sources, not 3")
     return text
@@ -134,12 +134,12 @@ def accept(returncode, log, where):
             raise StudyError(f"{where}: did not converge ({line.strip()})")
 
 
-def one(job, out):
+def one(job, out, edge=SLOW_EDGE):
     variant, (name, corner, params) = job
-    folder = out / variant / f"{name}_{corner}"
+    folder = out / (variant if edge == SLOW_EDGE else f"{variant}_{edge}") / f"{name}_{corner}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells(variant))
-    deck = run_deck(variant_deck(DECK.read_text(), variant), corner, params)
+    deck = run_deck(variant_deck(DECK.read_text(), variant, edge), corner, params)
     begin = time.monotonic()
     process = ngspice.start(deck, folder, "run")
     process.wait()
@@ -154,6 +154,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/studies/core_levers")
     parser.add_argument("--workers", type=int, default=2, help="runs at a time, one thread each")
     parser.add_argument("--variants", default=",".join(VARIANTS))
+    parser.add_argument("--edge", default=SLOW_EDGE, help="the comparator clock's rise in the slow variants")
     args = parser.parse_args(argv)
     out = Path(args.out).resolve()
     variants = args.variants.split(",")
@@ -164,7 +165,7 @@ def main(argv=None):
     jobs = [(variant, case) for variant in variants for case in CASES]
     try:
         with ThreadPoolExecutor(max(1, args.workers)) as pool:
-            results = list(pool.map(lambda job: one(job, out), jobs))
+            results = list(pool.map(lambda job: one(job, out, args.edge), jobs))
     except (StudyError, FigureError, ngspice.NgspiceError) as error:
         print(f"core_levers: {error}", file=sys.stderr)
         return 2
