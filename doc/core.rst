@@ -227,4 +227,4 @@ A large decision also leaves charge behind. After the MSB decision of the DR-6 c
 
 Two mechanisms show. The transient one is the kick meeting unequal impedances: the replica behind driver cells of its own removes most wrong decisions, a slower clock edge alone does not, and both together convert every case but the step down. The lasting one is the input pair's drains, which no device resets: after a decision they keep a state that depends on it, and the charge that the pair gives back to VX and VXR at the next edge differs. With the drains reset, the bit-1 residue error of 0.852 after 0 at ss_cold_low falls from -0.161 to -0.004 LSB, and that of the step down from +0.368 to +0.030 LSB, so most of what looked like VCM slope and drift in the residues was this charge. The reset makes the transient kick larger, and with every change together and a 2 ns edge one case in three still has a wrong decision. With a 10 ns edge every case converts right but the step down at ff_hot_high, which gives 67 for 66: the bit-0 trial lies 0.44 LSB above VIN there and the comparator still keeps the bit.
 
-The comparator therefore needs both a reset of every internal node and inputs isolated from the latch's kickback (a preamplifier or input isolation devices), sized together with the replica's drivers and measured on this bench. That changes the comparator's sizing and layout and is not done in this work.
+The comparator therefore needs a reset of every internal node and a much smaller kick at its inputs, from a tail that turns on over about 10 ns (which costs decision time) or from inputs isolated from the latch (a preamplifier or input isolation devices), with the replica behind driver cells of its own, all sized together and measured on this bench. That changes the comparator's sizing and layout and is not done in this work.
