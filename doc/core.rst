@@ -227,4 +227,29 @@ A large decision also leaves charge behind. After the MSB decision of the DR-6 c
 
 Two mechanisms show. The transient one is the kick meeting unequal impedances: the replica behind driver cells of its own removes most wrong decisions, a slower clock edge alone does not, and both together convert every case but the step down. The lasting one is the input pair's drains, which no device resets: after a decision they keep a state that depends on it, and the charge that the pair gives back to VX and VXR at the next edge differs. With the drains reset, the bit-1 residue error of 0.852 after 0 at ss_cold_low falls from -0.161 to -0.004 LSB, and that of the step down from +0.368 to +0.030 LSB, so most of what looked like VCM slope and drift in the residues was this charge. The reset makes the transient kick larger, and with every change together and a 2 ns edge one case in three still has a wrong decision. With a 10 ns edge every case converts right but the step down at ff_hot_high, which gives 67 for 66: the bit-0 trial lies 0.44 LSB above VIN there and the comparator still keeps the bit.
 
+The review's test of DR-7 steps VIN across the transition into code 218 and reads the bit-1 decision, whose trial level is that transition. ``studies/core_levers.py --sweep`` does it at tt after a conversion of 0.6 VREF (``--variants design,all --edge 10n``, six at a time on cores 2 to 7, 2026-12-26, the same cells). The bit-1 residue is the static VXR - VX before the clock in LSB, and the code is the one that the decisions form:
+
+::
+
+   | Variant | VIN less 218 LSB | Expected | Code | Bit-1 decision | Bit-1 residue (LSB) |
+   |---|---|---|---|---|---|
+   | design | -1.5 | 216 | 255 | 1 | -1.528 |
+   | design | -1 | 217 | 255 | 1 | -1.028 |
+   | design | -0.75 | 217 | 255 | 1 | -0.777 |
+   | design | -0.5 | 217 | 255 | 1 | -0.527 |
+   | design | -0.25 | 217 | 255 | 1 | -0.276 |
+   | design | -0.1 | 217 | 255 | 1 | -0.126 |
+   | design | +0.1 | 218 | 255 | 1 | +0.074 |
+   | design | +0.5 | 218 | 255 | 1 | +0.473 |
+   | all | -1.5 | 216 | 217 | 0 | -1.510 |
+   | all | -1 | 217 | 217 | 0 | -1.009 |
+   | all | -0.75 | 217 | 217 | 0 | -0.758 |
+   | all | -0.5 | 217 | 219 | 1 | -0.507 |
+   | all | -0.25 | 217 | 219 | 1 | -0.257 |
+   | all | -0.1 | 217 | 219 | 1 | -0.106 |
+   | all | +0.1 | 218 | 218 | 1 | +0.094 |
+   | all | +0.5 | 218 | 219 | 1 | +0.493 |
+
+As drawn, the core keeps bit 1 even 1.5 LSB below its trial level. With every change and a 10 ns edge the decision changes between 0.75 and 0.5 LSB below it, so the core's threshold still lies about 0.6 LSB low, where the plan's error budget allows 0.1 LSB in all.
+
 The comparator therefore needs a reset of every internal node and a much smaller kick at its inputs, from a tail that turns on over about 10 ns (which costs decision time) or from inputs isolated from the latch (a preamplifier or input isolation devices), with the replica behind driver cells of its own, all sized together and measured on this bench. That changes the comparator's sizing and layout and is not done in this work.

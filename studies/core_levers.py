@@ -13,6 +13,10 @@ own post. Variants of the deck:
              pair's drains (dip, din) to VDD while the clock is low, as the latch's own nodes are
     all      mirror, slow and reset together
 
+With --sweep, the second conversion's input steps across the transition into code 218 instead
+(0.6 VREF before it, at tt), and the table gives the bit-1 decision at each input, so that the
+input where that decision changes shows the core's own threshold.
+
 Run from the project's root after `make check`:
 
     taskset -c 0,1 .venv/bin/python studies/core_levers.py --out build/studies/core_levers --workers 2
@@ -49,6 +53,7 @@ CASES = [
     ("full_scale", "ff_hot_high", {"in1": 0.998, "in2": 0.998}),
     ("codes", "tt", {"in1": 0.26, "in2": 0.6, "in3": 0.852, "conversions": 3}),
 ]
+SWEEP_LSB = (-1.5, -1.0, -0.75, -0.5, -0.25, -0.1, 0.1, 0.5)  # from the transition into code 218
 VARIANTS = ("design", "mirror", "slow", "both", "reset", "all")
 RESET = ["Xreset_dip dip CLK VDD VDD sg13_lv_pmos w=1u l=0.13u",
          "Xreset_din din CLK VDD VDD sg13_lv_pmos w=1u l=0.13u"]
@@ -154,6 +159,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/studies/core_levers")
     parser.add_argument("--workers", type=int, default=2, help="runs at a time, one thread each")
     parser.add_argument("--variants", default=",".join(VARIANTS))
+    parser.add_argument("--sweep", action="store_true", help="step across the transition into 218 instead")
     parser.add_argument("--edge", default=SLOW_EDGE, help="the comparator clock's rise in the slow variants")
     args = parser.parse_args(argv)
     out = Path(args.out).resolve()
@@ -162,13 +168,26 @@ def main(argv=None):
     if unknown:
         print(f"core_levers: unknown variants {unknown}", file=sys.stderr)
         return 2
-    jobs = [(variant, case) for variant in variants for case in CASES]
+    cases = CASES
+    if args.sweep:
+        cases = [(f"sweep_{offset:+g}", "tt", {"in1": 0.6, "in2": round((218 + offset) / 256, 9)})
+                 for offset in SWEEP_LSB]
+    jobs = [(variant, case) for variant in variants for case in cases]
     try:
         with ThreadPoolExecutor(max(1, args.workers)) as pool:
             results = list(pool.map(lambda job: one(job, out, args.edge), jobs))
     except (StudyError, FigureError, ngspice.NgspiceError) as error:
         print(f"core_levers: {error}", file=sys.stderr)
         return 2
+    if args.sweep:
+        print("| Variant | VIN less 218 LSB | Expected | Code | Bit-1 decision | Bit-1 residue (LSB) |")
+        print("|---|---|---|---|---|---|")
+        for variant, name, corner, found, seconds in results:
+            offset = float(name.split("_")[1])
+            expected = 218 + int(offset // 1)
+            print(f"| {variant} | {offset:+g} | {expected} | {found['code_c2']:.0f} "
+                  f"| {(int(found['code_c2']) >> 1) & 1} | {found['residue_bit1_c2_lsb']:+.3f} |")
+        return 0
     print("| Variant | Case | Corner | Codes | Expected | Wrong decisions | Bit-1 residue error (LSB) | Run (s) |")
     print("|---|---|---|---|---|---|---|---|")
     for variant, name, corner, found, seconds in results:
@@ -176,7 +195,7 @@ def main(argv=None):
         codes = " ".join(f"{found[f'code_c{index}']:.0f}" for index in range(1, count + 1))
         wrong = " ".join(f"{found[f'wrong_decisions_c{index}']:.0f}" for index in range(1, count + 1))
         errors = " ".join(f"{found[f'residue_error_bit1_c{index}_lsb']:+.3f}" for index in range(1, count + 1))
-        params = dict(CASES[[case[0] for case in CASES].index(name)][2])
+        params = dict(cases[[case[0] for case in cases].index(name)][2])
         expected = " ".join(str(min(int(params[f"in{index}"] * 256), 255)) for index in range(1, count + 1))
         print(f"| {variant} | {name} | {corner} | {codes} | {expected} | {wrong} | {errors} | {seconds:.0f} |")
     return 0

@@ -19,5 +19,5 @@ cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice
 | `sizing_benchmark.py` | wall time of `pilar size` from tables and the mismatch record on disk, and of `pilar verify` on its lookups, with the latch-gain runs' share | run from the project's root as `taskset -c 0,1 .venv/bin/python studies/sizing_benchmark.py`, which takes about 2 minutes and writes `reports/sizing_benchmark.md` |
 | `milder_window.toml` | the comparator that `pilar size` gives a supply of 1.1 to 1.3 V and a top temperature of 100 C, every other entry as in `specs/sar_adc.toml` | run from the project's root: `.venv/bin/pilar tables studies/milder_window.toml --out build/studies/milder/tables --runs build/studies/milder/runs/tables`, then `.venv/bin/pilar size studies/milder_window.toml --tables build/studies/milder/tables --mismatch build/sizing/mismatch.json --out build/studies/milder/sar_adc.json --log build/studies/milder/lookups.json --runs build/studies/milder/runs/sizing`, about 2.5 minutes on two cores |
 | `top_switch_stress.py` | greatest \|VGS\|, \|VGD\| and \|VDS\| of every device of the top-plate switch, over the run and away from the PHI_B edges, the time above 1.33 V, turn-on and turn-off times and the gate drive at the end of sampling | four sample and hold periods (160 ns and 640 ns, 100 ps edges) on the cell's netlist with VX on a 1.5 pF array taken to 0 V and to VDD in the holds; run from the project's root as `.venv/bin/python studies/top_switch_stress.py --out build/studies/top_switch_stress`, about 40 s on two cores for tt, ss_cold_low and ff_hot_high; `--shift` moves VCM off VDD / 2 and `--netlist` takes another netlist of the cell |
-| `core_levers.py` | codes, wrong decisions and bit-1 residue errors of the core bench's six cases with the replica behind driver cells of its own, with a 2 ns comparator clock edge, with reset devices on the comparator's input-pair drains, and with their combinations | runs `benches/core.sp` on the extracted cells of the last `make check`, one ngspice run a case and variant; run from the project's root as `taskset -c 0,1 .venv/bin/python studies/core_levers.py --out build/studies/core_levers --workers 2`; with `--workers 4` on four cores the first four variants took about 8 minutes and the last two about 4 |
+| `core_levers.py` | codes, wrong decisions and bit-1 residue errors of the core bench's six cases with the replica behind driver cells of its own, with a slower comparator clock edge (`--edge`, 2 ns unless given), with reset devices on the comparator's input-pair drains, and with their combinations; with `--sweep`, the bit-1 decision for inputs across the transition into 218 at tt | runs `benches/core.sp` on the extracted cells of the last `make check`, one ngspice run a case and variant; run from the project's root as `taskset -c 0,1 .venv/bin/python studies/core_levers.py --out build/studies/core_levers --workers 2`; with `--workers 4` on four cores the first four variants took about 8 minutes and the last two about 4 |
 | `core_cost.py` | ngspice's time, steps, Newton iterations, device and equation counts of the core bench's three conversions at ss_cold_low with the deck's settings, KLU, or a 10 ns maximum step with reltol 1e-4 and KLU, alone or beside 1,000 inverters or a logic stand-in | run from the project's root after `make check` as `taskset -c 0,1 .venv/bin/python studies/core_cost.py --out build/studies/core_cost --workers 2`; the logic stand-in's run stops at 0.98 us with the fast settings, so the study exits 1; `--reuse` prints the table of the runs already in `--out` |
