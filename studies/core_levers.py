@@ -23,6 +23,7 @@ Run from the project's root after `make check`:
 """
 
 import argparse
+import math
 import re
 import shutil
 import subprocess
@@ -124,6 +125,15 @@ def cells(variant):
     return text
 
 
+def sweep_cases():
+    return [(f"sweep_{offset:+g}", "tt", {"in1": 0.6, "in2": round((218 + offset) / 256, 9)}) for offset in SWEEP_LSB]
+
+
+def sweep_expected(name):
+    """The expected code of a sweep case: the code below its input."""
+    return 218 + math.floor(float(name.split("_")[1]))
+
+
 # RUNS
 def accept(returncode, log, where):
     """The divider's high-value segments make ngspice's first operating-point step singular, and
@@ -168,10 +178,7 @@ def main(argv=None):
     if unknown:
         print(f"core_levers: unknown variants {unknown}", file=sys.stderr)
         return 2
-    cases = CASES
-    if args.sweep:
-        cases = [(f"sweep_{offset:+g}", "tt", {"in1": 0.6, "in2": round((218 + offset) / 256, 9)})
-                 for offset in SWEEP_LSB]
+    cases = sweep_cases() if args.sweep else CASES
     jobs = [(variant, case) for variant in variants for case in cases]
     try:
         with ThreadPoolExecutor(max(1, args.workers)) as pool:
@@ -184,8 +191,7 @@ def main(argv=None):
         print("|---|---|---|---|---|---|")
         for variant, name, corner, found, seconds in results:
             offset = float(name.split("_")[1])
-            expected = 218 + int(offset // 1)
-            print(f"| {variant} | {offset:+g} | {expected} | {found['code_c2']:.0f} "
+            print(f"| {variant} | {offset:+g} | {sweep_expected(name)} | {found['code_c2']:.0f} "
                   f"| {(int(found['code_c2']) >> 1) & 1} | {found['residue_bit1_c2_lsb']:+.3f} |")
         return 0
     print("| Variant | Case | Corner | Codes | Expected | Wrong decisions | Bit-1 residue error (LSB) | Run (s) |")

@@ -133,3 +133,13 @@ def test_reused_run_that_ngspice_stopped_gives_its_reason(tmp_path, exit_code, l
     settings, load, seconds, stats, found = core_cost.one(("fast", "logic"), tmp_path, reuse=True)
     assert (settings, load, seconds, stats) == ("fast", "logic", None, None)
     assert reason in found
+
+
+def test_sweep_inputs_straddle_the_218_transition_with_their_expected_codes():
+    cases = core_levers.sweep_cases()
+    assert [case[1] for case in cases] == ["tt"] * len(core_levers.SWEEP_LSB)
+    for name, _, params in cases:
+        expected = core_levers.sweep_expected(name)
+        assert expected == min(int(params["in2"] * 256 + 1e-9), 255)
+        assert params["in1"] == 0.6
+    assert [core_levers.sweep_expected(f"sweep_{offset:+g}") for offset in (-1.5, -1.0, -0.1, 0.1)] == [216, 217, 217, 218]
