@@ -160,9 +160,9 @@ At the measured cost per device and iteration and the iteration count with the s
 Comparator kickback
 -------------------
 
-When the comparator clock rises, the tail node falls by about 0.5 V and pulls both inputs down through the input pair's gate capacitance. At the bit-3 trial of code 66 at tt, VX falls by 81 mV and VXR by 70 mV. VX's plates sit behind their drivers' on-resistance, so during the first nanosecond VX's node is the array in series with the plates' own capacitance, and it falls further and faster than VXR, whose plates are tied to VSS. VXR - VX, -23.3 mV before the clock, is +26.9 mV 0.25 ns after it, while the latch regenerates, and the comparator keeps a bit that it should drop. The input difference settles back to -12 mV a few nanoseconds later, too late for the decision. The DR-7 budget of 0.01 LSB assumed matched node capacitances only and does not cover this.
+When the comparator clock rises, the tail node falls by about 0.5 V and pulls both inputs down through the input pair's gate capacitance. VX's plates sit behind their drivers' on-resistance, so during the first nanosecond VX's node is the array in series with the plates' own capacitance, and it falls further and faster than VXR, whose plates are tied to VSS. In the study's run of the design at tt (``design``, ``codes`` below), at the bit-3 trial of code 66, VXR - VX is -23.3 mV 1 ns before the clock, +27.3 mV 0.25 ns after it and at most +31.5 mV 0.43 ns after it, while the latch regenerates, and -19.0 mV 20 ns later. VX falls by up to 107 mV and VXR by 70 mV. The comparator keeps a bit that it should drop. The DR-7 budget of 0.01 LSB assumed matched node capacitances only and does not cover this.
 
-A large decision also leaves charge behind. After the MSB decision of the DR-6 case (VX 0.24 V above VXR at ss_cold_low), VXR ends 2.2 mV higher than before the clock, and the bit-1 residue is 0.37 LSB off, which alone moves the 66 transition by more than its 0.44 LSB of room.
+A large decision also leaves charge behind. In the study's run of the step down at ss_cold_low, VX stands 0.24 V above VXR at the MSB decision, and VXR, which nothing drives during the conversion, is 3.1 mV lower 40 ns after that decision than before it. The bit-1 residue of that conversion is 0.37 LSB off, which alone takes most of the 0.44 LSB between VIN and the next trial level.
 
 ``studies/core_levers.py`` runs the six cases with changes to the core, outside the sign-off and on the extracted cells of the same ``make check``: ``mirror`` makes the replica a second ``cdac`` whose plates sit on VSS through nine bottom-plate switch cells of their own, ``slow`` lets the comparator clock rise in 2 ns, ``reset`` adds two PMOS (1 um / 0.13 um) that pull the input pair's drains to VDD while the clock is low, as the latch's own nodes are, and ``both`` and ``all`` combine them. The table is the study's output of 2026-12-26 with the deck and the extracted cells of the local ``make check`` on the tree of commit c422b84, run four at a time on four cores (``--variants design,mirror,slow,both``, then ``reset,all``, then ``all`` with ``--edge 5n`` and ``all,both`` with ``--edge 10n``, the last two side by side on three cores each), so the run times are wall seconds of loaded runs. Codes, wrong decisions and residue errors are those of each conversion in order.
 
