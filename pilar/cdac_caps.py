@@ -33,15 +33,15 @@ def number(text, where):
     return float(match.group(1)) * scale
 
 
-def read_netlist(path, cell):
-    """Ports, capacitors (a, b, w um, l um) and wiring capacitors (a, b, F) of one flat subcircuit.
-    Any other line fails, so that a new kind of element is never left out of the sum."""
+def subcircuit(path, cell, error=CapacitanceError):
+    """Ports and element lines (where, fields, line) of the one flat subcircuit cell of an extracted
+    netlist. A second subcircuit, a line outside it or a missing .ends fails with error."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
-    except OSError as error:
-        raise CapacitanceError(f"{path}: cannot be read ({error.strerror}); run signoff first") from None
-    ports, units, wiring, ended = None, [], [], False
+    except OSError as failure:
+        raise error(f"{path}: cannot be read ({failure.strerror}); run signoff first") from None
+    ports, elements, ended = None, [], False
     for number_, line in enumerate(lines, 1):
         where = f"{path}:{number_}"
         fields = line.split()
@@ -50,13 +50,27 @@ def read_netlist(path, cell):
         head = fields[0].lower()
         if head == ".subckt":
             if ports is not None or len(fields) < 2 or fields[1] != cell:
-                raise CapacitanceError(f"{where}: expected one subcircuit {cell}")
+                raise error(f"{where}: expected one subcircuit {cell}")
             ports = fields[2:]
         elif head == ".ends":
             ended = True
         elif ports is None or ended:
-            raise CapacitanceError(f"{where}: a line outside the subcircuit")
-        elif head.startswith("x") and len(fields) >= 4 and fields[3] == "cap_cmim":
+            raise error(f"{where}: a line outside the subcircuit")
+        else:
+            elements.append((where, fields, line))
+    if ports is None or not ended:
+        raise error(f"{path}: no complete subcircuit {cell}")
+    return ports, elements
+
+
+def read_netlist(path, cell):
+    """Ports, capacitors (a, b, w um, l um) and wiring capacitors (a, b, F) of one flat subcircuit.
+    Any other line fails, so that a new kind of element is never left out of the sum."""
+    ports, elements = subcircuit(path, cell)
+    units, wiring = [], []
+    for where, fields, line in elements:
+        head = fields[0].lower()
+        if head.startswith("x") and len(fields) >= 4 and fields[3] == "cap_cmim":
             sizes = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
             if set(sizes) != {"w", "l"} or len(fields) != 6:
                 raise CapacitanceError(f"{where}: a cap_cmim needs exactly w and l")
@@ -65,8 +79,6 @@ def read_netlist(path, cell):
             wiring.append((fields[1], fields[2], number(fields[3], where)))
         else:
             raise CapacitanceError(f"{where}: cannot read {line.strip()!r}")
-    if ports is None or not ended:
-        raise CapacitanceError(f"{path}: no complete subcircuit {cell}")
     return ports, units, wiring
 
 

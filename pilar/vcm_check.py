@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import ngspice, vcm_network as circuit
 from .bench_post import NUMBER
-from .cdac_caps import CapacitanceError, number
+from .cdac_caps import CapacitanceError, number, subcircuit
 from .provenance import generated
 from .sizing import load
 from .sizing.worst import SizingError
@@ -38,28 +38,12 @@ def read_netlist(path):
     """Ports, rhigh segments (a, b, bulk, w um, l um), cmim squares (a, b, w um, l um) and wiring
     capacitors (a, b, F) of the one flat subcircuit. Any other line fails, so that an element of a
     new kind is never left out."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise NetworkCheckError(f"{path}: cannot be read ({error.strerror}); run signoff first") from None
-    ports, segments, squares, wiring, ended = None, [], [], [], False
-    for index, line in enumerate(lines, 1):
-        where = f"{path}:{index}"
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
+    ports, elements = subcircuit(path, CELL, NetworkCheckError)
+    segments, squares, wiring = [], [], []
+    for where, fields, line in elements:
         head = fields[0].lower()
         try:
-            if head == ".subckt":
-                if ports is not None or len(fields) < 2 or fields[1] != CELL:
-                    raise NetworkCheckError(f"{where}: expected one subcircuit {CELL}")
-                ports = fields[2:]
-            elif head == ".ends":
-                ended = True
-            elif ports is None or ended:
-                raise NetworkCheckError(f"{where}: a line outside the subcircuit")
-            elif head.startswith("x") and len(fields) >= 5 and fields[4] == "rhigh":
+            if head.startswith("x") and len(fields) >= 5 and fields[4] == "rhigh":
                 sizes = _sizes(fields[5:], where, {"w", "l", "b"})
                 if number(sizes["b"], where) != 0:
                     raise NetworkCheckError(f"{where}: a bent segment (b = {sizes['b']})")
@@ -78,8 +62,6 @@ def read_netlist(path):
                 raise NetworkCheckError(f"{where}: cannot read {line.strip()!r}")
         except CapacitanceError as error:
             raise NetworkCheckError(str(error)) from None
-    if ports is None or not ended:
-        raise NetworkCheckError(f"{path}: no complete subcircuit {CELL}")
     missing = [port for port in circuit.PORTS if port not in ports]
     if missing:
         raise NetworkCheckError(f"{path}: {missing[0]} is not a port of {CELL}")
