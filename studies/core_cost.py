@@ -24,7 +24,6 @@ Run from the project's root after `make check`, one run a core:
 import argparse
 import re
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -132,12 +131,7 @@ def one(job, out, reuse=False):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "cells.spice").write_text(core_levers.cells("design"))
         text = core_levers.run_deck(deck(settings, load), corner, params)
-        begin = time.monotonic()
-        process = ngspice.start(text, folder, "run")
-        process.wait()
-        process.log_file.close()
-        seconds = time.monotonic() - begin
-        (folder / "exit.txt").write_text(f"{process.returncode}\n")
+        seconds = core_levers.run(text, folder)[0]
     log = (folder / "run.log").read_text()
     try:
         core_levers.accept(int((folder / "exit.txt").read_text()), log, folder / "run.log")

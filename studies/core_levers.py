@@ -137,16 +137,28 @@ def sweep_expected(name):
 # RUNS
 def accept(returncode, log, where):
     """The divider's high-value segments make ngspice's first operating-point step singular, and
-    gmin stepping then finds the point, as in the sign-off's own runs of the bench. Any other
-    warning of the runner's list, an error or a failed exit stops the study."""
+    gmin stepping then finds the point, as in the sign-off's own runs of the bench. That warning
+    is passed over once gmin stepping has completed; the rest of the log goes through the
+    runner's own check, and a failed exit stops the study."""
     if returncode != 0:
         raise StudyError(f"{where}: ngspice exit {returncode}")
-    stepped = "Dynamic gmin stepping completed" in log
-    for line in log.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE):
-            raise StudyError(f"{where}: {line.strip()}")
-        if ngspice.UNCONVERGED.search(line) and not (stepped and "singular matrix" in line.lower()):
-            raise StudyError(f"{where}: did not converge ({line.strip()})")
+    if "Dynamic gmin stepping completed" in log:
+        log = "\n".join(line for line in log.splitlines() if "singular matrix" not in line.lower())
+    try:
+        ngspice.check(log, where)
+    except ngspice.NgspiceError as error:
+        raise StudyError(str(error)) from None
+
+
+def run(text, folder):
+    """One ngspice run of a study: its wall time, and its exit code written beside the log."""
+    begin = time.monotonic()
+    process = ngspice.start(text, folder, "run")
+    process.wait()
+    process.log_file.close()
+    seconds = time.monotonic() - begin
+    (Path(folder) / "exit.txt").write_text(f"{process.returncode}\n")
+    return seconds, process.returncode, (Path(folder) / "run.log").read_text()
 
 
 def one(job, out, edge=SLOW_EDGE):
@@ -155,12 +167,8 @@ def one(job, out, edge=SLOW_EDGE):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells(variant))
     deck = run_deck(variant_deck(DECK.read_text(), variant, edge), corner, params)
-    begin = time.monotonic()
-    process = ngspice.start(deck, folder, "run")
-    process.wait()
-    process.log_file.close()
-    seconds = time.monotonic() - begin
-    accept(process.returncode, (folder / "run.log").read_text(), folder / "run.log")
+    seconds, returncode, log = run(deck, folder)
+    accept(returncode, log, folder / "run.log")
     return variant, name, corner, dict(figures(folder)), seconds
 
 
