@@ -13,6 +13,9 @@ UNCONVERGED = re.compile(r"source stepping failed|transient op|no convergence|ti
                          re.IGNORECASE)
 
 
+ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+
+
 class NgspiceError(RuntimeError):
     pass
 
@@ -84,7 +87,7 @@ def start(deck, folder, name="run"):
 def check(output, log_path):
     """Refuses a log with an error or an operating point that did not converge."""
     for line in output.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE):
+        if ERROR.search(line):
             raise NgspiceError(f"{log_path}: {line.strip()}")
         if UNCONVERGED.search(line):
             raise NgspiceError(f"{log_path}: did not converge ({line.strip()})")
@@ -98,7 +101,7 @@ def finish(process):
     output = process.log_path.read_text()
     if process.returncode != 0:
         # The log's first error line names the cause where a bare exit code does not.
-        cause = next((line.strip() for line in output.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)), "")
+        cause = next((line.strip() for line in output.splitlines() if ERROR.search(line)), "")
         raise NgspiceError(f"{process.log_path}: ngspice exit {process.returncode}" + (f" ({cause})" if cause else ""))
     return check(output, process.log_path)
 
