@@ -23,7 +23,12 @@ NETLISTS += build/netlist/vcm_network.spice
 LAYOUTS += build/gds/vcm_network.gds
 VIEWS = $(NETLISTS) $(LAYOUTS)
 
-all: build/tables/.done $(RECORD) $(VIEWS)
+FLOW_HOME ?= /opt/orfs/flow
+DIGITAL_SOURCES = digital/sar_logic.v $(wildcard digital/flow/*)
+DIGITAL = build/sar_logic/results/ihp-sg13g2/sar_logic/base
+DIGITAL_VIEWS = $(DIGITAL)/1_2_yosys.v $(DIGITAL)/6_final.odb $(DIGITAL)/6_final.gds $(DIGITAL)/6_final.v
+
+all: build/tables/.done $(RECORD) $(VIEWS) $(DIGITAL_VIEWS)
 
 # SET-UP
 setup: $(VENV)/.done
@@ -62,6 +67,18 @@ $(NETLISTS) &: $(NETLIST_SOURCES) | $(VENV)/.done
 $(LAYOUTS) &: $(LAYOUT_SOURCES) | $(VENV)/.done
 	$(PILAR) layout --record $(RECORD) --out build/gds
 
+# DIGITAL BLOCK
+# The flow starts afresh whenever a source changes, on two threads so that its result does not
+# follow the machine.
+digital: $(DIGITAL_VIEWS)
+
+$(DIGITAL_VIEWS) &: $(DIGITAL_SOURCES)
+	rm -rf build/sar_logic
+	mkdir -p build/sar_logic
+	$(MAKE) -C build/sar_logic -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/digital/flow/config.mk \
+		WORK_HOME=$(CURDIR)/build/sar_logic FLOW_HOME=$(FLOW_HOME) NUM_CORES=2 > build/sar_logic/flow.log 2>&1 \
+		|| { tail -n 30 build/sar_logic/flow.log; exit 1; }
+
 # CHECKS
 check: all
 	$(VENV)/bin/python -m pytest -q
@@ -84,4 +101,4 @@ check: all
 clean:
 	rm -rf build
 
-.PHONY: all setup tables views check clean test-sizing
+.PHONY: all setup tables views digital check clean test-sizing
