@@ -88,6 +88,8 @@ check: all
 	$(VENV)/bin/python -m pilar.switch_check --record $(RECORD) --netlists build/netlist --report reports/switch_ron.md
 	$(VENV)/bin/python -m pilar.offset_check --record $(RECORD) --mismatch build/sizing/mismatch.json
 	@status=0; signoff run signoff/sar_adc.toml || status=$$?; \
+	signoff run signoff/sar_logic.toml || status=$$?; \
+	$(VENV)/bin/python -m pilar.delay_cells $(DIGITAL)/6_final.v --rtl digital/sar_logic.v || status=$$?; \
 	$(VENV)/bin/python -m pilar.cdac_caps --record $(RECORD) --netlists build/signoff/sar_adc/netlists \
 		--report reports/cdac_caps.md || status=$$?; \
 	$(VENV)/bin/python -m pilar.vcm_check --record $(RECORD) --netlists build/signoff/sar_adc/netlists \

@@ -6,6 +6,10 @@ set delay_cells [get_cells -hierarchical -filter "ref_name == sg13g2_dlygate4sd3
 if {[llength $delay_cells] == 0} {
     error "no sg13g2_dlygate4sd3_1 in the synthesised netlist"
 }
+# The grid's global_connect passes over kept cells, so their supply pins are tied first.
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
 set_dont_touch $delay_cells
 set delay_nets {}
 foreach cell $delay_cells {
