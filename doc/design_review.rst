@@ -19,7 +19,7 @@ Findings of the plan review
      - high
      - Latching the comparator on the CKB edge that starts it takes the previous decision, so every bit shifts by one (0.26, 0.6, 0.852 VREF convert to 63, 192, 127).
      - Capture on the falling edge of PHI_B or on a valid strobe, set the next trial on CKA, copy to D after bit 0.
-     - Comes with the SAR logic: an RTL bench with a comparator model that decides 20 ns late, then the conversion bench.
+     - The SAR logic's RTL bench (``digital/bench/sar_logic_tb.sv``, run by ``signoff run signoff/sar_logic.toml`` in every CI run, on the RTL and on both netlists) with a comparator model whose output is the wrong decision until 20 ns after its clock rises: every code at its middle and 1e-6 VREF on either side of each transition, and 0.26, 0.6 and 0.852 VREF at 1 MS/s give their codes (SAR logic notes, section Bench). The planted fault ``capture_at_clock_edge`` clocks the comparator one period late, so that the capture falls on its clock edge, and the bench must fail. The conversion bench comes with the top.
    * - DR-2
      - high
      - Tables scaled by width miss by up to a factor of 3, and a switch point at VDS = 0 compares 0/0 as false and passes.
@@ -29,7 +29,7 @@ Findings of the plan review
      - high
      - The flow's decap cells break M1.b, and its repair steps remove the phase generator's delay cells.
      - Fill cells only, ``set_dont_touch`` on the phase generator and the sequencer.
-     - Comes with the digital block: drc of sar_logic, a check of the delay cells in the routed netlist, the non-overlap gap at ff_hot_high.
+     - drc of sar_logic in every CI run (``signoff run signoff/sar_logic.toml``), with ``FILL_CELLS`` holding fill cells only. ``python -m pilar.delay_cells`` finds all 22 delay cells of the RTL in their chains in the routed netlist in every ``make check``, and the planted fault ``delay_cells_not_kept`` (the flow without ``set_dont_touch``, after which the routed block holds none of them) must fail it. The gap is measured at ff, -40 C, 1.32 V and at ff_hot_high (R3-2).
    * - DR-4
      - high
      - A transistor-level conversion at three corners overruns the 60 minutes of CI.
@@ -64,7 +64,7 @@ Findings of the plan review
      - medium
      - A START recognised one CLK late overruns the frame at a 20 MHz clock.
      - A 25 MHz clock and a frame of 25 cycles with two spare.
-     - Comes with the SAR logic: the RTL bench at every START phase.
+     - The SAR logic's RTL bench (every CI run): START at 16 phases against CLK, and a second START recognised at each count from 1 to 20 of a running frame and while idle; EOC comes 23 or 24 CLK edges after START and every code is right (SAR logic notes, sections Frame and Bench). The conversion bench with START at four phases comes with the top.
    * - DR-11
      - medium
      - A half-width input device gives 25 to 60 mV, which a narrow offset search does not find, so the fault run is voided.
@@ -119,9 +119,9 @@ A review of the plan after its correction raised four more findings.
      - high
      - Three transistor-level conversions of a converter of 3,000 to 3,500 devices cannot fit 900 s.
      - The conversion row is set from the timed core scaled by the synthesised logic's device count, and the levers are measured before use.
-     - The core's cost is measured (DR-4 above). The logic's device count comes with the SAR logic.
+     - The core's cost is measured (DR-4 above). The routed SAR logic holds 276 cells with devices and 2,546 PSP devices by the kit's CDL (36 registers of 32 devices and a tie cell each, 24 delay cells, 43 port and hold buffers), in the flow run of 2026-12-26 (SAR logic notes, section Cost at transistor level). That is 1.6 times the 1,600 devices at which the conversion would fit, so the conversion row does not fit three transistor-level corners with this block; the plan has to change before the code rows are claimed.
    * - R3-4
      - medium
      - A core bench in the short form and a block bench repeated for mutants and gate-level runs break the stage budgets.
      - The core bench joins the short form only while that stays within 360 s; the RTL bench takes about 5 s.
-     - The core bench joined the short form: the specification stage took 303 s on two cores with it in the clean-clone CI run of commit 16a76d7, against 168 s without it in that of commit 8dd5d8f (stage times in the README). The RTL bench comes with the SAR logic.
+     - The core bench joined the short form: the specification stage took 303 s on two cores with it in the clean-clone CI run of commit 16a76d7, against 168 s without it in that of commit 8dd5d8f (stage times in the README). The SAR logic's four bench runs take about 5 s together, compilation included, and the block's whole sign-off about 140 s with its two planted faults (SAR logic notes, section Sign-off).

@@ -1,18 +1,19 @@
 # PILAR
 
-PILAR sizes the transistors of a converter on IHP SG13G2 (`sg13_lv_nmos` and `sg13_lv_pmos`) and emits its Hdl21 netlists, klayout.db layouts and ngspice benches. It proves itself on an 8-bit charge-redistribution SAR ADC. `pilar size` sizes the unit capacitor, the StrongARM comparator, the bottom-plate and bootstrapped top-plate switches and the VCM network into one record, `build/sizing/sar_adc.json`, from which the netlists and layouts are generated (`doc/sizing.rst`). The comparator is the first cell signed off (`doc/comparator.rst`, with the hand calculation that cross-checks the sizing), the capacitor array with its replica the second (`doc/cdac.rst`, with its linearity from the extracted weights), the bottom-plate and top-plate switch cells the third (`doc/switches.rst`, with the settle and hold benches), and the VCM divider with its decoupling capacitor the fourth (the capacitor array notes, section VCM network). The core bench joins them all and runs whole conversions with the SAR sequence played by the bench (`doc/core.rst`); the core does not yet convert right, because the comparator's kickback flips decisions. PILAR's gm/ID tables, their lookup and the accuracy check against ngspice are described in `doc/tables.rst`.
+PILAR sizes the transistors of a converter on IHP SG13G2 (`sg13_lv_nmos` and `sg13_lv_pmos`) and emits its Hdl21 netlists, klayout.db layouts and ngspice benches. It proves itself on an 8-bit charge-redistribution SAR ADC. `pilar size` sizes the unit capacitor, the StrongARM comparator, the bottom-plate and bootstrapped top-plate switches and the VCM network into one record, `build/sizing/sar_adc.json`, from which the netlists and layouts are generated (`doc/sizing.rst`). The comparator is the first cell signed off (`doc/comparator.rst`, with the hand calculation that cross-checks the sizing), the capacitor array with its replica the second (`doc/cdac.rst`, with its linearity from the extracted weights), the bottom-plate and top-plate switch cells the third (`doc/switches.rst`, with the settle and hold benches), and the VCM divider with its decoupling capacitor the fourth (the capacitor array notes, section VCM network). The core bench joins them all and runs whole conversions with the SAR sequence played by the bench (`doc/core.rst`); the core does not yet convert right, because the comparator's kickback flips decisions. The SAR logic (`digital/sar_logic.v`) is synthesised, placed and routed by the OpenROAD flow scripts and signed off as a digital block of its own (`doc/sar_logic.rst`). PILAR's gm/ID tables, their lookup and the accuracy check against ngspice are described in `doc/tables.rst`.
 
 ## Commands
 
 ```
-make            # the venv if it is missing, then the gm/ID tables, the sizing record and every view into build/
+make            # the venv if it is missing, then the gm/ID tables, the sizing record, every view and
+                # the SAR logic's routed block into build/
 make check      # unit tests, the guard-ring rule, pilar verify, the switch and offset-model checks,
-                # signoff run signoff/sar_adc.toml, the array's capacitance and mismatch-spread checks,
-                # the VCM network's resistance and capacitance check, the core bench's report,
-                # signoff/pending
+                # signoff run signoff/sar_adc.toml and signoff/sar_logic.toml, the delay-cell check,
+                # the array's capacitance and mismatch-spread checks, the VCM network's resistance
+                # and capacitance check, the core bench's report, signoff/pending
 ```
 
-`make check` ends with the sign-off verdict and prints `signoff/pending`, the one list of what is not met yet. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, so the design is not finished.
+`make check` prints a sign-off verdict for each configuration and then `signoff/pending`, the one list of what is not met yet. Only a verdict of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, so the design is not finished.
 
 The steps of `make` can be run alone from the project's root:
 
@@ -33,6 +34,8 @@ The steps of `make` can be run alone from the project's root:
 | `python -m pilar.core_report` | `reports/core.md`, every run of the core bench in a table and the hand check of VCM's step after the step from VREF to 0.26 VREF; run after `signoff` |
 | `python -m pilar.dac_spread` | `reports/dac_spread.md`, the spread of the LSB weight over the dac bench's 40 mismatch samples against the kit's unit mismatch; run after `signoff` |
 | `make test-sizing` | the unit tests of the sizing step, which the planted best-corner fault must fail |
+| `make digital` | `build/sar_logic/`, the SAR logic through the OpenROAD flow scripts from `digital/flow/config.mk`: the synthesised netlist, the routed database, its netlist and GDS |
+| `python -m pilar.delay_cells` | nothing: finds every break-before-make delay cell of the RTL in its chain in the routed netlist, and fails if one is missing or moved |
 
 ## Tools
 
@@ -44,7 +47,8 @@ The project needs these tools of the machine, none of which is copied into the t
 | ngspice | benches and studies |
 | KLayout | layout generators (the kit's SG13_dev PCells) |
 | Magic, Netgen | extraction and LVS, called by `signoff` |
-| Yosys, OpenROAD flow scripts | the digital block, in a later issue |
+| Yosys, OpenROAD, OpenROAD flow scripts at `$FLOW_HOME` (default `/opt/orfs/flow`) | the digital block's synthesis, placement and routing |
+| Verilator | the digital block's bench, called by `signoff` |
 | IHP SG13G2 PDK at `$PDK_ROOT/ihp-sg13g2` | models, PCells and rule decks |
 
 `make setup` (called by `make` when needed) makes `.venv` on Python 3.11 with pinned hdl21 7.0.0, ihp-hdl21 7.0.0, numpy, scipy, klayout and pytest from PyPI. Every package named in the requirements is served under its own name. ngspice needs `PDK=ihp-sg13g2`, which the Makefile exports.
@@ -56,7 +60,9 @@ The project needs these tools of the machine, none of which is copied into the t
 | `specs/sar_adc.toml` | specification input: supply window, temperatures, process corners, resolution, table grid, the sizing step's budgets and layout choices |
 | `pilar/` | the package: specification reader, gm/ID tables and lookup, mismatch coefficients, sizing, accuracy check, cell generators, netlists, layouts, rules of our own |
 | `benches/` | ngspice benches that `signoff` runs |
+| `digital/` | the SAR logic's RTL, its bench and the flow's configuration and constraints |
 | `signoff/` | sign-off configurations, the locked limits and `signoff/pending` |
+| `runs/` | the digital block's recorded sign-off figures, which each run is held to |
 | `views/` | small generated views that are committed: the array's placement map, compared with a rebuilt one by `signoff` |
 | `studies/` | one-off ngspice decks behind figures in the notes |
 | `tests/` | unit tests, test cases (`tests/cases/`, with a small table made by `pilar tables`) and planted faults (`tests/faults/`) |
@@ -65,18 +71,19 @@ The project needs these tools of the machine, none of which is copied into the t
 
 ## CI
 
-`.ci/run` installs missing Debian packages, then runs `make setup`, `make tables`, `make` and `make check`, and prints the time of each stage. It fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`.
+`.ci/run` installs missing Debian packages, then runs `make setup`, `make tables`, `make digital`, `make` and `make check`, and prints the time of each stage. It fails unless both sign-off verdicts (`signoff/sar_adc.toml` and `signoff/sar_logic.toml`) are `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
-Stage times of `.ci/run` on a clean clone of commit 16a76d7 with an empty HOME, held to two cores with `taskset` (run of 2026-12-26). The budgets are those of the plan's section Flow and CI.
+Stage times of `.ci/run` on a clean clone of commit f5acc65 with an empty HOME, held to two cores with `taskset` (run of 2026-12-26). The budgets are those of the plan's section Flow and CI.
 
 | Stage | Time | Of which | Budget |
 |---|---|---|---|
-| setup | 29 s | the venv from PyPI | 60 s |
-| tables | 84 s | the gm/ID tables of five corners, one ngspice run a corner and temperature, two at a time | 90 s |
-| build | 63 s | `pilar mismatch`, `pilar size` (the comparator search's latch-gain runs, two at a time, and the bootstrap capacitor's runs), the netlists and layouts of ten cells | 90 s |
-| check | 638 s | unit tests 102 s (871 tests), and in the sign-off run DRC 12 s, LVS and extraction 8 s each, the specification benches 303 s (the 40-sample Monte Carlo at tt and ff_hot_high, the dac bench's 43 runs, the settle bench's 3, the hold bench's 6 and the core bench's 6 among them) and the three planted faults 144 s, by the sign-off's own timings; the rest is `pilar verify`, the switch and offset-model checks, the guard-ring rule and the array's, VCM network's and core bench's reports, which the log does not time one by one | 100 s unit tests, 100 s own checks, 240 s cell sign-off, 360 s short form, 180 s faults |
-| total | 814 s | | |
+| setup | 28 s | the venv from PyPI | 60 s |
+| tables | 88 s | the gm/ID tables of five corners, one ngspice run a corner and temperature, two at a time | 90 s |
+| digital | 120 s | the SAR logic through the OpenROAD flow scripts | 300 s |
+| build | 82 s | `pilar mismatch`, `pilar size` (the comparator search's latch-gain runs, two at a time, and the bootstrap capacitor's runs), the netlists and layouts of ten cells | 90 s |
+| check | 864 s | unit tests 115 s (910 tests); in the analog sign-off run DRC 14 s, LVS and extraction 7 s each, the specification benches 311 s (the 40-sample Monte Carlo at tt and ff_hot_high, the dac bench's 43 runs, the settle bench's 3, the hold bench's 6 and the core bench's 6 among them) and the three planted faults 151 s, by the sign-off's own timings; the digital block's sign-off about 115 s with its two planted faults; the rest is `pilar verify`, the switch and offset-model checks, the guard-ring rule, the delay-cell check and the array's, VCM network's and core bench's reports, which the log does not time one by one | 100 s unit tests, 100 s own checks, 240 s cell sign-off, 360 s short form, 180 s faults, 580 s digital block |
+| total | 1182 s | | |
 
-The unit tests ran 2 s over their budget in this run. The core bench joined the short form because the specification stage stays within its 360 s with it (303 s here, 168 s without it in the clean-clone run of 8dd5d8f). The clean-clone run of 8dd5d8f, before the core bench and the VCM network, took 723 s. The project's CI run of 8e19817 stopped in the tables stage on an ngspice exit of 1; the race of table runs that shared a folder is the cause found for it (tables notes). A clean-clone run of eec00ca with all eight cores of this machine visible, where the sweep runs eight ngspice runs at a time, passed in 343 s.
+The unit tests ran 15 s over their budget in this run, while a helper's ngspice runs used two other cores of the machine; the same tests took 107 s on two cores here with that load, and 90 to 106 s in earlier clean-clone runs. The sizing of the narrow specification window alone takes 32 s of them. The core bench joined the short form because the specification stage stays within its 360 s with it (311 s here, 168 s without it in the clean-clone run of 8dd5d8f). The project's CI run of 8e19817 stopped in the tables stage on an ngspice exit of 1; the race of table runs that shared a folder is the cause found for it (tables notes). A clean-clone run of eec00ca with all eight cores of this machine visible, where the sweep runs eight ngspice runs at a time, passed in 343 s.
 
 The same stages took 2104 s on commit b474a3e (337 s of build, 1633 s of check).
