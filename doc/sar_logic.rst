@@ -121,7 +121,7 @@ Monitors check every change of the controls, 1 ps after it so that every change 
    * - restart
      - a second START recognised at each count from 1 to 20 and twice while idle; the second conversion must give its own code and only a copied result may raise EOC
 
-The four runs take about 5 s together in the sign-off, compilation included. Every mutant of the sign-off's draw in the local run of 2026-12-26 was caught or proved equivalent (two of the 50).
+The four runs take about 5 s together in the sign-off, compilation included. Of the 52 mutants that the sign-off drew in the clean-clone CI run of f5acc65, the bench caught 50 and two were proved to change no output.
 
 Flow
 ----
