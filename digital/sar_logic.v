@@ -1,24 +1,4 @@
-// SAR logic of the 8-bit converter: START synchroniser, frame counter, one-hot pointer, bit
-// registers, result register and EOC, and the phases of the array's switches and comparator.
-//
-// One clock domain on CLK (25 MHz). A frame, counted from the CLK edge that recognises START:
-//   count 0 to 3    sampling: the array tracks VIN (it has tracked since the last copy);
-//   count 4 to 19   eight bits, MSB first, two cycles each: PHI_A (even count) holds the trial
-//                   while the array settles, PHI_B (odd count) clocks the comparator; the
-//                   decision is captured at the CLK edge that ends PHI_B;
-//   count 20        the result is copied to D and EOC rises; tracking starts again.
-// A START recognised at any count restarts the frame at count 0 (sampling); D keeps the last
-// result and EOC falls. There is no reset pin: after power-up the outputs are valid from the
-// end of the first conversion that a START begins.
-//
-// Switch controls of one plate never overlap. Each pair comes from one register and its copy
-// through a chain of sg13g2_dlygate4sd3_1 cells: one control is the AND of the two, the other
-// the NOR, so both are off for the chain's delay after every change. The tracking register
-// passes two chains in turn, which orders the end of sampling (top-plate switches open, then
-// the VIN gates, then the drivers with the MSB at VREF and every other plate at VSS) and its
-// start (top-plate switches close, then the drivers let go, then the VIN gates close). The
-// chains' lengths come from the kit's fast_1p32V_m40C Liberty file (SAR logic notes, section
-// Break-before-make).
+// SAR sequencer of the 8-bit converter, with the phases of its switches and comparator.
 `default_nettype none
 
 module sar_logic #(
@@ -67,6 +47,8 @@ module sar_logic #(
     wire phase_a = in_bits & ~count[0];
     wire phase_b = in_bits & count[0];
 
+    // A START restarts the frame at any count. There is no reset: a frame left running at
+    // power-up wraps round to the copy within 32 cycles, and the block then idles.
     always @(posedge CLK) begin
         if (start_edge) begin
             busy <= 1'b1;
@@ -112,6 +94,9 @@ module sar_logic #(
     assign COMP_CLK = comp_clk;
 
     // BREAK-BEFORE-MAKE
+    // Each pair of controls is the AND and the NOR of a register and its copy through delay
+    // cells, so both are off for the chain's delay after every change. The tracking register
+    // passes two chains in turn, which orders both ends of sampling.
     wire track_late, track_later;
     wire [7:0] bits_late;
 
@@ -137,8 +122,7 @@ module sar_logic #(
 
 endmodule
 
-// A chain of the kit's delay cells. Each one keeps its name in the routed block, so the flow's
-// set_dont_touch and the check on the routed netlist can find it.
+// The flow keeps these cells by name, and the check on the routed netlist looks for the names.
 module delay_chain #(
     parameter integer CELLS = 2
 ) (

@@ -1,18 +1,4 @@
 // Bench of the SAR logic with a comparator that decides 20 ns after its clock.
-//
-// The comparator model reads the array from the switch controls: the input is sampled when the
-// top-plate switches open, a plate counts as at VREF while its VREF driver is on, and a bit is
-// kept when the sampled input lies above the trial level. Until 20 ns after its clock rises the
-// model's output is the wrong decision, so a capture at the edge that starts the comparator
-// (DR-1) gives a wrong code. Monitors check every change of the switch controls: the order and
-// gap of each break-before-make pair, the MSB at VREF and every other plate at VSS at one
-// instant, plates that stay put while the comparator decides, and the length of sampling.
-//
-// Runs (+test=NAME):
-//   workload  conversions at 1 MS/s: 0.26, 0.6 and 0.852 VREF and the ends of the range
-//   codes     every code, at its middle and just above and below each transition
-//   phases    START at 16 phases against CLK
-//   restart   a second START recognised at each count of a running frame and while idle
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -64,6 +50,9 @@ module sar_logic_tb;
     end
 
     // INPUT AND COMPARATOR MODEL
+    // The model reads the array from the controls. Until 20 ns after its clock rises its output
+    // is the wrong decision, so a capture at the edge that starts the comparator gives a wrong
+    // code.
     real vin = 0.0;        // input, as a fraction of VREF
     real sampled = 0.0;    // input held on the array
     integer decisions = 0; // comparator clocks since the last sampling
