@@ -79,6 +79,15 @@ $(DIGITAL_VIEWS) &: $(DIGITAL_SOURCES)
 		WORK_HOME=$(CURDIR)/build/sar_logic FLOW_HOME=$(FLOW_HOME) NUM_CORES=2 > build/sar_logic/flow.log 2>&1 \
 		|| { tail -n 30 build/sar_logic/flow.log; exit 1; }
 
+# SAR LOGIC GAPS AT TRANSISTOR LEVEL
+# Not part of check: the routed block drives the extracted switch cells at ff, -40 C and at
+# ff_hot_high, one transient a core for about a quarter of an hour.
+SWITCH_LOADS ?= build/signoff/sar_adc/netlists
+
+logic-gaps: $(DIGITAL_VIEWS) | $(VENV)/.done
+	$(VENV)/bin/python -m pilar.logic_gaps --verilog $(DIGITAL)/6_final.v --spef $(DIGITAL)/6_final.spef \
+		--loads $(SWITCH_LOADS) --out build/logic_gaps --workers 2
+
 # CHECKS
 check: all
 	$(VENV)/bin/python -m pytest -q
@@ -101,4 +110,4 @@ check: all
 clean:
 	rm -rf build
 
-.PHONY: all setup tables views digital check clean test-sizing
+.PHONY: all setup tables views digital logic-gaps check clean test-sizing
