@@ -110,8 +110,9 @@ def one(settings, out, block):
     log = (folder / "run.log").read_text()
     if process.returncode != 0:
         aborted = re.search(r"Timestep too small; time = (\S+)", log)
+        cause = next((line.strip() for line in log.splitlines() if ngspice.ERROR.search(line)), "")
         reason = f"aborted at {float(aborted.group(1).rstrip(',')) * 1e6:.2f} us" if aborted else \
-            f"ngspice exit {process.returncode}"
+            f"ngspice exit {process.returncode} ({cause})"
         return settings, seconds, None, reason
     ngspice.check(log, folder / "run.log")
     found = logic_gaps.statistics(log)

@@ -6,6 +6,7 @@ routed SAR logic alone at transistor level, three frames
 .param period=40n edge=100p warm=4 frame=25
 .param start1={warm*period} finish={start1+3*frame*period}
 .option reltol=1e-5 vntol=1e-8
+.csparam finish={finish}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
