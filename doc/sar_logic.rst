@@ -46,3 +46,79 @@ Ports
    * - ZERO_T
      - output
      - ZERO pin of the terminating unit's cell; its REF_B pin is tied to VDD at the top, since that plate never goes to VREF
+
+Break-before-make at transistor level
+-------------------------------------
+
+The order of the switch controls comes from chains of ``sg13g2_dlygate4sd3_1`` behind the tracking register and behind each bit register. Four cells separate the top-plate switches from the VIN gates, two the VIN gates from the drivers, and two a plate's VREF driver from its VSS driver. We measure the gaps that these chains leave on the routed block at transistor level, at the gates of the extracted switch cells.
+
+The routed block is turned into a SPICE subcircuit by ``python -m pilar.routed_block`` from the flow's final netlist and SPEF. Every cell with devices becomes the kit's CDL schematic, with VDD and VSS as the block's supply pins. Every net becomes the route's RC network: resistors between the SPEF nodes, capacitors to VSS, and coupling capacitors between the two nets they join. The cells' own wiring is not extracted, so the models' pre-layout estimate stands in for it. A missing or garbled SPEF section, an unknown cell, a net that the SPEF lacks, a pin that the route does not join, capacitors that do not add up to the net's total and any line that cannot be read stop the generator.
+
+The testbench (``benches/logic_gaps.sp``) wires the block to the extracted bottom-plate cells of the nine plates, both top-plate switches and the comparator's clock as the top will, with the array and the replica behind them. VIN (VDD / 2), VREF (VDD) and VCM (VDD / 2) come from sources, CLK runs at 25 MHz with 100 ps edges, and D and EOC carry 10 fF each. The registers start from the operating point, so a first START is restarted by a second one after the array has held for six cycles, which leaves every register defined and the bootstrap capacitors charged. DECISION is low through the first measured conversion, so every bit is tried and dropped, and high through the second, so every bit is tried and kept.
+
+A control switches where it crosses VDD / 2, and a top-plate switch where its internal node ``gate`` crosses VCM + VDD / 2. The VIN gates are off once SAMPLE has fallen and SAMPLE_B has risen, and on as soon as either has turned. Each pair is measured in the clock period after the edge that starts it, and its gap is the second event's time less the first event's. The first event is taken at its last crossing in that period and the second at its first, so that a glitch shortens a gap rather than hiding it. A negative gap is a wrong order, and any gap below 0.1 ns is a miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Kind
+     - First event
+     - Second event
+   * - sampling ends
+     - each top-plate switch off
+     - VIN gates off
+   * - sampling ends
+     - VIN gates off
+     - each driver on (REF_B7, ZERO6 to ZERO0, ZERO_T)
+   * - trial of bit k
+     - ZERO[k] off
+     - REF_B[k] on
+   * - drop of bit k
+     - REF_B[k] off
+     - ZERO[k] on
+   * - sampling starts
+     - each top-plate switch on
+     - each driver that holds a plate off
+   * - sampling starts
+     - each driver that holds a plate off
+     - VIN gates on
+
+The two conversions give 98 pairs. The least gap of each kind is given below for ff at -40 C and at 125 C, both at 1.32 V with the ``mos_ff`` models. Every pair is in the right order and no gap comes near 0.1 ns. The least is 0.370 ns at -40 C, from the VREF drivers of bits 6 and 4 to 0 letting go to the VIN gates closing at the start of sampling (0.370 to 0.372 ns). A bit's two cells give 0.52 to 0.54 ns for a trial and 0.58 to 0.61 ns for a drop at -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Kind
+     - ff, -40 C (ns)
+     - ff, 125 C (ns)
+     - Least pair at -40 C
+   * - sampling ends: top-plate switch off, VIN gates off
+     - 0.898
+     - 1.226
+     - top-plate switch, conversion 2
+   * - sampling ends: VIN gates off, driver on
+     - 0.713
+     - 0.879
+     - REF_B7, conversion 1
+   * - trial: VSS driver off, VREF driver on
+     - 0.522
+     - 0.682
+     - bit 5, conversion 1
+   * - drop: VREF driver off, VSS driver on
+     - 0.576
+     - 0.749
+     - bit 0, conversion 1
+   * - sampling starts: top-plate switch on, driver off
+     - 0.794
+     - 1.075
+     - replica switch and REF_B5, conversion 2
+   * - sampling starts: driver off, VIN gates on
+     - 0.370
+     - 0.549
+     - REF_B4, conversion 2
+
+The figures come from ``taskset -c 4,5 make logic-gaps SWITCH_LOADS=build/loads`` on 2026-12-26, on cores 4 and 5, one corner a core, with the generator, testbench and target of commit 51b1ffc and the flow's output of ``make digital`` on the same tree. The switch cells, comparator, array and replica are the sign-off's extracted netlists of the local ``make check`` of 2026-12-26 02:19 UTC, copied into ``build/loads``. Each run holds 2,739 PSP devices (2,546 in the block) and took 1,231 s at -40 C and 1,101 s at 125 C, with ngspice's default tolerances and a 200 ps maximum step. No run with tighter tolerances was made to bound the figures' numerical error, and the slow corners were not run.
+
+The controls overshoot the supply when their plates switch, up to 1.44 V on REF_B6 at -40 C and down to -0.11 V on ZERO2, through the drivers' gate-drain capacitance. These peaks were not held against the devices' voltage limits.
