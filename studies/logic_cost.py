@@ -31,6 +31,7 @@ OPTIONS = ".option reltol=1e-5 vntol=1e-8"
 TRAN = "tran 50p $&finish 0 500p"
 SETTINGS = {
     "reference": (OPTIONS, TRAN),
+    "klu": (OPTIONS + "\n.option klu", TRAN),
     "fast": (".option reltol=1e-4 vntol=1e-8\n.option klu", "tran 50p $&finish 0 10n"),
 }
 PERIOD = 40e-9
@@ -98,28 +99,49 @@ def codes(folder):
 
 
 # RUNS
-def one(settings, out, block):
+def accept(log, where):
+    """The first operating-point step at ss_cold_low can be singular at a delay cell's node, and
+    gmin stepping then finds the point. That one warning, before gmin stepping starts, is passed
+    over once gmin stepping has completed; the rest of the log goes through the runner's check."""
+    lines = log.splitlines()
+    starts = [index for index, line in enumerate(lines) if "Starting dynamic gmin stepping" in line]
+    if starts and any("Dynamic gmin stepping completed" in line for line in lines):
+        lines = [line for index, line in enumerate(lines)
+                 if not (index < starts[0] and "singular matrix" in line.lower())]
+    ngspice.check("\n".join(lines), where)
+
+
+def one(settings, out, block, reuse=False):
+    """One run, or with reuse the run already in its folder, whose wall time is then unknown."""
     folder = out / settings
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(Path(block).read_text())
-    begin = time.monotonic()
-    process = ngspice.start(deck(settings), folder, "run")
-    process.wait()
-    process.log_file.close()
-    seconds = time.monotonic() - begin
+    seconds = None
+    if not (reuse and (folder / "exit.txt").is_file()):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cells.spice").write_text(Path(block).read_text())
+        begin = time.monotonic()
+        process = ngspice.start(deck(settings), folder, "run")
+        process.wait()
+        process.log_file.close()
+        seconds = time.monotonic() - begin
+        (folder / "exit.txt").write_text(f"{process.returncode}\n")
+    returncode = int((folder / "exit.txt").read_text())
     log = (folder / "run.log").read_text()
-    if process.returncode != 0:
+    if returncode != 0:
         aborted = re.search(r"Timestep too small; time = (\S+)", log)
         cause = next((line.strip() for line in log.splitlines() if ngspice.ERROR.search(line)), "")
         reason = f"aborted at {float(aborted.group(1).rstrip(',')) * 1e6:.2f} us" if aborted else \
-            f"ngspice exit {process.returncode} ({cause})"
+            f"ngspice exit {returncode} ({cause})"
         return settings, seconds, None, reason
-    ngspice.check(log, folder / "run.log")
+    accept(log, folder / "run.log")
     found = logic_gaps.statistics(log)
     missing = [name for name in logic_gaps.STATISTICS if name not in found]
     if missing:
         raise StudyError(f"{folder / 'run.log'}: no {', '.join(missing)} in ngspice's statistics")
     return settings, seconds, found, codes(folder)
+
+
+def wall(seconds):
+    return "" if seconds is None else f"{seconds:.0f}"
 
 
 def main(argv=None):
@@ -128,6 +150,7 @@ def main(argv=None):
     parser.add_argument("--block", default=str(BLOCK), help="the routed block's subcircuit")
     parser.add_argument("--settings", default="fast,reference")
     parser.add_argument("--workers", type=int, default=1, help="runs at a time, one thread each")
+    parser.add_argument("--reuse", action="store_true", help="read runs already in --out instead of running them")
     args = parser.parse_args(argv)
     chosen = args.settings.split(",")
     if any(settings not in SETTINGS for settings in chosen):
@@ -139,8 +162,8 @@ def main(argv=None):
     out = Path(args.out).resolve()
     try:
         with ThreadPoolExecutor(max(1, args.workers)) as pool:
-            results = list(pool.map(lambda settings: one(settings, out, args.block), chosen))
-    except (StudyError, ngspice.NgspiceError) as error:
+            results = list(pool.map(lambda settings: one(settings, out, args.block, args.reuse), chosen))
+    except (StudyError, ngspice.NgspiceError, OSError, ValueError) as error:
         print(f"logic_cost: {error}", file=sys.stderr)
         return 2
     expected = " ".join(str(code) for code in expected_codes())
@@ -151,11 +174,11 @@ def main(argv=None):
     for settings, seconds, found, outcome in results:
         if found is None:
             failed = True
-            print(f"| {settings} | | | {seconds:.0f} | | | | | {outcome} | {expected} |")
+            print(f"| {settings} | | | {wall(seconds)} | | | | | {outcome} | {expected} |")
             continue
         got = " ".join(str(code) for code in outcome)
         failed |= got != expected
-        print(f"| {settings} | {found['psp']:.0f} | {found['equations']:.0f} | {seconds:.0f} "
+        print(f"| {settings} | {found['psp']:.0f} | {found['equations']:.0f} | {wall(seconds)} "
               f"| {found['analysis_s']:.1f} | {found['accepted']:.0f} | {found['rejected']:.0f} "
               f"| {found['iterations']:.0f} | {got} | {expected} |")
     return 1 if failed else 0

@@ -64,3 +64,13 @@ def test_deck_without_its_timing_or_settings_lines_fails():
         logic_cost.deck("fast", text.replace("frame=25", "frame=30"))
     with pytest.raises(logic_cost.StudyError, match="exactly once"):
         logic_cost.deck("fast", text.replace(logic_cost.TRAN, "tran 50p 3u"))
+
+
+def test_singular_first_step_passes_only_when_gmin_stepping_finds_the_point(tmp_path):
+    singular = "Warning: singular matrix:  check node n.xlogic.xmn2#NOI"
+    start, done = "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"
+    logic_cost.accept("\n".join([singular, start, done, "Transient analysis time = 1"]), tmp_path)
+    with pytest.raises(logic_cost.ngspice.NgspiceError, match="did not converge"):
+        logic_cost.accept("\n".join([singular, start, "Transient analysis time = 1"]), tmp_path)
+    with pytest.raises(logic_cost.ngspice.NgspiceError, match="did not converge"):
+        logic_cost.accept("\n".join([start, done, singular]), tmp_path)
