@@ -1,5 +1,5 @@
 """Cost of the routed SAR logic at transistor level: three frames of the block alone at
-ss_cold_low, with the core cost study's reference and fast solver settings.
+ss_cold_low, with the core cost study's reference, KLU and fast solver settings.
 
 Each run is studies/logic_cost.sp on the block that `make logic-gaps` writes from the flow's
 netlist and SPEF (build/logic_gaps/sar_logic.spice), with no load beyond the route. The table
@@ -148,7 +148,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="build/studies/logic_cost")
     parser.add_argument("--block", default=str(BLOCK), help="the routed block's subcircuit")
-    parser.add_argument("--settings", default="fast,reference")
+    parser.add_argument("--settings", default="fast,klu,reference")
     parser.add_argument("--workers", type=int, default=1, help="runs at a time, one thread each")
     parser.add_argument("--reuse", action="store_true", help="read runs already in --out instead of running them")
     args = parser.parse_args(argv)

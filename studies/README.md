@@ -21,3 +21,4 @@ cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && PDK=ihp-sg13g2 ngspice
 | `top_switch_stress.py` | greatest \|VGS\|, \|VGD\| and \|VDS\| of every device of the top-plate switch, over the run and away from the PHI_B edges, the time above 1.33 V, turn-on and turn-off times and the gate drive at the end of sampling | four sample and hold periods (160 ns and 640 ns, 100 ps edges) on the cell's netlist with VX on a 1.5 pF array taken to 0 V and to VDD in the holds; run from the project's root as `.venv/bin/python studies/top_switch_stress.py --out build/studies/top_switch_stress`, about 40 s on two cores for tt, ss_cold_low and ff_hot_high; `--shift` moves VCM off VDD / 2 and `--netlist` takes another netlist of the cell |
 | `core_levers.py` | codes, wrong decisions and bit-1 residue errors of the core bench's six cases with the replica behind driver cells of its own, with a slower comparator clock edge (`--edge`, 2 ns unless given), with reset devices on the comparator's input-pair drains, and with their combinations; with `--sweep`, the bit-1 decision for inputs across the transition into 218 at tt | runs `benches/core.sp` on the extracted cells of the last `make check`, one ngspice run a case and variant; run from the project's root as `taskset -c 0,1 .venv/bin/python studies/core_levers.py --out build/studies/core_levers --workers 2`; with `--workers 4` on four cores the first four variants took about 8 minutes and the last two about 4 |
 | `core_cost.py` | ngspice's time, steps, Newton iterations, device and equation counts of the core bench's three conversions at ss_cold_low with the deck's settings, KLU, or a 10 ns maximum step with reltol 1e-4 and KLU, alone or beside 1,000 inverters or a logic stand-in | run from the project's root after `make check` as `taskset -c 0,1 .venv/bin/python studies/core_cost.py --out build/studies/core_cost --workers 2`; the logic stand-in's run stops at 0.98 us with the fast settings, so the study exits 1; `--reuse` prints the table of the runs already in `--out` |
+| `logic_cost.py`, `logic_cost.sp` | ngspice's time, steps, Newton iterations, device and equation counts of three frames of the routed SAR logic alone (START every 25 cycles, DECISION in a pattern of three cycles) at ss_cold_low, with the core cost study's reference, KLU and fast settings, and the codes of the three frames against those that the pattern asks for | runs the block that `make logic-gaps` writes from the flow's netlist and SPEF, with its own route and no other load; run from the project's root as `taskset -c 4 .venv/bin/python studies/logic_cost.py --out build/studies/logic_cost --settings fast`, one setting a core; the fast run takes about 15 minutes; `--reuse` prints the table of the runs already in `--out` |
