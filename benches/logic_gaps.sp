@@ -18,6 +18,10 @@ routed SAR logic at transistor level driving the extracted switch cells, two con
 .csparam start2={start2}
 .csparam finish={finish}
 
+* The delay cells' long-gate stages ramp slowly, and at ngspice's default reltol of 1e-3 the
+* controls' crossings moved by up to 0.28 ns against a run at 1e-4.
+.option reltol=1e-4
+
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
 vss vss 0 0
