@@ -81,7 +81,7 @@ $(DIGITAL_VIEWS) &: $(DIGITAL_SOURCES)
 
 # SAR LOGIC GAPS AT TRANSISTOR LEVEL
 # Not part of check: the routed block drives the extracted switch cells at ff, -40 C and at
-# ff_hot_high, one transient a core for about a quarter of an hour.
+# ff_hot_high, one transient a core for about 25 minutes.
 SWITCH_LOADS ?= build/signoff/sar_adc/netlists
 
 logic-gaps: $(DIGITAL_VIEWS) | $(VENV)/.done

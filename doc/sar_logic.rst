@@ -84,7 +84,7 @@ A control switches where it crosses VDD / 2, and a top-plate switch where its in
      - each driver that holds a plate off
      - VIN gates on
 
-The two conversions give 98 pairs. The least gap of each kind is given below for ff at -40 C and at 125 C, both at 1.32 V with the ``mos_ff`` models. Every pair is in the right order and no gap comes near 0.1 ns. The least is 0.370 ns at -40 C, from the VREF drivers of bits 6 and 4 to 0 letting go to the VIN gates closing at the start of sampling (0.370 to 0.372 ns). A bit's two cells give 0.52 to 0.54 ns for a trial and 0.58 to 0.61 ns for a drop at -40 C.
+The two conversions give 98 pairs. The least gap of each kind is given below for ff at -40 C and at 125 C, both at 1.32 V with the ``mos_ff`` models. Every pair is in the right order and no gap comes near 0.1 ns. The least is 0.391 ns at -40 C, from REF_B4 letting go to the VIN gates closing at the start of sampling, and the VREF drivers of bits 6 and 3 to 0 come within 6 ps of it. A bit's two delay cells give 0.525 to 0.534 ns for a trial and 0.554 to 0.566 ns for a drop at -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -95,30 +95,32 @@ The two conversions give 98 pairs. The least gap of each kind is given below for
      - ff, 125 C (ns)
      - Least pair at -40 C
    * - sampling ends: top-plate switch off, VIN gates off
-     - 0.898
-     - 1.226
+     - 0.872
+     - 1.219
      - top-plate switch, conversion 2
    * - sampling ends: VIN gates off, driver on
-     - 0.713
-     - 0.879
+     - 0.552
+     - 0.732
      - REF_B7, conversion 1
    * - trial: VSS driver off, VREF driver on
-     - 0.522
-     - 0.682
+     - 0.525
+     - 0.703
      - bit 5, conversion 1
    * - drop: VREF driver off, VSS driver on
-     - 0.576
-     - 0.749
-     - bit 0, conversion 1
+     - 0.554
+     - 0.735
+     - bit 4, conversion 1
    * - sampling starts: top-plate switch on, driver off
-     - 0.794
-     - 1.075
+     - 0.773
+     - 1.104
      - replica switch and REF_B5, conversion 2
    * - sampling starts: driver off, VIN gates on
-     - 0.370
-     - 0.549
+     - 0.391
+     - 0.559
      - REF_B4, conversion 2
 
-The figures come from ``taskset -c 4,5 make logic-gaps SWITCH_LOADS=build/loads`` on 2026-12-26, on cores 4 and 5, one corner a core, with the generator, testbench and target of commit 51b1ffc and the flow's output of ``make digital`` on the same tree. The switch cells, comparator, array and replica are the sign-off's extracted netlists of the local ``make check`` of 2026-12-26 02:19 UTC, copied into ``build/loads``. Each run holds 2,739 PSP devices (2,546 in the block) and took 1,231 s at -40 C and 1,101 s at 125 C, with ngspice's default tolerances and a 200 ps maximum step. No run with tighter tolerances was made to bound the figures' numerical error, and the slow corners were not run.
+The testbench runs at reltol 1e-4 with a 200 ps maximum step. At ngspice's default reltol of 1e-3 the controls' crossings moved by up to 0.28 ns and the gaps by up to 0.19 ns (0.713 ns instead of 0.552 ns for the MSB's driver at the end of sampling), because the delay cells' long-gate stages ramp slowly. The gaps' change from 1e-4 to tighter tolerances has not been measured.
 
-The controls overshoot the supply when their plates switch, up to 1.44 V on REF_B6 at -40 C and down to -0.11 V on ZERO2, through the drivers' gate-drain capacitance. These peaks were not held against the devices' voltage limits.
+The figures come from runs of 2026-12-26, one corner a core. The block netlist was written by ``taskset -c 4,5 make logic-gaps SWITCH_LOADS=build/loads`` from the flow's output of ``taskset -c 4,5 make digital`` on this branch, whose digital sources are those of commit 6e3e78f. The run at 125 C is ``taskset -c 4 .venv/bin/python -m pilar.logic_gaps --loads build/loads --out build/logic_gaps --corners ff_hot_high`` at commit bedc8af (1,425 s). The run at -40 C used a copy of that commit's testbench made before the commit, the same but for its comment, on core 5 (1,645 s). The table is ``python -m pilar.logic_gaps --out build/logic_gaps --measure`` at bedc8af. The switch cells, comparator, array and replica are the sign-off's extracted netlists of the local ``make check`` of 2026-12-26 02:19 UTC, copied into ``build/loads``. Each run holds 2,739 PSP devices, 2,546 of them in the block. The slow and typical corners were not run.
+
+The controls overshoot the supply when their plates switch, up to 1.39 V on ZERO3 at -40 C and 1.37 V on ZERO0 at 125 C, and undershoot to -0.05 V, through the drivers' gate-drain capacitance. These peaks were not held against the devices' voltage limits.
