@@ -119,7 +119,7 @@ The two conversions give 98 pairs. The least gap of each kind is given below for
      - 0.559
      - REF_B4, conversion 2
 
-The testbench runs at reltol 1e-4 with a 200 ps maximum step. At ngspice's default reltol of 1e-3 the controls' crossings moved by up to 0.28 ns and the gaps by up to 0.19 ns (0.713 ns instead of 0.552 ns for the MSB's driver at the end of sampling), because the delay cells' long-gate stages ramp slowly. The gaps' change from 1e-4 to tighter tolerances has not been measured.
+The testbench runs at reltol 1e-4 with a 200 ps maximum step. At ngspice's default reltol of 1e-3 the controls' crossings moved by up to 0.28 ns and the gaps by up to 0.19 ns (0.713 ns instead of 0.552 ns for the MSB's driver at the end of sampling), because the delay cells' long-gate stages ramp slowly. A run at -40 C with reltol 1e-5 (2,787 s on core 5) moved no crossing by more than 12 ps and no gap by more than 5 ps against 1e-4, and its least gap is 0.388 ns.
 
 The figures come from runs of 2026-12-26, one corner a core. The block netlist was written by ``taskset -c 4,5 make logic-gaps SWITCH_LOADS=build/loads`` from the flow's output of ``taskset -c 4,5 make digital`` on this branch, whose digital sources are those of commit 6e3e78f. The run at 125 C is ``taskset -c 4 .venv/bin/python -m pilar.logic_gaps --loads build/loads --out build/logic_gaps --corners ff_hot_high`` at commit bedc8af (1,425 s). The run at -40 C used a copy of that commit's testbench made before the commit, the same but for its comment, on core 5 (1,645 s). The table is ``python -m pilar.logic_gaps --out build/logic_gaps --measure`` at bedc8af. The switch cells, comparator, array and replica are the sign-off's extracted netlists of the local ``make check`` of 2026-12-26 02:19 UTC, copied into ``build/loads``. Each run holds 2,739 PSP devices, 2,546 of them in the block. The slow and typical corners were not run.
 
