@@ -99,6 +99,84 @@ The delay cell is fastest at the kit's fast corner, not at ff_hot_high: 0.240 ns
 
 The flow would remove these cells, since by function they are buffers. ``digital/flow/pre_floorplan.tcl`` sets ``set_dont_touch`` on every delay cell and on the nets on its pins before the floorplan. The nets are kept too because OpenROAD's resizer stops with RSZ-3006 when it tries to put a buffer in front of a kept pin. Without these lines the routed block holds none of the 22 cells (a run of the flow with them left out, 2026-12-26). ``python -m pilar.delay_cells`` checks the routed netlist in every ``make check``: each cell of the RTL's chains is there under its own name, in its chain order, with nothing else on the nodes inside a chain, the VIN chain fed from the end of the top chain and every other chain from a register. The flow's hold repair adds two more delay cells of its own (``hold93`` and ``hold94``, between the synchroniser's stages), which the check lists and allows.
 
+Break-before-make at transistor level
+-------------------------------------
+
+We measure the gaps that these chains leave on the routed block at transistor level, at the gates of the extracted switch cells.
+
+The routed block is turned into a SPICE subcircuit by ``python -m pilar.routed_block`` from the flow's final netlist and SPEF. Every cell with devices becomes the kit's CDL schematic, with VDD and VSS as the block's supply pins. Every net becomes the route's RC network: resistors between the SPEF nodes, capacitors to VSS, and coupling capacitors between the two nets they join. The cells' own wiring is not extracted, so the models' pre-layout estimate stands in for it. A missing or garbled SPEF section, an unknown cell, a net that the SPEF lacks, a pin that the route does not join, capacitors that do not add up to the net's total and any line that cannot be read stop the generator.
+
+The testbench (``benches/logic_gaps.sp``) wires the block to the extracted bottom-plate cells of the nine plates, both top-plate switches and the comparator's clock as the top will, with the array and the replica behind them. VIN (VDD / 2), VREF (VDD) and VCM (VDD / 2) come from sources, CLK runs at 25 MHz with 100 ps edges, and D and EOC carry 10 fF each. The registers start from the operating point, so a first START is restarted by a second one after the array has held for six cycles, which leaves every register defined and the bootstrap capacitors charged. DECISION is low through the first measured conversion, so every bit is tried and dropped, and high through the second, so every bit is tried and kept.
+
+A control switches where it crosses VDD / 2, and a top-plate switch where its internal node ``gate`` crosses VCM + VDD / 2. The VIN gates are off once SAMPLE has fallen and SAMPLE_B has risen, and on as soon as either has turned. Each pair is measured in the clock period after the edge that starts it, and its gap is the second event's time less the first event's. The first event is taken at its last crossing in that period and the second at its first, so that a glitch shortens a gap rather than hiding it. A negative gap is a wrong order, and any gap below 0.1 ns is a miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Kind
+     - First event
+     - Second event
+   * - sampling ends
+     - each top-plate switch off
+     - VIN gates off
+   * - sampling ends
+     - VIN gates off
+     - each driver on (REF_B7, ZERO6 to ZERO0, ZERO_T)
+   * - trial of bit k
+     - ZERO[k] off
+     - REF_B[k] on
+   * - drop of bit k
+     - REF_B[k] off
+     - ZERO[k] on
+   * - sampling starts
+     - each top-plate switch on
+     - each driver that holds a plate off
+   * - sampling starts
+     - each driver that holds a plate off
+     - VIN gates on
+
+The two conversions give 98 pairs. The least gap of each kind is given below for ff at -40 C and at 125 C, both at 1.32 V with the ``mos_ff`` models. Every pair is in the right order and no gap comes near 0.1 ns. The least is 0.391 ns at -40 C, from REF_B4 letting go to the VIN gates closing at the start of sampling, and the VREF drivers of bits 6 and 3 to 0 come within 6 ps of it. A bit's two delay cells give 0.525 to 0.534 ns for a trial and 0.554 to 0.566 ns for a drop at -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Kind
+     - ff, -40 C (ns)
+     - ff, 125 C (ns)
+     - Least pair at -40 C
+   * - sampling ends: top-plate switch off, VIN gates off
+     - 0.872
+     - 1.219
+     - top-plate switch, conversion 2
+   * - sampling ends: VIN gates off, driver on
+     - 0.552
+     - 0.732
+     - REF_B7, conversion 1
+   * - trial: VSS driver off, VREF driver on
+     - 0.525
+     - 0.703
+     - bit 5, conversion 1
+   * - drop: VREF driver off, VSS driver on
+     - 0.554
+     - 0.735
+     - bit 4, conversion 1
+   * - sampling starts: top-plate switch on, driver off
+     - 0.773
+     - 1.104
+     - replica switch and REF_B5, conversion 2
+   * - sampling starts: driver off, VIN gates on
+     - 0.391
+     - 0.559
+     - REF_B4, conversion 2
+
+The testbench runs at reltol 1e-4 with a 200 ps maximum step. At ngspice's default reltol of 1e-3 the controls' crossings moved by up to 0.28 ns and the gaps by up to 0.19 ns (0.713 ns instead of 0.552 ns for the MSB's driver at the end of sampling), because the delay cells' long-gate stages ramp slowly. A run at -40 C with reltol 1e-5 (2,787 s on core 5) moved no crossing by more than 12 ps and no gap by more than 5 ps against 1e-4, and its least gap is 0.388 ns.
+
+The figures come from runs of 2026-12-26, one corner a core. The block netlist was written by ``taskset -c 4,5 make logic-gaps SWITCH_LOADS=build/loads`` from the flow's output of ``taskset -c 4,5 make digital`` on this branch, whose digital sources are those of commit 6e3e78f. The run at 125 C is ``taskset -c 4 .venv/bin/python -m pilar.logic_gaps --loads build/loads --out build/logic_gaps --corners ff_hot_high`` at commit bedc8af (1,425 s). The run at -40 C used a copy of that commit's testbench made before the commit, the same but for its comment, on core 5 (1,645 s). The table is ``python -m pilar.logic_gaps --out build/logic_gaps --measure`` at bedc8af. The switch cells, comparator, array and replica are the sign-off's extracted netlists of the local ``make check`` of 2026-12-26 02:19 UTC, copied into ``build/loads``. Each run holds 2,739 PSP devices, 2,546 of them in the block. The slow and typical corners were not run.
+
+The controls overshoot the supply when their plates switch, up to 1.39 V on ZERO3 at -40 C and 1.37 V on ZERO0 at 125 C, and undershoot to -0.05 V, through the drivers' gate-drain capacitance. These peaks were not held against the devices' voltage limits.
+
 Bench
 -----
 
@@ -173,3 +251,28 @@ Cost at transistor level
 By the kit's CDL the routed block holds 2,546 PSP devices: 36 registers of 32 devices (1,152), 36 tie cells (144, since the flow gives every register's reset pin a tie cell of its own), 24 delay cells (192), 43 buffers at the ports and for hold (172), and the gates and clock-tree buffers. The synthesised netlist holds 2,218. A version with the pointer decoded from the frame counter instead of held in eight registers synthesises to 1,952 devices (a run outside the tree, 2026-12-26); the registers that remain (synchroniser, counter, bits, result, EOC and the phases) are all needed by the frame.
 
 The conversion bench was to fit three corners in 900 s with the logic near 1,600 devices (DR-4 in the design review). With 2,546 devices the block alone is 1.6 times that, and the converter holds about 2,740 PSP devices with the core, close to the plan's logic stand-in of 2,725 devices beside the core, which took 626 s for three conversions at one corner. The conversion row therefore does not fit as planned, and the plan has to change before the code rows are claimed.
+
+``studies/logic_cost.py`` times the routed block alone, with its route from the SPEF and no load, through three frames (3.16 us, START every 25 cycles) at ss_cold_low on one core. The decisions are a fixed pattern, so the codes are known (182, 219, 109) and each run must give them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Settings
+     - Analysis time
+     - Newton iterations
+     - Codes
+   * - fast: reltol 1e-4, KLU, 10 ns maximum step
+     - 841.5 s
+     - 56,800
+     - as expected
+   * - reference: reltol 1e-5, 500 ps maximum step, KLU
+     - 2,250.6 s
+     - 147,186
+     - as expected
+   * - reference with ngspice's default Sparse solver
+     - stopped after 1,454 s at 20.9 ns
+     - 
+     - 
+
+The block has 10,001 equations. Runs of 2026-12-26 on cores 4 and 5, one run a core, on the routed block of the digital sources of commit 6e3e78f. The fast settings alone take 842 s for one corner of the logic, against the 900 s that the plan gives three corners of the whole converter on two cores, so even the fast settings leave no room for the core. The cost with the switch loads beside the block and the slow and typical corners were not run.
