@@ -97,7 +97,7 @@ Each pair of controls on one plate comes from one register and its copy through 
 
 The delay cell is fastest at the kit's fast corner, not at ff_hot_high: 0.240 ns at the smallest load in the fast_1p32V_m40C Liberty file, 0.345 ns typical and 0.538 ns slow. The chains are counted from the fast figure. Four cells give at least 0.96 ns between TOP_B and the VIN gates, which covers the bootstrapped switch's own opening after its PHI_B edge (171 ps at ff_hot_high and 366 ps at ss_cold_low on the extracted cell, switch notes) with room for the output buffers' skew. Two cells give at least 0.48 ns between the VIN gates and the drivers and between a plate's two drivers. At the slow corner the longest chain adds about 3.2 ns to the MSB's settling time, well inside the 40 ns of PHI_A.
 
-The flow would remove these cells, since by function they are buffers. ``digital/flow/pre_floorplan.tcl`` sets ``set_dont_touch`` on every delay cell and on the nets on its pins before the floorplan. The nets are kept too because OpenROAD's resizer stops with RSZ-3006 when it tries to put a buffer in front of a kept pin. Without these lines the routed block holds none of the 22 cells (a run of the flow with them left out, 2026-12-26). ``python -m pilar.delay_cells`` checks the routed netlist in every ``make check``: each cell of the RTL's chains is there under its own name, in its chain order, with nothing else on the nodes inside a chain, the VIN chain fed from the end of the top chain and every other chain from a register. The flow's hold repair adds two more delay cells of its own (``hold93`` and ``hold94``, between the synchroniser's stages), which the check lists and allows.
+The flow would remove these cells, since by function they are buffers. ``digital/flow/pre_floorplan.tcl`` sets ``set_dont_touch`` on every delay cell and on the nets on its pins before the floorplan. The nets are kept too because OpenROAD's resizer stops with RSZ-3006 when it tries to put a buffer in front of a kept pin. Without these lines the routed block holds none of the 22 cells (a run of the flow with them left out, 2026-12-26). ``python -m pilar.delay_cells`` checks the routed netlist in every ``make check``: each cell of the RTL's chains is there under its own name, in its chain order, with nothing else on the nodes inside a chain, the VIN chain fed from the end of the top chain and every other chain from a register. The flow's hold repair adds one or two delay cells of its own between the synchroniser's stages (``hold93``, and ``hold94`` in some runs), which the check lists and allows.
 
 Break-before-make at transistor level
 -------------------------------------

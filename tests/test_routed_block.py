@@ -204,7 +204,10 @@ def test_routed_sar_logic_has_every_cell_and_its_net_totals():
     body = lines[lines.index(header):]
     instances = [line for line in body if line.startswith("X")]
     assert len(instances) == len(module["instances"])
-    assert sum(line.endswith(" sg13g2_dlygate4sd3_1") for line in instances) == 24
+    # the RTL's 22 delay cells and whatever the flow's hold repair added
+    delay_cells = sum(instance["cell"] == "sg13g2_dlygate4sd3_1" for instance in module["instances"])
+    assert delay_cells >= 22
+    assert sum(line.endswith(" sg13g2_dlygate4sd3_1") for line in instances) == delay_cells
     for port in ("CLK", "SAMPLE", "TOP_B", "ZERO_T"):
         assert net_capacitance(body, port) == pytest.approx(parsed["nets"][port]["total"], rel=2e-3)
     assert not re.search(r"\bnan\b|\binf\b", "\n".join(lines))
