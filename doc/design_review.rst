@@ -29,7 +29,7 @@ Findings of the plan review
      - high
      - The flow's decap cells break M1.b, and its repair steps remove the phase generator's delay cells.
      - Fill cells only, ``set_dont_touch`` on the phase generator and the sequencer.
-     - drc of sar_logic in every CI run (``signoff run signoff/sar_logic.toml``), with ``FILL_CELLS`` holding fill cells only. ``python -m pilar.delay_cells`` finds all 22 delay cells of the RTL in their chains in the routed netlist in every ``make check``, and the planted fault ``delay_cells_not_kept`` (the flow without ``set_dont_touch``, after which the routed block holds none of them) must fail it. The gap is measured at ff, -40 C, 1.32 V and at ff_hot_high (R3-2).
+     - drc of sar_logic in every CI run (``signoff run signoff/sar_logic.toml``), with ``FILL_CELLS`` holding fill cells only. ``python -m pilar.delay_cells`` finds all 22 delay cells of the RTL in their chains in the routed netlist in every ``make check``, and the planted fault ``delay_cells_not_kept`` (the flow without ``set_dont_touch``, after which the routed block holds none of them) must fail it. The gap is measured at ff, -40 C, 1.32 V and at ff_hot_high (R3-2): every pair is in the right order, the least gap 0.393 ns and 0.561 ns.
    * - DR-4
      - high
      - A transistor-level conversion at three corners overruns the 60 minutes of CI.
@@ -114,14 +114,14 @@ A review of the plan after its correction raised four more findings.
      - high
      - Delay cells are fastest at ff, -40 C, 1.32 V, so a break-before-make chain sized at ff_hot_high can overlap at the cold corner.
      - Chains sized from the fast Liberty file, gap and order measured at both fast corners at the switch gates.
-     - Comes with the SAR logic: the transistor-level gap bench at ff, -40 C, 1.32 V and at ff_hot_high.
+     - The chains are counted from the fast Liberty file's 0.240 ns a delay cell (SAR logic notes, section Break-before-make). ``make logic-gaps`` (outside CI, about 25 minutes a corner) runs the routed block at transistor level with its route from the SPEF and the extracted switch cells, array, replica and comparator clock as loads, and measures all 98 pairs of two conversions at the switch gates. On the routed block of commit e9ccda2 (runs of 2026-12-26, one corner a core) every pair is in the right order, and the least gap is 0.393 ns at ff, -40 C, 1.32 V and 0.561 ns at ff_hot_high, against 0.1 ns (SAR logic notes, section Break-before-make at transistor level).
    * - R3-3
      - high
      - Three transistor-level conversions of a converter of 3,000 to 3,500 devices cannot fit 900 s.
      - The conversion row is set from the timed core scaled by the synthesised logic's device count, and the levers are measured before use.
-     - The core's cost is measured (DR-4 above). The routed SAR logic holds 276 cells with devices and 2,546 PSP devices by the kit's CDL (36 registers of 32 devices and a tie cell each, 24 delay cells, 43 port and hold buffers), in the flow run of 2026-12-26 (SAR logic notes, section Cost at transistor level). That is 1.6 times the 1,600 devices at which the conversion would fit, so the conversion row does not fit three transistor-level corners with this block; the plan has to change before the code rows are claimed.
+     - The core's cost is measured (DR-4 above). The routed SAR logic holds 275 cells with devices and 2,538 PSP devices by the kit's CDL (36 registers of 32 devices and a tie cell each, 23 delay cells, 43 port and hold buffers), in the flow run of commit e9ccda2 (SAR logic notes, section Cost at transistor level). Three frames of the block alone at ss_cold_low take 842 s on one core at the fast settings and 2,251 s at the reference tolerances with KLU (``studies/logic_cost.py``, an earlier routing of 2,546 devices). That is 1.6 times the 1,600 devices at which the conversion would fit, so the conversion row does not fit three transistor-level corners with this block; the plan has to change before the code rows are claimed.
    * - R3-4
      - medium
      - A core bench in the short form and a block bench repeated for mutants and gate-level runs break the stage budgets.
      - The core bench joins the short form only while that stays within 360 s; the RTL bench takes about 5 s.
-     - The core bench joined the short form: the specification stage took 303 s on two cores with it in the clean-clone CI run of commit 16a76d7, against 168 s without it in that of commit 8dd5d8f (stage times in the README). The SAR logic's four bench runs take about 5 s together, compilation included, and the block's whole sign-off about 140 s with its two planted faults (SAR logic notes, section Sign-off).
+     - The core bench joined the short form: the specification stage took 303 s on two cores with it in the clean-clone CI run of commit 16a76d7, against 168 s without it in that of commit 8dd5d8f (stage times in the README). The SAR logic's four bench runs take about 5 s together, compilation included, and the block's whole sign-off about 105 s with its two planted faults in the clean-clone CI run of commit e9ccda2 (SAR logic notes, section Sign-off).

@@ -136,7 +136,7 @@ A control switches where it crosses VDD / 2, and a top-plate switch where its in
      - each driver that holds a plate off
      - VIN gates on
 
-The two conversions give 98 pairs. The least gap of each kind is given below for ff at -40 C and at 125 C, both at 1.32 V with the ``mos_ff`` models. Every pair is in the right order and no gap comes near 0.1 ns. The least is 0.391 ns at -40 C, from REF_B4 letting go to the VIN gates closing at the start of sampling, and the VREF drivers of bits 6 and 3 to 0 come within 6 ps of it. A bit's two delay cells give 0.525 to 0.534 ns for a trial and 0.554 to 0.566 ns for a drop at -40 C.
+The two conversions give 98 pairs. The least gap of each kind is given below for ff at -40 C and at 125 C, both at 1.32 V with the ``mos_ff`` models, on the routed block of commit e9ccda2 that its CI run signed off. Every pair is in the right order and no gap comes near 0.1 ns. The least is 0.393 ns at -40 C, from ZERO6 letting go to the VIN gates closing at the start of sampling. A bit's two delay cells give 0.519 to 0.570 ns at -40 C, against 0.48 to 0.58 ns by hand from the fast Liberty file (0.240 to 0.29 ns a cell at a sharp input and 1 to 23 fF of load).
 
 .. list-table::
    :header-rows: 1
@@ -147,33 +147,33 @@ The two conversions give 98 pairs. The least gap of each kind is given below for
      - ff, 125 C (ns)
      - Least pair at -40 C
    * - sampling ends: top-plate switch off, VIN gates off
-     - 0.872
-     - 1.219
+     - 0.868
+     - 1.213
      - top-plate switch, conversion 2
    * - sampling ends: VIN gates off, driver on
-     - 0.552
-     - 0.732
-     - REF_B7, conversion 1
+     - 0.535
+     - 0.713
+     - REF_B7, conversion 2
    * - trial: VSS driver off, VREF driver on
-     - 0.525
-     - 0.703
-     - bit 5, conversion 1
+     - 0.519
+     - 0.697
+     - bit 5, conversion 2
    * - drop: VREF driver off, VSS driver on
-     - 0.554
-     - 0.735
-     - bit 4, conversion 1
+     - 0.551
+     - 0.729
+     - bit 7, conversion 1
    * - sampling starts: top-plate switch on, driver off
-     - 0.773
-     - 1.104
+     - 0.763
+     - 1.092
      - replica switch and REF_B5, conversion 2
    * - sampling starts: driver off, VIN gates on
-     - 0.391
-     - 0.559
-     - REF_B4, conversion 2
+     - 0.393
+     - 0.561
+     - ZERO6, conversion 1
 
-The testbench runs at reltol 1e-4 with a 200 ps maximum step. At ngspice's default reltol of 1e-3 the controls' crossings moved by up to 0.28 ns and the gaps by up to 0.19 ns (0.713 ns instead of 0.552 ns for the MSB's driver at the end of sampling), because the delay cells' long-gate stages ramp slowly. A run at -40 C with reltol 1e-5 (2,787 s on core 5) moved no crossing by more than 12 ps and no gap by more than 5 ps against 1e-4, and its least gap is 0.388 ns.
+The testbench runs at reltol 1e-4 with a 200 ps maximum step. At ngspice's default reltol of 1e-3 the controls' crossings moved by up to 0.28 ns and the gaps by up to 0.19 ns, because the delay cells' long-gate stages ramp slowly, and at 1e-5 no crossing moved by more than 12 ps (runs on an earlier routing of the same RTL).
 
-The figures come from runs of 2026-12-26, one corner a core. The block netlist was written by ``taskset -c 4,5 make logic-gaps SWITCH_LOADS=build/loads`` from the flow's output of ``taskset -c 4,5 make digital`` on this branch, whose digital sources are those of commit 6e3e78f. The run at 125 C is ``taskset -c 4 .venv/bin/python -m pilar.logic_gaps --loads build/loads --out build/logic_gaps --corners ff_hot_high`` at commit bedc8af (1,425 s). The run at -40 C used a copy of that commit's testbench made before the commit, the same but for its comment, on core 5 (1,645 s). The table is ``python -m pilar.logic_gaps --out build/logic_gaps --measure`` at bedc8af. The switch cells, comparator, array and replica are the sign-off's extracted netlists of the local ``make check`` of 2026-12-26 02:19 UTC, copied into ``build/loads``. Each run holds 2,739 PSP devices, 2,546 of them in the block. The slow and typical corners were not run.
+The figures come from ``taskset -c 4,5 make logic-gaps`` on the tree of commit e9ccda2, 2026-12-26, one corner a core (1,534 s at -40 C and 1,465 s at 125 C), with the sign-off's extracted netlists of the local ``make check`` of 2026-12-26 02:19 UTC as loads. Each run holds 2,731 PSP devices, 2,538 of them in the block. An earlier routing of the RTL before its comments changed, run the same way, gave the same order and gaps within 0.03 ns. The slow and typical corners were not run. The runs and the tolerance study are listed in ``reports/sar_logic_gaps.md``.
 
 The controls overshoot the supply when their plates switch, up to 1.39 V on ZERO3 at -40 C and 1.37 V on ZERO0 at 125 C, and undershoot to -0.05 V, through the drivers' gate-drain capacitance. These peaks were not held against the devices' voltage limits.
 
@@ -199,7 +199,7 @@ Monitors check every change of the controls, 1 ps after it so that every change 
    * - restart
      - a second START recognised at each count from 1 to 20 and twice while idle; the second conversion must give its own code and only a copied result may raise EOC
 
-The four runs take about 5 s together in the sign-off, compilation included. Of the 52 mutants that the sign-off drew in the clean-clone CI run of f5acc65, the bench caught 50 and two were proved to change no output.
+The four runs take about 5 s together in the sign-off, compilation included. Of the 52 mutants that the sign-off drew in the clean-clone CI runs of f5acc65 and e9ccda2, the bench caught 50 and two were proved to change no output.
 
 Flow
 ----
@@ -216,30 +216,30 @@ The constraints are in ``digital/flow/sar_logic.sdc``. The decision's input dela
 Sign-off
 --------
 
-``signoff run signoff/sar_logic.toml`` runs in every ``make check``, at the kit's slow (1.08 V, 125 C), typical and fast (1.32 V, -40 C) Liberty corners. In the clean-clone CI run of commit f5acc65 (2026-12-26, two cores, empty HOME) it passed every check, and its figures equalled those recorded in ``runs/signoff.csv``.
+``signoff run signoff/sar_logic.toml`` runs in every ``make check``, at the kit's slow (1.08 V, 125 C), typical and fast (1.32 V, -40 C) Liberty corners. In the clean-clone CI run of commit e9ccda2 (2026-12-26, two cores, empty HOME) it passed every check, and its figures equalled those recorded in ``runs/signoff.csv``.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 60
 
    * - Figure
-     - Clean-clone CI run of f5acc65
+     - Clean-clone CI run of e9ccda2
    * - flow, ``make digital``
-     - 120 s on two cores (the flow's own log: 88 s, 22 s of it global routing and 42 s detailed routing)
+     - 100 s on two cores (the flow's own log: 67 s, 23 s of it global routing and 38 s detailed routing)
    * - cells
-     - 194 after synthesis (36 registers, 22 delay cells), 276 placed with devices (port, hold and clock-tree buffers, one tie cell a register), fill aside
+     - 194 after synthesis (36 registers, 22 delay cells), 275 placed with devices (port, hold and clock-tree buffers, one tie cell a register), fill aside
    * - area
-     - die 96 x 96 um (9,216 um2), cells 4,171 um2, 60.8 % of the core
+     - die 96 x 96 um (9,216 um2), cells 4,155 um2, 60.6 % of the core
    * - setup slack
-     - 14.82 ns at the slow corner
+     - 14.81 ns at the slow corner
    * - hold slack
-     - 0.104 ns at the fast corner (0.182 ns typical, 0.323 ns slow)
+     - 0.094 ns at the fast corner (0.169 ns typical, 0.303 ns slow)
    * - clock tree
-     - 0.40 ns latency at the slow corner, 3.6 ps skew
+     - 0.40 ns latency at the slow corner, 4.5 ps skew
    * - power at 25 MHz
      - 0.074 mW in the workload run at 1 MS/s (0.063 mW internal, 0.053 mW of it in the registers; 0.016 mW in the clock tree), 62 uA at 1.2 V
    * - sign-off time
-     - about 115 s: design, structure, equivalence and crossings within 9 s, placement, routing, grid and antenna by 19 s, rtl 32 s, lvs 33 s, parasitics and timing 44 to 57 s, drc 53 s, bench 57 s, coverage, power, ir and gate-level runs 66 to 67 s, mutants 70 s, and the two planted faults 112 s (the fault that rebuilds the block through the flow takes most of it); cumulative times as the sign-off prints them
+     - about 105 s: lvs by 16 s, drc by 59 s, mutants by 66 s, and the two planted faults by 105 s (the fault that rebuilds the block through the flow takes most of it); cumulative times as the sign-off prints them, the groups running side by side
 
 The block alone draws 62 % of the converter's supply-current row (100 uA), nearly all of it in the registers and the clock tree at 25 MHz. That leaves about 38 uA for the comparator, the array's switching (about 3 uA for 2.6 pF at 1.2 V and 1 MS/s) and the VCM divider, so the row is not at risk from the logic alone, but the logic is its largest share.
 
@@ -248,9 +248,9 @@ Two planted faults run in every sign-off: ``capture_at_clock_edge`` clocks the c
 Cost at transistor level
 ------------------------
 
-By the kit's CDL the routed block holds 2,546 PSP devices: 36 registers of 32 devices (1,152), 36 tie cells (144, since the flow gives every register's reset pin a tie cell of its own), 24 delay cells (192), 43 buffers at the ports and for hold (172), and the gates and clock-tree buffers. The synthesised netlist holds 2,218. A version with the pointer decoded from the frame counter instead of held in eight registers synthesises to 1,952 devices (a run outside the tree, 2026-12-26); the registers that remain (synchroniser, counter, bits, result, EOC and the phases) are all needed by the frame.
+By the kit's CDL the routed block of e9ccda2 holds 2,538 PSP devices: 36 registers of 32 devices (1,152), 36 tie cells (144, since the flow gives every register's reset pin a tie cell of its own), 23 delay cells (184), 43 buffers at the ports and for hold (172), and the gates and clock-tree buffers. The synthesised netlist holds 2,218. A version with the pointer decoded from the frame counter instead of held in eight registers synthesises to 1,952 devices (a run outside the tree, 2026-12-26); the registers that remain (synchroniser, counter, bits, result, EOC and the phases) are all needed by the frame.
 
-The conversion bench was to fit three corners in 900 s with the logic near 1,600 devices (DR-4 in the design review). With 2,546 devices the block alone is 1.6 times that, and the converter holds about 2,740 PSP devices with the core, close to the plan's logic stand-in of 2,725 devices beside the core, which took 626 s for three conversions at one corner. The conversion row therefore does not fit as planned, and the plan has to change before the code rows are claimed.
+The conversion bench was to fit three corners in 900 s with the logic near 1,600 devices (DR-4 in the design review). With 2,538 devices the block alone is 1.6 times that, and the converter holds about 2,740 PSP devices with the core, close to the plan's logic stand-in of 2,725 devices beside the core, which took 626 s for three conversions at one corner. The conversion row therefore does not fit as planned, and the plan has to change before the code rows are claimed.
 
 ``studies/logic_cost.py`` times the routed block alone, with its route from the SPEF and no load, through three frames (3.16 us, START every 25 cycles) at ss_cold_low on one core. The decisions are a fixed pattern, so the codes are known (182, 219, 109) and each run must give them.
 
@@ -275,4 +275,4 @@ The conversion bench was to fit three corners in 900 s with the logic near 1,600
      - 
      - 
 
-The block has 10,001 equations. Runs of 2026-12-26 on cores 4 and 5, one run a core, on the routed block of the digital sources of commit 6e3e78f. The fast settings alone take 842 s for one corner of the logic, against the 900 s that the plan gives three corners of the whole converter on two cores, so even the fast settings leave no room for the core. The cost with the switch loads beside the block and the slow and typical corners were not run.
+The block has 10,001 equations. Runs of 2026-12-26 on cores 4 and 5, one run a core, on the routed block of the digital sources of commit 6e3e78f (2,546 devices). The fast settings alone take 842 s for one corner of the logic, against the 900 s that the plan gives three corners of the whole converter on two cores, so even the fast settings leave no room for the core. The cost with the switch loads beside the block and the slow and typical corners were not run.

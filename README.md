@@ -36,6 +36,7 @@ The steps of `make` can be run alone from the project's root:
 | `make test-sizing` | the unit tests of the sizing step, which the planted best-corner fault must fail |
 | `make digital` | `build/sar_logic/`, the SAR logic through the OpenROAD flow scripts from `digital/flow/config.mk`: the synthesised netlist, the routed database, its netlist and GDS |
 | `python -m pilar.delay_cells` | nothing: finds every break-before-make delay cell of the RTL in its chain in the routed netlist, and fails if one is missing or moved |
+| `make logic-gaps` | `build/logic_gaps/`, the routed SAR logic at transistor level (`python -m pilar.routed_block` writes its subcircuit from the flow's netlist and SPEF) driving the extracted switch cells at ff, -40 C and at ff_hot_high, and every break-before-make gap and order; run after `signoff`, whose extracted netlists it loads, outside `make check` |
 
 ## Tools
 
@@ -73,17 +74,17 @@ The project needs these tools of the machine, none of which is copied into the t
 
 `.ci/run` installs missing Debian packages, then runs `make setup`, `make tables`, `make digital`, `make` and `make check`, and prints the time of each stage. It fails unless both sign-off verdicts (`signoff/sar_adc.toml` and `signoff/sar_logic.toml`) are `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
-Stage times of `.ci/run` on a clean clone of commit f5acc65 with an empty HOME, held to two cores with `taskset` (run of 2026-12-26). The budgets are those of the plan's section Flow and CI.
+Stage times of `.ci/run` on a clean clone of commit e9ccda2 with an empty HOME, held to two cores with `taskset` (run of 2026-12-26). The budgets are those of the plan's section Flow and CI.
 
 | Stage | Time | Of which | Budget |
 |---|---|---|---|
-| setup | 28 s | the venv from PyPI | 60 s |
-| tables | 88 s | the gm/ID tables of five corners, one ngspice run a corner and temperature, two at a time | 90 s |
-| digital | 120 s | the SAR logic through the OpenROAD flow scripts | 300 s |
-| build | 82 s | `pilar mismatch`, `pilar size` (the comparator search's latch-gain runs, two at a time, and the bootstrap capacitor's runs), the netlists and layouts of ten cells | 90 s |
-| check | 864 s | unit tests 115 s (910 tests); in the analog sign-off run DRC 14 s, LVS and extraction 7 s each, the specification benches 311 s (the 40-sample Monte Carlo at tt and ff_hot_high, the dac bench's 43 runs, the settle bench's 3, the hold bench's 6 and the core bench's 6 among them) and the three planted faults 151 s, by the sign-off's own timings; the digital block's sign-off about 115 s with its two planted faults; the rest is `pilar verify`, the switch and offset-model checks, the guard-ring rule, the delay-cell check and the array's, VCM network's and core bench's reports, which the log does not time one by one | 100 s unit tests, 100 s own checks, 240 s cell sign-off, 360 s short form, 180 s faults, 580 s digital block |
-| total | 1182 s | | |
+| setup | 24 s | the venv from PyPI | 60 s |
+| tables | 87 s | the gm/ID tables of five corners, one ngspice run a corner and temperature, two at a time | 90 s |
+| digital | 100 s | the SAR logic through the OpenROAD flow scripts | 300 s |
+| build | 61 s | `pilar mismatch`, `pilar size` (the comparator search's latch-gain runs, two at a time, and the bootstrap capacitor's runs), the netlists and layouts of ten cells | 90 s |
+| check | 804 s | unit tests 93 s (952 tests); in the analog sign-off run DRC 10 s, LVS and extraction 8 s each, the specification benches 309 s (the 40-sample Monte Carlo at tt and ff_hot_high, the dac bench's 43 runs, the settle bench's 3, the hold bench's 6 and the core bench's 6 among them) and the three planted faults 143 s, by the sign-off's own timings; the digital block's sign-off about 105 s with its two planted faults; the rest is `pilar verify`, the switch and offset-model checks, the guard-ring rule, the delay-cell check and the array's, VCM network's and core bench's reports, which the log does not time one by one | 100 s unit tests, 100 s own checks, 240 s cell sign-off, 360 s short form, 180 s faults, 580 s digital block |
+| total | 1076 s | | |
 
-The unit tests ran 15 s over their budget in this run, while a helper's ngspice runs used two other cores of the machine; the same tests took 107 s on two cores here with that load, and 90 to 106 s in earlier clean-clone runs. The sizing of the narrow specification window alone takes 32 s of them. The core bench joined the short form because the specification stage stays within its 360 s with it (311 s here, 168 s without it in the clean-clone run of 8dd5d8f). The project's CI run of 8e19817 stopped in the tables stage on an ngspice exit of 1; the race of table runs that shared a folder is the cause found for it (tables notes). A clean-clone run of eec00ca with all eight cores of this machine visible, where the sweep runs eight ngspice runs at a time, passed in 343 s.
+The unit tests took 115 s in the clean-clone run of f5acc65, while a helper's ngspice runs used two other cores of the machine, and 93 s here; the sizing of the narrow specification window alone takes 32 s of them. `make logic-gaps`, the SAR logic's break-before-make gaps at transistor level, is not part of CI (about 25 minutes a corner). The core bench joined the short form because the specification stage stays within its 360 s with it (309 s here, 168 s without it in the clean-clone run of 8dd5d8f). The project's CI run of 8e19817 stopped in the tables stage on an ngspice exit of 1; the race of table runs that shared a folder is the cause found for it (tables notes). A clean-clone run of eec00ca with all eight cores of this machine visible, where the sweep runs eight ngspice runs at a time, passed in 343 s.
 
 The same stages took 2104 s on commit b474a3e (337 s of build, 1633 s of check).
