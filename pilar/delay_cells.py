@@ -11,12 +11,13 @@ import re
 import sys
 from pathlib import Path
 
+from . import routed_block
+
 CELL = "sg13g2_dlygate4sd3_1"
 REGISTER = re.compile(r"^sg13g2_s?df")
 BITS = 8
 CHAINS = (("u_top_gap", "TOP_CELLS"), ("u_vin_gap", "VIN_CELLS"))
 BIT_CHAIN = ("g_bit[{bit}].u_gap", "BIT_CELLS")
-OUTPUTS = {"X", "Q", "Q_N", "Y", "L_HI", "L_LO"}  # the kit's output pin names
 COMMAND = "python -m pilar.delay_cells"
 
 
@@ -47,49 +48,28 @@ def expected_cells(lengths):
 
 
 # NETLIST
-IDENTIFIER = r"(?:\\\S+|[A-Za-z_][\w$]*)"
-INSTANCE = re.compile(rf"^({IDENTIFIER})\s+({IDENTIFIER})\s*\((.*)\)\s*;$", re.S)
-CONNECTION = re.compile(rf"\.(\w+)\s*\(\s*({IDENTIFIER}(?:\s*\[\d+\])?|\d+'[bh][01xz]+)?\s*\)")
-DECLARATION = re.compile(r"^(input|output|inout|wire|assign)\b")
-
-
-def _name(token):
-    token = token.strip()
-    return token[1:] if token.startswith("\\") else token
-
-
 def read_netlist(path):
-    """{instance: (cell, {pin: net})} of the one flat module of a gate-level netlist. Any statement
-    that is neither a declaration nor an instance with named connections fails."""
+    """{instance: (cell, {pin: net})} of the one flat module of a gate-level netlist, read by the
+    routed block's reader, which fails on any statement that is not a declaration or a cell."""
     path = Path(path)
-    text = re.sub(r"//[^\n]*", "", path.read_text())
-    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
-    text = re.sub(r"\(\*.*?\*\)", "", text, flags=re.S)
-    modules = re.findall(r"\bmodule\s+(\S+)\s*\((.*?)\);(.*?)\bendmodule\b", text, flags=re.S)
-    if len(modules) != 1:
-        raise DelayCellError(f"{path}: expected one module, found {len(modules)}")
-    instances = {}
-    for statement in modules[0][2].split(";"):
-        statement = " ".join(statement.split())
-        if not statement or DECLARATION.match(statement):
-            continue
-        match = INSTANCE.match(statement + ";")
-        if not match:
-            raise DelayCellError(f"{path}: unparsed statement: {statement[:80]}")
-        cell, instance, body = match.groups()
-        pins = {}
-        for piece in body.split(","):
-            piece = piece.strip()
-            if not piece:
-                continue
-            connection = CONNECTION.fullmatch(piece)
-            if not connection:
-                raise DelayCellError(f"{path}: unparsed connection of {_name(instance)}: {piece[:80]}")
-            pins[connection.group(1)] = _name(connection.group(2)) if connection.group(2) else None
-        instances[_name(instance)] = (_name(cell), pins)
-    if not instances:
+    try:
+        module = routed_block.read_verilog(path.read_text(), str(path))
+    except routed_block.BlockError as error:
+        raise DelayCellError(str(error)) from error
+    if not module["instances"]:
         raise DelayCellError(f"{path}: no instance")
-    return instances
+    return {instance["name"]: (instance["cell"], instance["pins"]) for instance in module["instances"]}
+
+
+def outputs(cdl=None):
+    """{cell: output pins} from the kit's CDL pin directions."""
+    path = Path(cdl) if cdl else routed_block.cdl_path()
+    try:
+        cells = routed_block.read_cdl(path.read_text(), str(path))
+    except (OSError, routed_block.BlockError) as error:
+        raise DelayCellError(f"{path}: {error}") from error
+    return {name: {pin for pin, direction in cell["directions"].items() if direction == "O"}
+            for name, cell in cells.items()}
 
 
 def net_pins(instances):
@@ -103,8 +83,10 @@ def net_pins(instances):
 
 
 # CHECK
-def check(instances, lengths):
-    """Problems with the delay cells, and the names of delay cells that are not the RTL's."""
+def check(instances, lengths, output_pins=None):
+    """Problems with the delay cells, and the names of delay cells that are not the RTL's. A
+    driver is a pin that the kit's CDL gives as an output."""
+    output_pins = outputs() if output_pins is None else output_pins
     expected = expected_cells(lengths)
     problems = []
     for instance in sorted(expected):
@@ -116,8 +98,13 @@ def check(instances, lengths):
         return problems, []
     nets = net_pins(instances)
 
+    unknown = sorted({cell for cell, _ in instances.values() if cell not in output_pins})
+    if unknown:
+        return [f"cells that the kit's CDL lacks: {', '.join(unknown)}"], []
+
     def drivers(net):
-        return [(instance, pin) for instance, pin in nets.get(net, []) if pin in OUTPUTS]
+        return [(instance, pin) for instance, pin in nets.get(net, [])
+                if pin in output_pins[instances[instance][0]]]
 
     chains = {}
     for instance, (prefix, index) in expected.items():

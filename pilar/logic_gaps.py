@@ -33,14 +33,6 @@ FIRST_DECISION_EDGE = 8
 SAMPLE_START_EDGE = 23
 BEFORE_CAPTURE = 1e-9  # DECISION is read this long before the edge that captures it
 
-STATISTICS = {
-    "psp": r"PSP103VA:\s*(\d+)",
-    "equations": r"Circuit Equations\s*=\s*(\d+)",
-    "iterations": r"Transient iterations\s*=\s*(\d+)",
-    "accepted": r"Accepted timepoints\s*=\s*(\d+)",
-    "rejected": r"Rejected timepoints\s*=\s*(\d+)",
-    "analysis_s": r"Transient analysis time\s*=\s*([\d.]+)",
-}
 
 
 class GapError(RuntimeError):
@@ -292,7 +284,7 @@ def run(corner, out, loads, block, deck=DECK):
 
 def statistics(log):
     found = {}
-    for name, pattern in STATISTICS.items():
+    for name, pattern in ngspice.STATISTICS.items():
         match = re.search(pattern, log)
         if match:
             found[name] = float(match.group(1))

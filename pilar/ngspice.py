@@ -15,6 +15,16 @@ UNCONVERGED = re.compile(r"source stepping failed|transient op|no convergence|ti
 
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 
+# Run statistics by name, as ngspice's rusage and inventory commands print them.
+STATISTICS = {
+    "psp": r"PSP103VA:\s*(\d+)",
+    "equations": r"Circuit Equations\s*=\s*(\d+)",
+    "iterations": r"Transient iterations\s*=\s*(\d+)",
+    "accepted": r"Accepted timepoints\s*=\s*(\d+)",
+    "rejected": r"Rejected timepoints\s*=\s*(\d+)",
+    "analysis_s": r"Transient analysis time\s*=\s*([\d.]+)",
+}
+
 
 class NgspiceError(RuntimeError):
     pass

@@ -44,14 +44,6 @@ SETTINGS = {
     "fast": (".option reltol=1e-4 vntol=1e-8\n.option klu", "tran 50p $&finish 0 10n"),
 }
 LOADS = ("core", "inverters", "logic")
-STATISTICS = {
-    "iterations": r"Transient iterations\s*=\s*(\d+)",
-    "accepted": r"Accepted timepoints\s*=\s*(\d+)",
-    "rejected": r"Rejected timepoints\s*=\s*(\d+)",
-    "equations": r"Circuit Equations\s*=\s*(\d+)",
-    "psp": r"PSP103VA:\s*(\d+)",
-    "analysis_s": r"Transient analysis time\s*=\s*([\d.]+)",
-}
 REGISTERS = 64
 GATES = 80
 INVERTERS = 1000
@@ -111,7 +103,7 @@ def deck(settings, load):
 
 def statistics(log, where):
     found = {}
-    for name, pattern in STATISTICS.items():
+    for name, pattern in ngspice.STATISTICS.items():
         match = re.search(pattern, log)
         if not match:
             raise StudyError(f"{where}: no {name} in ngspice's statistics")

@@ -20,20 +20,17 @@ from pathlib import Path
 
 import numpy as np
 
-from pilar import logic_gaps, ngspice
-from pilar.switch_figures import FigureError, at, read_waves, wave
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from core_cost import OPTIONS, SETTINGS, TRAN  # noqa: E402
+
+from pilar import logic_gaps, ngspice  # noqa: E402
+from pilar.switch_figures import FigureError, at, read_waves, wave  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "studies/logic_cost.sp"
 BLOCK = ROOT / "build/logic_gaps/sar_logic.spice"
 CORNER = "ss_cold_low"
-OPTIONS = ".option reltol=1e-5 vntol=1e-8"
-TRAN = "tran 50p $&finish 0 500p"
-SETTINGS = {
-    "reference": (OPTIONS, TRAN),
-    "klu": (OPTIONS + "\n.option klu", TRAN),
-    "fast": (".option reltol=1e-4 vntol=1e-8\n.option klu", "tran 50p $&finish 0 10n"),
-}
 PERIOD = 40e-9
 WARM = 4  # periods before the first START
 FRAME = 25  # periods from one START to the next
@@ -134,7 +131,7 @@ def one(settings, out, block, reuse=False):
         return settings, seconds, None, reason
     accept(log, folder / "run.log")
     found = logic_gaps.statistics(log)
-    missing = [name for name in logic_gaps.STATISTICS if name not in found]
+    missing = [name for name in ngspice.STATISTICS if name not in found]
     if missing:
         raise StudyError(f"{folder / 'run.log'}: no {', '.join(missing)} in ngspice's statistics")
     return settings, seconds, found, codes(folder)

@@ -108,3 +108,27 @@ def test_garbled_netlist_fails(tmp_path, text):
 def test_missing_files_fail(tmp_path):
     assert delay_cells.main([str(tmp_path / "none.v"), "--rtl", str(CHAINS)]) == 2
     assert delay_cells.main([str(ROUTED), "--rtl", str(tmp_path / "none.v")]) == 2
+
+
+def test_drivers_come_from_the_kit_pin_directions():
+    pins = delay_cells.outputs()
+    assert pins["sg13g2_dlygate4sd3_1"] == {"X"}
+    assert pins["sg13g2_dfrbpq_1"] == {"Q"}
+    assert pins["sg13g2_tiehi"] == {"L_HI"}
+
+
+def test_cell_the_kit_lacks_fails(tmp_path):
+    path = tmp_path / "routed.v"
+    path.write_text(ROUTED.read_text().replace("sg13g2_and2_1 _001_", "nokit_and2 _001_"))
+    assert delay_cells.main([str(path), "--rtl", str(CHAINS)]) == 1
+    found, _ = delay_cells.check(delay_cells.read_netlist(path), delay_cells.chain_lengths(CHAINS))
+    assert found == ["cells that the kit's CDL lacks: nokit_and2"]
+
+
+def test_missing_or_garbled_cdl_fails(tmp_path):
+    with pytest.raises(DelayCellError):
+        delay_cells.outputs(tmp_path / "none.cdl")
+    garbled = tmp_path / "cells.cdl"
+    garbled.write_text(".SUBCKT sg13g2_buf_1 X A VDD VSS\n*.PININFO A:I X:O\n")
+    with pytest.raises(DelayCellError):
+        delay_cells.outputs(garbled)
