@@ -18,7 +18,7 @@ Ports
      - 25 MHz master clock
    * - START
      - input
-     - a rising edge requests a conversion; unrelated to CLK, it passes two synchroniser registers and a third that finds its rising edge
+     - a rising edge requests a conversion; unrelated to CLK, it passes two synchroniser registers and a third that finds its rising edge. The first register samples START only at rising CLK edges, so START must stay high for at least one CLK period, and must then stay low for at least as long before the next request; a shorter pulse can fall between two edges and start nothing
    * - DECISION
      - input
      - the comparator's OUTP: high keeps the bit on trial (VIN above the trial level); captured at the CLK edge that ends PHI_B
@@ -71,7 +71,7 @@ EOC rises 23 or 24 CLK edges after START, so a START every 25 cycles gives 1 MS/
 
 A START recognised during a frame restarts it at count 0. The top-plate switches close at once, the drivers let go after the gap and the VIN gates close after that; the bits keep their value for one cycle so that no plate moves while its driver lets go. D keeps the last result and EOC falls. The first frame's counter can be at any count from 1 to 20 when a second START is recognised (count 0 would need two rising edges on consecutive cycles).
 
-There is no reset pin. After power-up the registers hold arbitrary values, a frame that happens to be running completes within 32 cycles and the block goes idle; D and EOC are valid from the end of the first conversion that a START begins.
+There is no reset pin. After power-up the registers hold arbitrary values, a frame that happens to be running completes within 32 cycles and the block goes idle. EOC is valid from the end of the first conversion that a START begins. D is valid from the end of the second conversion that a START begins after power-up: the first conversion can be wrong, and it fails at ss_cold_low after a slow supply ramp. The idle block keeps both top-plate switches closed, and their bootstrap capacitors charge only in hold, so after a slow ramp each switch's gate stands too little above VCM for ``mtop`` to bring the replica's top plate to VCM before the first sampling ends.
 
 Break-before-make
 -----------------

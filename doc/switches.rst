@@ -262,7 +262,7 @@ Terminal voltages
      - 1.203
      - 0
 
-Outside the edges no device sees more than VDD plus 1 mV. Every value above 1.32 V is a kick of an edge: the inverters' outputs pass VDD when PHI_B or boot_bottom couples into them, and boot_bottom dips 70 to 85 mV below VSS when the gate first takes charge from the capacitor, which ``lift`` follows. The worst is ``mboot_lift_p`` at 1.384 V for about 90 ps at each start of sampling. At tt the greatest value is 1.280 V on the extracted cell and 1.306 V on the schematic, and at ss_cold_low 1.198 and 1.252 V, all within 1.32 V. The schematic's higher ``mboot_input_n`` peak comes from its larger gate drive, since its netlist has no wiring.
+In this study, where VX is back at VCM before each sampling, no device sees more than VDD plus 1 mV outside the edges. Every value above 1.32 V is a kick of an edge: the inverters' outputs pass VDD when PHI_B or boot_bottom couples into them, and boot_bottom dips 70 to 85 mV below VSS when the gate first takes charge from the capacitor, which ``lift`` follows. The worst is ``mboot_lift_p`` at 1.384 V for about 90 ps at each start of sampling. At tt the greatest value is 1.280 V on the extracted cell and 1.306 V on the schematic, and at ss_cold_low 1.198 and 1.252 V, all within 1.32 V. The schematic's higher ``mboot_input_n`` peak comes from its larger gate drive, since its netlist has no wiring.
 
 .. list-table:: Switching on the extracted cell, from the PHI_B edge at VDD / 2
    :header-rows: 1
@@ -329,7 +329,7 @@ Open points
 - The edge kicks at ff_hot_high pass 1.32 V by up to 64 mV on the extracted cell. Each device spends at most 700 ps above 1.33 V in the four periods, under 180 ps an edge. The worst comes at the start of sampling: when ``lift`` falls and ``mboot_gate_p`` turns on, boot_top gives charge to the gate and dips by 0.1 V, boot_bottom follows it through the capacitor to -64 mV before ``mboot_charge_n`` pulls it back, and ``lift`` follows boot_bottom, which puts 1.384 V across ``mboot_lift_p`` (hold bench on the extracted cell, ff_hot_high). PHI_B edges of 200 and 400 ps instead of 100 ps left it at 1.383 and 1.380 V (``signoff sim signoff/sar_adc.toml hold --corner ff_hot_high --at edge=...``), so the edge rate of the control is not the cause. No larger charging device, cascode on ``mboot_lift_p`` or later release of ``hold`` was tried.
 - The switch opens 171 to 366 ps after PHI_B on the extracted cell, five to ten times later than the earlier circuit. The gap and order bench must measure it with the real control edges.
 - The capacitor is 2.3 times the one sized without wiring, and most of the cell's area. By the same division a gate drive of 0.85 VDD would need about 65 fF, which was not run.
-- The study holds VX at VCM when the switch closes. If VX starts sampling far from VCM, ``mtop`` sees the lifted gate against it until VX settles. That case was not run.
+- The study holds VX at VCM when the switch closes. If VX starts sampling far from VCM, ``mtop`` sees the lifted gate against it until VX settles. That case fails when VIN changes between conversions. The top-plate switch closes first, and a gap later the VIN gates close and the plates move by the change of VIN while ``mtop``'s gate is already lifted. VX swings past a rail before ``mtop`` pulls it back to VCM, and ``mtop``'s gate-to-drain voltage passes 1.32 V for several nanoseconds at each start of sampling that follows a change of VIN.
 
 Settle and hold benches
 -----------------------
