@@ -329,7 +329,7 @@ Open points
 - The edge kicks at ff_hot_high pass 1.32 V by up to 64 mV on the extracted cell. Each device spends at most 700 ps above 1.33 V in the four periods, under 180 ps an edge. The worst comes at the start of sampling: when ``lift`` falls and ``mboot_gate_p`` turns on, boot_top gives charge to the gate and dips by 0.1 V, boot_bottom follows it through the capacitor to -64 mV before ``mboot_charge_n`` pulls it back, and ``lift`` follows boot_bottom, which puts 1.384 V across ``mboot_lift_p`` (hold bench on the extracted cell, ff_hot_high). PHI_B edges of 200 and 400 ps instead of 100 ps left it at 1.383 and 1.380 V (``signoff sim signoff/sar_adc.toml hold --corner ff_hot_high --at edge=...``), so the edge rate of the control is not the cause. No larger charging device, cascode on ``mboot_lift_p`` or later release of ``hold`` was tried.
 - The switch opens 171 to 366 ps after PHI_B on the extracted cell, five to ten times later than the earlier circuit. The gap and order bench must measure it with the real control edges.
 - The capacitor is 2.3 times the one sized without wiring, and most of the cell's area. By the same division a gate drive of 0.85 VDD would need about 65 fF, which was not run.
-- The study holds VX at VCM when the switch closes. If VX starts sampling far from VCM, ``mtop`` sees the lifted gate against it until VX settles. That case fails when VIN changes between conversions. The top-plate switch closes first, and a gap later the VIN gates close and the plates move by the change of VIN while ``mtop``'s gate is already lifted. VX swings past a rail before ``mtop`` pulls it back to VCM, and ``mtop``'s gate-to-drain voltage passes 1.32 V for several nanoseconds at each start of sampling that follows a change of VIN.
+- The study holds VX at VCM when the switch closes. If VX starts sampling far from VCM, ``mtop`` sees the lifted gate against it until VX settles. That case fails when VIN changes between conversions. The top-plate switch closes first, the drivers let go a gap later and the VIN gates close a gap after that, so the plates move by the change of VIN while ``mtop``'s gate is already lifted. VX swings past a rail before ``mtop`` pulls it back to VCM, and ``mtop``'s gate-to-drain voltage passes 1.32 V for several nanoseconds at each start of sampling that follows a change of VIN.
 
 Settle and hold benches
 -----------------------
