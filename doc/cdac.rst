@@ -46,7 +46,7 @@ Layout
    * - TopMetal2
      - the top plate's port, from a TopVia2 on the sheet over the dummy ring
    * - Metal5
-     - the bottom plates, widened to 215 nm from their neighbours; the dummies' plates joined in a VSS frame, tied to the TopMetal1 frame by TopVia1 outside the dummies' MIMs
+     - the bottom plates, widened to 245 nm from their neighbours and 240 nm from the frame; the dummies' plates joined in a VSS frame, tied to the TopMetal1 frame by TopVia1 outside the dummies' MIMs
    * - Metal4
      - a VSS strip under every gap between rows of plates, tied to the frame at both ends
    * - Metal3
@@ -56,7 +56,7 @@ Layout
    * - Metal1, Activ
      - a closed ring of substrate ties under the frame and below the buses, tied to the frame by via stacks
 
-The pitch is 4.54 um. It is set by the dummies' TopMetal1: the PCell draws a 1.26 um square over each MIM, which must be covered by TopMetal1 at least 1.64 um wide, and the sheet must keep 1.64 um from it while reaching halfway to the dummy row. The plates are widened to fill the pitch, so that every lane runs under a plate and sees the top plate only through the 215 nm gaps. The Metal4 strips close those gaps too. Without them the lanes of the low bits, which start near the centre and cross more gaps per unit than those of the high bits, coupled unevenly to the top plate. A local sign-off extraction of an earlier layout, with the lanes on Metal4 and no strips, gave bit 6 a weight error of -0.12 LSB.
+The pitch is 4.54 um. It is set by the dummies' TopMetal1: the PCell draws a 1.26 um square over each MIM, which must be covered by TopMetal1 at least 1.64 um wide, and the sheet must keep 1.64 um from it while reaching halfway to the dummy row. The plates are widened to fill the pitch, so that every lane runs under a plate and sees the top plate only through the gaps. The plates are wider than 0.39 um and face each other over their whole side, so the gaps keep M5.e's 0.24 um rather than M5.b's 0.21 um. Each plate's margin past its MIM is a whole number of 5 nm grid steps, and the pitch less the unit's side (2.615 um) is an odd number of them, so the gaps between plates come out at 245 nm. The frame's inner edge is drawn 240 nm from the outer plates. The Metal4 strips close those gaps too. Without them the lanes of the low bits, which start near the centre and cross more gaps per unit than those of the high bits, coupled unevenly to the top plate. A local sign-off extraction of an earlier layout, with the lanes on Metal4 and no strips, gave bit 6 a weight error of -0.12 LSB.
 
 The TopMetal2 strap of the top plate stops 0.5 um short of the substrate ring. Each tie piece of the kit carries a ``sub!`` text on a layer that Magic does not extract, and Magic moves such a text to the topmost metal under it. On the strap it would give VX the substrate's name, and a probe extraction of a trial layout without lanes did join VX to VSS that way. The sign-off's own extraction of the earlier strap did not, but the strap is kept clear all the same.
 

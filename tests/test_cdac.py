@@ -10,7 +10,7 @@ import pytest
 
 from pilar import cdac, netlist, sizing
 from pilar.layout import cdac as drawing
-from pilar.layout import kit, layers, rules
+from pilar.layout import geometry, kit, layers, rules
 from pilar.netlist import cdac as schematic
 from pilar.sizing.worst import SizingError
 
@@ -391,6 +391,35 @@ def test_lanes_follow_the_placement(gds):
             rows = [row for row in range(1, placed.size - 1) if placed.at(row, column) == net]
             expected.add((column, net, max(rows)))
     assert drawn == expected
+
+
+def wide_metal5_spaces(layout, top, space_nm):
+    """Metal5 edge pairs closer than space_nm over a run of more than M5.e's, where one side is a
+    line wider than M5.e's width (the rule's words: one line wider, and the parallel run longer)."""
+    deck = kit.drc_rules()
+    metal5 = db.Region(top.begin_shapes_rec(layout.find_layer(*layers.Metal5))).merged()
+    half = round(500 * deck["Mn_e_w"])
+    wide = metal5.sized(-half).sized(half)
+    pairs = metal5.space_check(space_nm, False, db.Metrics.Euclidian, None, round(1000 * deck["Mn_e_cr"]) + 1)
+    return [pair for pair in pairs.each()
+            if any(not wide.interacting(db.Region(edge.bbox().enlarged(1))).is_empty()
+                   for edge in (pair.first, pair.second))]
+
+
+@pytest.mark.parametrize("name", ["cdac", "cdac_replica"])
+def test_plates_keep_the_wide_metal_space(gds, name):
+    layout, top = top_of(gds[name])
+    space = round(1000 * kit.drc_rules()["Mn_e"])
+    assert not wide_metal5_spaces(layout, top, space)
+    # Each of the 16 x 16 plates faces its neighbours 245 nm apart (M5.e and one grid step), and
+    # the outer ones face the frame at M5.e.
+    assert len(wide_metal5_spaces(layout, top, space + 10)) == 2 * 16 * 15 + 4 * 16
+
+
+def test_plate_gap_one_step_under_m5e_is_refused(monkeypatch):
+    monkeypatch.setattr(drawing, "PLATE_GAP", round(1000 * rules.Mn_e) - geometry.GRID)
+    with pytest.raises(drawing.LayoutError, match="under M5.e"):
+        drawing.Array(cdac.placement(BITS), SIDE, "probe", cdac.TOP, {net: net for net in cdac.nets(BITS)})
 
 
 @pytest.mark.parametrize("side_um", [rules.Mim_a - 0.005, 1.142, 1.927])

@@ -4,10 +4,12 @@ from pathlib import Path
 from .. import cdac as circuit
 from . import geometry, layers
 from .geometry import Canvas, Cells, Ring, nm, ring_size, snap, snap_up
-from .rules import Mim_a, Mim_c, Mn_a, Mn_b, TM1_a, TM1_b, TM2_a, TV1_a, TV1_b, TV1_c, TV1_d, TV2_a
+from .rules import Mim_a, Mim_c, Mn_a, Mn_b, Mn_e, TM1_a, TM1_b, TM2_a, TV1_a, TV1_b, TV1_c, TV1_d, TV2_a
 
 # SIZES IN NM
-PLATE_GAP = 215  # between neighbouring plates, M5.b on the grid of half-pitch centres
+# Between neighbouring plates and from the outer plates to the frame. The plates are wider than
+# 0.39 um and run side by side over more than 1 um, so M5.e holds, not M5.b.
+PLATE_GAP = nm(Mn_e)
 TM1_WIDTH = max(nm(TM1_a), nm(TM1_b))  # of the dummies' TopMetal1, and its space to the sheet
 LANE = nm(Mn_a)
 LANE_PITCH = nm(Mn_a + Mn_b)
@@ -51,7 +53,9 @@ class Unit:
         return self.half - self.top_inset
 
     def margin(self, pitch):
-        """Metal5 beyond the MIM on each side, so that neighbouring plates are PLATE_GAP apart."""
+        """Metal5 beyond the MIM on each side, so that neighbouring plates are at least PLATE_GAP
+        apart. The margin is a whole number of grid steps, so the gap is a step wider where the
+        pitch less the unit's side is an odd number of steps."""
         return geometry.GRID * ((pitch - PLATE_GAP - self.side) // (2 * geometry.GRID))
 
 
@@ -108,7 +112,10 @@ class Array:
         self.lane_nets = list(bottom_nets)  # one lane slot a placement net
         self.grid = Grid(placement.size, pitch(self.unit, len(self.lane_nets)))
         self.margin = self.unit.margin(self.grid.pitch)
-        if PLATE_GAP < nm(Mn_b) or self.unit.side + 2 * self.margin < (len(self.lane_nets) - 1) * LANE_PITCH + LANE:
+        gap = self.grid.pitch - self.unit.side - 2 * self.margin
+        if gap < nm(Mn_e):
+            raise LayoutError(f"neighbouring plates are {gap} nm apart, under M5.e")
+        if self.unit.side + 2 * self.margin < (len(self.lane_nets) - 1) * LANE_PITCH + LANE:
             raise LayoutError("the plates do not cover their lanes")
 
     # geometry of one unit
@@ -214,7 +221,7 @@ class Array:
 
         Without them a lane couples to the top plate through every gap that it crosses, and the
         lanes of the low bits, which start near the centre, cross more gaps per unit than those of
-        the high bits. The extracted weights were then uneven by a tenth of an LSB."""
+        the high bits (Capacitor array, Layout)."""
         canvas, size = self.canvas, self.grid.size
         inner = self.frame_inner()
         edges = [self.plate_edges(row) for row in range(1, size - 1)]
