@@ -73,7 +73,7 @@ Checks
 Results
 -------
 
-From a local sign-off run of the drawn checks (``signoff run signoff/sar_adc.toml --only drc,lvs,pex,rebuilt``) on the tree of commit 3ec09d4 and ``python -m pilar.cdac_caps`` on its extraction (``reports/cdac_caps.md``), both of 2026-12-25:
+From the local ``make check`` on the tree of commit 08274ac (two cores, 2026-12-26): the sign-off's drawn checks and ``python -m pilar.cdac_caps`` on their extraction (``reports/cdac_caps.md``):
 
 .. list-table::
    :header-rows: 1
@@ -85,18 +85,18 @@ From a local sign-off run of the drawn checks (``signoff run signoff/sar_adc.tom
      - 7448.3
      - 7448.3
    * - extracted wiring (fF)
-     - 1405.8
-     - 585.4
+     - 1362.7
+     - 582.4
    * - top plate in all (fF)
-     - 1729.36
-     - 1729.37
+     - 1730.16
+     - 1730.16
    * - top plate to VSS (fF)
-     - 44.00
-     - 44.00
+     - 45.16
+     - 45.16
 
-The clean-clone CI run of commit b474a3e, two cores, found the same areas, DRC, LVS and extraction clean, and 1729.55 fF on both top plates (its strap still ran over the substrate ring). Generating both layouts took 0.2 s and Magic's extraction of ``cdac`` 0.7 s on one core (local timing).
+DRC, LVS and extraction are clean in that run. Generating both layouts took 0.2 s and Magic's extraction of ``cdac`` 0.7 s on one core, in a local timing of an earlier layout of the same size.
 
-The two cells together take 14,897 um2 against the target of 0.02 mm2 (each 82.3 um wide and 90.5 um high, the buses and the substrate ring below the array included). The cdac's extracted wiring is larger because its lanes and buses of different bits couple to each other, which loads the switches but does not move a weight. The weight errors without mismatch lie between -0.032 LSB (bit 6) and +0.018 LSB (bit 7).
+The two cells together take 14,897 um2 against the target of 0.02 mm2 (each 82.3 um wide and 90.5 um high, the buses and the substrate ring below the array included). The cdac's extracted wiring is larger because its lanes and buses of different bits couple to each other, which loads the switches but does not move a weight. The weight errors without mismatch lie between -0.035 LSB (bit 6) and +0.020 LSB (bit 7).
 
 Linearity
 ---------
@@ -129,7 +129,7 @@ The planted fault ``tests/faults/msb_unit_removed.patch`` leaves one MSB unit ou
 
 Tests (``tests/test_sar_loop.py``, ``tests/test_dac_spread.py``) cover ideal weights (no DNL, INL or static error), an MSB one unit short (DNL of exactly -1 LSB at code 127, by hand), the transitions into codes 66, 153 and 218 against the sum of the set bits' weights, weights that give a DNL just past and just inside 0.5 LSB of either sign, the least and greatest of unequal values in both orders, every kind of bad input, and the bench itself in ngspice on the schematic netlist (binary weights within 1e-6), on the schematic with one MSB unit removed (-1 LSB) and with the mismatch library.
 
-Results of the clean-clone CI run of commit 446aebf (2026-12-25, two cores), which a local ``make check`` of the same tree repeated to every printed digit. The figures without mismatch are the same at the three CI corners within 1e-4 LSB.
+Results of the same local ``make check`` of commit 08274ac. The figures without mismatch are the same at the three CI corners within 1e-4 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -139,27 +139,27 @@ Results of the clean-clone CI run of commit 446aebf (2026-12-25, two cores), whi
      - 40 samples at tt
      - Limit
    * - DNL (LSB)
-     - -0.042 to +0.039
-     - -0.177 to +0.231
+     - -0.048 to +0.042
+     - -0.183 to +0.233
      - -0.5 to +0.5
    * - INL (LSB)
-     - -0.047 to +0.044
-     - -0.144 to +0.144
+     - -0.051 to +0.049
+     - -0.148 to +0.148
      - -0.5 to +0.5
    * - static error at 66, 153, 218 (LSB)
-     - -0.032, +0.038, +0.003
-     - -0.144 to +0.023, -0.034 to +0.122, -0.056 to +0.044
+     - -0.035, +0.041, +0.0035
+     - -0.147 to +0.019, -0.031 to +0.126, -0.056 to +0.044
      -
    * - LSB share sigma against the kit's unit sigma
      -
      - 0.539 % against 0.519 % (ratio 1.04)
      - ratio 0.7 to 1.3
 
-Every sample lies within the 0.25 LSB that the unit was sized for. The weights agree with the capacitance check by reciprocity: the MSB's 842.80 fF over the top plate's 1729.36 fF in ``reports/cdac_caps.md`` is 0.48734, and the bench prints 0.48735. The bench takes 0.18 s a sample and the loop 0.19 s on one core.
+Every sample lies within the 0.25 LSB that the unit was sized for. The weights agree with the capacitance check by reciprocity: the MSB's 842.63 fF over the top plate's 1730.16 fF in ``reports/cdac_caps.md`` is 0.48702, and the bench prints 0.48702. The bench takes 0.18 s a sample and the loop 0.19 s on one core.
 
-The ``msb_unit_removed`` fault gives -0.828 LSB at code 127 at every corner, not -1 LSB, and fails the dnl row. The unit's plate that the fault leaves behind carries 0.17 of a unit to the top plate (about 1 fF: the 0.72 fF overlap with the sheet outside the MIM, and the Metal5 to TopMetal1 coupling over the missing MIM). By the hand formula of the tests, an MSB 0.83 units short gives a DNL of -0.83 LSB.
+The ``msb_unit_removed`` fault gives -0.825 LSB at code 127 at every corner, not -1 LSB, and fails the dnl row. The unit's plate that the fault leaves behind carries 0.175 of a unit to the top plate (about 1 fF: the 0.72 fF overlap with the sheet outside the MIM, and the Metal5 to TopMetal1 coupling over the missing MIM). By the hand formula of the tests, an MSB 0.825 units short gives a DNL of -0.825 LSB.
 
-Against the error budget of the code rows, the static error at the 218 transition without mismatch is +0.003 LSB. It is not one of the budget's entries and takes 0.003 LSB of the 0.007 LSB that the budget leaves. With mismatch it reaches +0.044 LSB in the 40 samples, more than that margin. The code rows are judged without mismatch, so this is a yield figure and not a failing row.
+Against the error budget of the code rows, the static error at the 218 transition without mismatch is +0.0035 LSB. It is not one of the budget's entries and takes 0.0035 LSB of the 0.007 LSB that the budget leaves. With mismatch it reaches +0.044 LSB in the 40 samples, more than that margin. The code rows are judged without mismatch, so this is a yield figure and not a failing row.
 
 Open points
 -----------

@@ -68,7 +68,7 @@ After each sign-off run, ``python -m pilar.core_report`` writes every run's figu
 Results
 -------
 
-The figures below are from the local ``make check`` on the tree of commit c422b84 on two cores, 2026-12-26. The clean-clone CI run of commit 16a76d7 wrote the same report to the last printed digit.
+The figures below are from the local ``make check`` on the tree of commit 08274ac on two cores, 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ The figures below are from the local ``make check`` on the tree of commit c422b8
      - 66
      - 2
      - 0.142
-     - +0.368
+     - +0.371
      - +0.0091
    * - 0.26 after VREF
      - ff_hot_high
@@ -112,7 +112,7 @@ The figures below are from the local ``make check`` on the tree of commit c422b8
      - 66
      - 3
      - 0.179
-     - +0.328
+     - +0.331
      - +0.0083
    * - steady 0.998
      - ff_hot_high
@@ -120,18 +120,18 @@ The figures below are from the local ``make check`` on the tree of commit c422b8
      - 255
      - 0
      - 0.019
-     - -0.059
+     - -0.058
      - -0.0037
    * - 0.26, 0.6, 0.852
      - tt
      - 79, 191, 255
      - 66, 153, 218
      - 3, 3, 3
-     - 0.006, 0.060, 0.104
-     - +0.036, -0.066, -0.027
+     - 0.006, 0.060, 0.103
+     - +0.039, -0.069, -0.027
      - 0.0000, -0.0045, -0.0056
 
-VX - VXR at the sampling instant stays within 0.014 mV in every case. VCM's step at the sampling instant of the DR-6 case is -134.4 mV at ss_cold_low and -162.5 mV at ff_hot_high, against -134.5 and -164.4 mV by hand, and the greatest excursion (0.179 V) stays inside the 0.25 V that the decision bench covers. Input tracking after the 0.6 to 0.852 VREF step meets its 0.005 LSB at ss_cold_low with little room (-0.0048 LSB), and after a step from 0 it is -0.0146 LSB, which the budget does not cover.
+VX - VXR at the sampling instant stays within 0.014 mV in every case. VCM's step at the sampling instant of the DR-6 case is -134.3 mV at ss_cold_low and -162.5 mV at ff_hot_high, against -134.5 and -164.4 mV by hand, and the greatest excursion (0.179 V) stays inside the 0.25 V that the decision bench covers. Input tracking after the 0.6 to 0.852 VREF step meets its 0.005 LSB at ss_cold_low with little room (-0.0048 LSB), and after a step from 0 it is -0.0146 LSB, which the budget does not cover.
 
 Only the steady 0.998 VREF converts right. Every other case has two or three wrong decisions, all of them towards keeping a bit.
 

@@ -49,7 +49,7 @@ Findings of the plan review
      - high
      - The pair's kickback on VX and VXR of unequal capacitance gives 0.78 mV.
      - The replica is built from the same unit cells as the array.
-     - Node capacitance: the replica is its own cell, ``cdac_replica``, drawn by the array's generator with every bottom plate on one net. ``python -m pilar.cdac_caps`` runs the extracted ``cdac`` and ``cdac_replica`` of every CI sign-off run in ngspice and fails when VXR's total capacitance lies more than 2 % from VX's, or when a hand sum of the units and the extracted wiring differs from ngspice by more than 1 % (``reports/cdac_caps.md``). The clean-clone CI run of commit b474a3e measured 1729.55 fF on both nodes, and a local run on the tree of commit 3ec09d4, whose top-plate strap is shorter, 1729.36 fF on VX and 1729.37 fF on VXR. The top-plate switch's injection left after the replica is the hold bench's ``injection_lsb`` at every CI corner (row injection, 0.02 LSB), at most 3.7e-4 LSB in the clean-clone CI run of commit 8dd5d8f described under Settle and hold benches in the switch notes. The kickback part is not met. On the extracted core the comparator's clock edge pulls VX and VXR down by 70 to 110 mV, and VX, whose plates sit behind their drivers, falls further in the first nanosecond, so VXR - VX changes by up to about 50 mV while the latch decides and wrong decisions follow (core notes, section Comparator kickback, with ``studies/core_levers.py``). Stepping VIN across the 218 transition at tt (``studies/core_levers.py --sweep``), the core as drawn keeps bit 1 from 1.5 LSB below the transition up, so plus and minus 0.1 LSB both read as above it; with reset devices on the pair's drains, the replica behind driver cells of its own and a 10 ns clock edge, the decision changes between 0.75 and 0.5 LSB below the transition, still far outside the budget's 0.1 LSB.
+     - Node capacitance: the replica is its own cell, ``cdac_replica``, drawn by the array's generator with every bottom plate on one net. ``python -m pilar.cdac_caps`` runs the extracted ``cdac`` and ``cdac_replica`` of every CI sign-off run in ngspice and fails when VXR's total capacitance lies more than 2 % from VX's, or when a hand sum of the units and the extracted wiring differs from ngspice by more than 1 % (``reports/cdac_caps.md``). The local ``make check`` on the tree of commit 08274ac measured 1730.16 fF on both nodes. The top-plate switch's injection left after the replica is the hold bench's ``injection_lsb`` at every CI corner (row injection, 0.02 LSB), at most 3.7e-4 LSB in the clean-clone CI run of commit 8dd5d8f described under Settle and hold benches in the switch notes. The kickback part is not met. On the extracted core the comparator's clock edge pulls VX and VXR down by 70 to 110 mV, and VX, whose plates sit behind their drivers, falls further in the first nanosecond, so VXR - VX changes by up to about 50 mV while the latch decides and wrong decisions follow (core notes, section Comparator kickback, with ``studies/core_levers.py``). Stepping VIN across the 218 transition at tt (``studies/core_levers.py --sweep``), the core as drawn keeps bit 1 from 1.5 LSB below the transition up, so plus and minus 0.1 LSB both read as above it; with reset devices on the pair's drains, the replica behind driver cells of its own and a 10 ns clock edge, the decision changes between 0.75 and 0.5 LSB below the transition, still far outside the budget's 0.1 LSB.
    * - DR-8
      - high
      - An area-only mismatch model predicts 1.5 mV for a short pair that the kit simulates at 4.1 mV.
