@@ -398,9 +398,9 @@ def wide_metal5_spaces(layout, top, space_nm):
     line wider than M5.e's width (the rule's words: one line wider, and the parallel run longer)."""
     deck = kit.drc_rules()
     metal5 = db.Region(top.begin_shapes_rec(layout.find_layer(*layers.Metal5))).merged()
-    half = round(500 * deck["Mn_e_w"])
+    half = geometry.nm(deck["Mn_e_w"]) // 2
     wide = metal5.sized(-half).sized(half)
-    pairs = metal5.space_check(space_nm, False, db.Metrics.Euclidian, None, round(1000 * deck["Mn_e_cr"]) + 1)
+    pairs = metal5.space_check(space_nm, False, db.Metrics.Euclidian, None, geometry.nm(deck["Mn_e_cr"]) + 1)
     return [pair for pair in pairs.each()
             if any(not wide.interacting(db.Region(edge.bbox().enlarged(1))).is_empty()
                    for edge in (pair.first, pair.second))]
@@ -409,7 +409,7 @@ def wide_metal5_spaces(layout, top, space_nm):
 @pytest.mark.parametrize("name", ["cdac", "cdac_replica"])
 def test_plates_keep_the_wide_metal_space(gds, name):
     layout, top = top_of(gds[name])
-    space = round(1000 * kit.drc_rules()["Mn_e"])
+    space = geometry.nm(kit.drc_rules()["Mn_e"])
     assert not wide_metal5_spaces(layout, top, space)
     # Each of the 16 x 16 plates faces its neighbours 245 nm apart (M5.e and one grid step), and
     # the outer ones face the frame at M5.e.
@@ -417,7 +417,7 @@ def test_plates_keep_the_wide_metal_space(gds, name):
 
 
 def test_plate_gap_one_step_under_m5e_is_refused(monkeypatch):
-    monkeypatch.setattr(drawing, "PLATE_GAP", round(1000 * rules.Mn_e) - geometry.GRID)
+    monkeypatch.setattr(drawing, "PLATE_GAP", geometry.nm(rules.Mn_e) - geometry.GRID)
     with pytest.raises(drawing.LayoutError, match="under M5.e"):
         drawing.Array(cdac.placement(BITS), SIDE, "probe", cdac.TOP, {net: net for net in cdac.nets(BITS)})
 
